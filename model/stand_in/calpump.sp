@@ -1,0 +1,3 @@
+.subckt calpump VDD VSS UP UPB DN DNB EN POL IREF OUT DUMP
+rload IREF VSS 10k
+.ends calpump

@@ -1,0 +1,71 @@
+"""Datasheet plots: oscillator tuning curves and the lock transient."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from pll import edges, phase, wave
+from pll.loopbench import T_RELEASE
+
+
+def tuning(table, out):
+    rows = list(csv.DictReader(line for line in open(table) if not line.startswith("#")))
+    if not rows:
+        raise ValueError(f"{table} holds no rows")
+    bands = sorted({int(row["band"]) for row in rows})
+    figure, axes = plt.subplots(figsize=(5.5, 4))
+    for band in bands:
+        points = sorted((float(row["vctrl"]), float(row["f_ghz"])) for row in rows if int(row["band"]) == band)
+        axes.plot(*zip(*points), marker=".", linewidth=1, label=str(band) if band in (0, 8, 15) else None)
+    axes.axhspan(9.76, 10.24, color="0.9", zorder=0)
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("oscillator frequency (GHz)")
+    axes.set_title(f"Bank tuning curves, schematic ({Path(table).parent.name})")
+    axes.legend(title="band", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def lock(folder, out, vdd=1.2):
+    data = wave.read_wrdata(Path(folder) / "loop.dat")
+    t = data["time"]
+    ref = edges.crossings(t, data["v(ref)"], vdd / 2, "fall", hyst=0.1)
+    div = edges.crossings(t, data["v(xdut.div)"], vdd / 2, "fall", hyst=0.1)
+    times, errors = phase.phase_errors(ref[ref > T_RELEASE], div[div > T_RELEASE])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
+    top.plot((times - times[0]) * 1e9, errors * 1e12, marker=".", linewidth=1)
+    top.set_ylabel("DIV - REF (ps)")
+    top.set_title("Lock from a 300 ps phase step, whole loop on transistors, typical")
+    keep = t >= times[0]
+    step = max(1, keep.sum() // 4000)
+    bottom.plot((t[keep][::step] - times[0]) * 1e9, data["v(xdut.vctrl)"][keep][::step], linewidth=0.8)
+    bottom.set_ylabel("VCTRL (V)")
+    bottom.set_xlabel("time from the first comparison (ns)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", help="folder of a loop bench run")
+    parser.add_argument("--tuning", help="osc_table.csv of an osc bench run")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    if args.loop:
+        lock(args.loop, out / "lock_transient.png")
+    if args.tuning:
+        tuning(args.tuning, out / "tuning_curves.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
