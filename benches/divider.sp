@@ -97,8 +97,8 @@ let vin = v(h3p) - v(h3n)
 let tdiv = 8*tin
 
 * COUNT AND DELAY
-* Falls 2 to 12 lie in the free-running stretch after the first release. The first period
-* after each release is checked with the release below.
+* The periods between falls 2 and 12 lie in the free-running stretch after the first release.
+* The first period after each release is checked with the releases below.
 let count_errors = 0
 let delay_sum = 0
 let k = 3
