@@ -1,28 +1,28 @@
 .subckt obuf VDD VSS INP INN OUTP OUTN IBIAS
 
 * BIAS
-xref vref IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
-xrref IBIAS vref VSS rppd w=1u l=5.57u b=0
+xref vref IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ tail unit, 25 uA/um at 100 uA
+xrref IBIAS vref VSS rppd w=1u l=5.57u b=0 $ 1.5 kohm, drain near the tails' 0.2 to 0.5 V
 
 * PREAMPLIFIER
-xtpre tpre IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15
-xpinp pren INP tpre VSS sg13_lv_nmos w=18u l=0.13u ng=9
+xtpre tpre IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 units, 1.5 mA
+xpinp pren INP tpre VSS sg13_lv_nmos w=18u l=0.13u ng=9 $ 42 uA/um balanced, ft 31 GHz
 xpinn prep INN tpre VSS sg13_lv_nmos w=18u l=0.13u ng=9
-xrprep VDD prep VSS rppd w=1u l=2.06u b=0
+xrprep VDD prep VSS rppd w=1u l=2.06u b=0 $ 600 ohm
 xrpren VDD pren VSS rppd w=1u l=2.06u b=0
 
 * INTERSTAGE COUPLING
 * Each output gate is biased from the opposite output, so the stage servoes its own offset to zero.
-xcip prep outg_p cap_cmim w=14u l=14u
+xcip prep outg_p cap_cmim w=14u l=14u $ 300 fF, 0.8 of the swing reaches the gates
 xcin pren outg_n cap_cmim w=14u l=14u
-xrip OUTN outg_p VSS rppd w=1u l=7.51u b=0
+xrip OUTN outg_p VSS rppd w=1u l=7.51u b=0 $ 2 kohm, servo settles in about 0.8 ns
 xrin OUTP outg_n VSS rppd w=1u l=7.51u b=0
 
 * OUTPUT STAGE
-xtail tail IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15
-xinp OUTN outg_p tail VSS sg13_lv_nmos w=30u l=0.26u ng=15
+xtail tail IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 units, 1.5 mA
+xinp OUTN outg_p tail VSS sg13_lv_nmos w=30u l=0.26u ng=15 $ L 0.26u halves the offset that L 0.13u gets from its length spread
 xinn OUTP outg_n tail VSS sg13_lv_nmos w=30u l=0.26u ng=15
-xrp1 VDD OUTP VSS rppd w=1u l=3.88u b=0
+xrp1 VDD OUTP VSS rppd w=1u l=3.88u b=0 $ four 1.07 kohm in parallel, 267 ohm, 0.4 V at 1.5 mA
 xrp2 VDD OUTP VSS rppd w=1u l=3.88u b=0
 xrp3 VDD OUTP VSS rppd w=1u l=3.88u b=0
 xrp4 VDD OUTP VSS rppd w=1u l=3.88u b=0

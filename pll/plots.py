@@ -42,7 +42,7 @@ def lock(folder, out, vdd=1.2):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
     top.plot((times - times[0]) * 1e9, errors * 1e12, marker=".", linewidth=1)
     top.set_ylabel("DIV - REF (ps)")
-    top.set_title("Lock from a 300 ps phase step, whole loop on transistors, typical")
+    top.set_title("300 ps phase step, whole loop on transistors, tt")
     keep = t >= times[0]
     step = max(1, keep.sum() // 4000)
     bottom.plot((t[keep][::step] - times[0]) * 1e9, data["v(xdut.vctrl)"][keep][::step], linewidth=0.8)

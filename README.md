@@ -21,7 +21,40 @@ a hand-written ngspice subcircuit on the kit's devices, in `ip/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic netlists (the kit's junction areas and estimated wire loads); none
+is from an extracted layout or the behavioural model, which are not built yet. "CI run" is
+`signoff run signoff/larkpll.toml` on this commit (the same run that `.ci/run` makes); the worst
+corner over tt, ss_lv_hot and ff_hv_cold is given, with ten mismatch seeds a corner where the row
+asks for them.
+
+| Row | Figure | Limit | Worst at | Run | Status |
+|---|---|---|---|---|---|
+| bank_low_edge | 9.414 GHz | at most 9.76 | ff_hv_cold | osc bench, CI run | met |
+| bank_high_edge | 10.861 GHz | at least 10.24 | ss_lv_hot | osc bench, CI run | met |
+| band_overlap | 75.0 % | at least 30 | ss_lv_hot | osc bench, CI run | met |
+| iq_error | 2.29 deg | at most 2.5 | ss_lv_hot | iq bench, 10 seeds, CI run | met |
+| iq_error_stretch | 2.29 deg | at most 1.5 | ss_lv_hot | iq bench, 10 seeds, CI run | stretch, unmet |
+| duty_low | 49.03 % | at least 48 | ss_lv_hot | iq bench, 10 seeds, CI run | met |
+| duty_high | 50.39 % | at most 52 | ff_hv_cold | iq bench, 10 seeds, CI run | met |
+| lock_transistors_tt | 147.2 ns | at most 1000 | tt | loop bench, CI run | met |
+LOOP_ROWS
+| power | 24.6 mW | at most 40 | tt | loop bench, CI run | met |
+| reference_spur | -75.8 dBc | at most -40 | tt | loop bench, CI run | stretch, met at tt |
+| static_phase_error | none | at most 20 ps | | pump bench not finished | pending |
+| monitor_missed_trips, monitor_false_trips | none | 0 | | needs the logic's monitor sequence | pending |
+| lock_time | none | at most 4 us | | needs the model | pending |
+| jitter | none | at most 1.5 ps | | needs the noise budget | pending |
+| model_agreement | none | at most 20 % | | needs the model | pending |
+| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | none | | | logic not built | pending |
+
+The typical loop starts in band 8 at VCTRL 0.531 V with REF leading DIV by 300 ps, and settles to
+within 5 ps of its final error (-1.1 ps) in 147 ns, with every reference cycle dividing by exactly 32
+and every pump correction of the right sign. The 20 ns timed run cost 32.8 ms a step, and the
+settling run took 66 minutes of CPU on a loaded machine, which is over the 30-minute target (see
+`signoff/pending`). Everything not met or not built is listed in `signoff/pending`.
+
+![tuning curves](doc/plots/tuning_curves.png) ![lock transient](doc/plots/lock_transient.png)
+
 
 ## Using it
 
@@ -33,7 +66,7 @@ everything that failed is listed in `signoff/pending`.
 On a fresh machine:
 
 ```
-make deps loop     # the typical whole-transistor loop and its plots (about 30 minutes)
+make deps loop     # the typical whole-transistor loop and its plots (over an hour on one thread)
 make deps test     # the measurement package's tests
 ```
 
