@@ -18,6 +18,8 @@ test:
 
 # TYPICAL LOOP AND ITS PLOTS
 loop:
+	$(SIGNOFF) sim $(CONFIG) osc --corner tt
+	$(PYTHON) -m pll.plots --tuning build/signoff/larkpll.sim.osc/spec/osc/tt/osc_table.csv --out doc/plots
 	$(PYTHON) -m pll.loopbench --folder build/loop
 	$(PYTHON) -m pll.plots --loop build/loop --out doc/plots
 

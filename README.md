@@ -55,6 +55,10 @@ settling run took 66 minutes of CPU on a loaded machine, which is over the 30-mi
 
 ![tuning curves](doc/plots/tuning_curves.png) ![lock transient](doc/plots/lock_transient.png)
 
+The two plots are written by `pll/plots.py` through `make loop`. The tuning curves are the osc bench's
+table from the CI run at typical. The lock transient is the loop bench's record of the same deck at
+typical, run outside CI with a 207 ns settling window, which gave the same settling figures.
+
 
 ## Using it
 
