@@ -97,7 +97,7 @@ of the README, taken from the CI run of this commit. Figures that no row holds:
      - 131 uA at tt
      - pfd bench (signoff sim, outside CI)
    * - Final phase error after the 300 ps step
-     - -1.1 ps at tt
+     - -0.45 ps at tt
      - loop bench, CI run
 
 Loop design

@@ -13,9 +13,19 @@ Whole-loop deck too slow (open)
    inverters), the deck takes about three iterations a step, and the 10 GHz tank holds the step at
    2 ps. A budget of about 350 MOS is set for the whole chip, and ratios are made with fingers of one
    device instead of repeated units. ``bias`` went from 58 to 34 MOS and ``follower`` from 13 to 9, and
-   the pump's switch drive from 24 to 8. The committed deck still has 549 MOS and took 32.8 ms a step
-   on a loaded machine, so the settling run at typical takes over an hour. ``pfd`` (156 MOS),
+   the pump's switch drive from 24 to 8. The committed deck still has 549 MOS and took 33.5 ms a step
+   on a loaded machine, so the settling run at typical takes about an hour. ``pfd`` (156 MOS),
    ``tspc4`` (35 each) and the calibration blocks are the next to cut.
+
+Loop not settled at ss_lv_hot (open)
+   In the CI run the loop at ss_lv_hot overshot the 300 ps step to -130 ps and was still -12.9 ps
+   off at the end of the 230 ns window, where tt and ff_hv_cold settled in 153.6 and 147.2 ns. The
+   cause is not analysed yet. The constant-gm pump reference is 13 % high at that corner, which raises
+   the loop gain above the design's.
+
+First DIV period long at ff_hv_cold (open)
+   In the CI run at ff_hv_cold the first DIV period after the divider's release held 33 oscillator
+   cycles, and every later one 32. Not analysed yet.
 
 Stand-in flip-flops divided by 42
    The behavioural stand-ins of the dividers toggled once every 2.2 ns at a 10 GHz clock. XSPICE's

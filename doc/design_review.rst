@@ -33,8 +33,8 @@ First review
      - The calibration pump's polarity is reversed for the first 16 of 32 cycles. The halvers and both
        ``tspc4`` are reset and released on a reference edge, and a slip flag overrides the reading.
      - calibration bench (benches/detector.sp), ``r2_spread_mv`` (at most 10 mV) over release instants
-       at e = 0, +-0.6 % and +-0.9 %; its figures are not recorded yet, and the model's search from
-       every preset band is not built yet
+       at e = 0, +-0.6 % and +-0.9 %: 25.3 mV at tt (signoff sim, outside CI), so still open, with 8
+       wrong decisions; the model's search from every preset band is not built yet
    * - R3
      - WIDE sampled only after REF, so DIV leading was never seen as wide.
      - blocks lock detection
@@ -80,15 +80,16 @@ First review
      - VPRESET from a ladder tap charges C1 slowly, so the first measurement sees VCTRL 95 mV low.
      - degrades calibration
      - VPRESET has its own ``follower`` and PRESET is closed from power-on.
-     - calibration bench, ``r9_vctrl_err_mv`` and ``r9_thr_err_mv``; not recorded yet
+     - calibration bench, ``r9_vctrl_err_mv`` and ``r9_thr_err_mv``: 1.74 mV and 0.04 mV at tt
+       (signoff sim, outside CI)
    * - R10
      - The transistor loop costs about 35 minutes a corner, and the fallback form gives no
        transistor phase-step response.
      - blocks model agreement
      - One settling run a corner, from the band and VCTRL of 10 GHz with a 300 ps phase error. A
        20 ns run is timed first. A budget of about 350 MOS is set, and the committed deck has 549.
-     - loop bench, ``timed_ms_per_step`` and ``settle_cpu_min``: 32.8 ms a step at typical on a
-       loaded machine, so the settling run takes longer than 30 minutes; the device budget is open
+     - loop bench, ``timed_ms_per_step`` and ``settle_cpu_min``: 33.5 ms a step and 61 minutes at
+       typical in the CI run on a loaded machine, so the settling run takes longer than 30 minutes; the device budget is open
 
 Second review
 -------------

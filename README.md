@@ -36,10 +36,12 @@ asks for them.
 | iq_error_stretch | 2.29 deg | at most 1.5 | ss_lv_hot | iq bench, 10 seeds, CI run | stretch, unmet |
 | duty_low | 49.03 % | at least 48 | ss_lv_hot | iq bench, 10 seeds, CI run | met |
 | duty_high | 50.39 % | at most 52 | ff_hv_cold | iq bench, 10 seeds, CI run | met |
-| lock_transistors_tt | 147.2 ns | at most 1000 | tt | loop bench, CI run | met |
-LOOP_ROWS
+| lock_transistors_tt | 153.6 ns | at most 1000 | tt | loop bench, CI run | met |
+| lock_transistors | 153.6 ns at tt, 147.2 ns at ff_hv_cold, none at ss_lv_hot | at most 1000 | ss_lv_hot | loop bench, CI run | pending |
+| divide_count | 0 at tt, 1 at ff_hv_cold, none at ss_lv_hot | 0 | ff_hv_cold | loop bench, CI run | pending |
+| correction_sign | 0 at tt and ff_hv_cold, none at ss_lv_hot | 0 | ss_lv_hot | loop bench, CI run | pending |
 | power | 24.6 mW | at most 40 | tt | loop bench, CI run | met |
-| reference_spur | -75.8 dBc | at most -40 | tt | loop bench, CI run | stretch, met at tt |
+| reference_spur | -82.8 dBc at tt, -75.6 dBc at ff_hv_cold | at most -40 | | loop bench, CI run | stretch |
 | static_phase_error | none | at most 20 ps | | pump bench not finished | pending |
 | monitor_missed_trips, monitor_false_trips | none | 0 | | needs the logic's monitor sequence | pending |
 | lock_time | none | at most 4 us | | needs the model | pending |
@@ -48,16 +50,18 @@ LOOP_ROWS
 | logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | none | | | logic not built | pending |
 
 The typical loop starts in band 8 at VCTRL 0.531 V with REF leading DIV by 300 ps, and settles to
-within 5 ps of its final error (-1.1 ps) in 147 ns, with every reference cycle dividing by exactly 32
-and every pump correction of the right sign. The 20 ns timed run cost 32.8 ms a step, and the
-settling run took 66 minutes of CPU on a loaded machine, which is over the 30-minute target (see
-`signoff/pending`). Everything not met or not built is listed in `signoff/pending`.
+within 5 ps of its final error (-0.45 ps) in 153.6 ns, with every reference cycle dividing by exactly
+32 and every pump correction of the right sign. The 20 ns timed run cost 33.5 ms a step, and the
+settling run took 61 minutes of CPU on a loaded machine, which is over the 30-minute target. At
+ss_lv_hot the loop overshoots to -130 ps and has not settled by the end of the 230 ns window, and at
+ff_hv_cold the first DIV period after the divider's release holds 33 cycles (see `signoff/pending`). Everything not met or not built is listed in `signoff/pending`.
 
 ![tuning curves](doc/plots/tuning_curves.png) ![lock transient](doc/plots/lock_transient.png)
 
 The two plots are written by `pll/plots.py` through `make loop`. The tuning curves are the osc bench's
 table from the CI run at typical. The lock transient is the loop bench's record of the same deck at
-typical, run outside CI with a 207 ns settling window, which gave the same settling figures.
+typical, run outside CI with a 207 ns window. It gave 147.2 ns, because the final value that settling is
+judged against is the mean of the record's last quarter.
 
 
 ## Using it
