@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/larkpll.toml
 export MPLCONFIGDIR ?= /tmp/larkpll-matplotlib
 
-.PHONY: all deps tables test loop plots swaps signoff sim-% clean
+.PHONY: all deps tables test loop plots swaps logic signoff sim-% clean
 
 all: loop
 
@@ -26,6 +26,18 @@ loop:
 # BEHAVIOURAL STAND-INS SWAPPED FOR TRANSISTORS ONE GROUP AT A TIME
 swaps:
 	$(PYTHON) -m pll.swaps --folder build/swaps
+
+# CONTROL LOGIC: LINT, TESTBENCH, RESET TEST AND A SYNTHESIS CHECK ON sg13g2_stdcell
+LOGIC_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_RTL := rtl/larkpll_sync.sv rtl/larkpll_regs.sv rtl/larkpll_lock.sv rtl/larkpll_seq.sv rtl/larkpll_ctrl.sv
+
+logic:
+	$(PYTHON) -m pll.logicbench --folder build/logic/bench
+	mkdir -p build/logic/synth
+	TMPDIR=/tmp yosys -q -l build/logic/synth/yosys.log -p "read_liberty -lib $(LOGIC_LIB); \
+	  read_slang $(LOGIC_RTL) --top larkpll_ctrl; synth -top larkpll_ctrl -flatten; \
+	  dfflegalize -cell \$$_DFF_PN0_ 01; dfflibmap -liberty $(LOGIC_LIB); abc -liberty $(LOGIC_LIB); \
+	  opt_clean; check -assert; stat -liberty $(LOGIC_LIB)"
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -200,3 +200,25 @@ Unequal polarities
    The first calibration pump moved CCAL by +16.9 mV a cycle with POL low and -14.4 mV with POL high
    for the same pulses, in a bench with ideal pulses (typical). The PMOS source runs higher than the
    NMOS sink. Not fixed yet; the reversal then leaves a start-phase term in the reading.
+
+Control logic
+-------------
+
+Logic bench stalled at one time
+   The event loop of the behavioural analog side waited for the next event and then took the time
+   from the simulator. The wait is rounded to the 1 fs precision, so an event could find itself a
+   fraction of a femtosecond early, match nothing and wait again for zero time. Fix: each event keeps
+   its own scheduled time.
+
+Register writes lost after reset
+   In the register access case a write to CTRL on the first edge after RST_N rose was dropped. The
+   internal reset is released through two flops, so the register block is still held for two edges.
+   Fix: none in the logic, since the release must stay synchronous. Writes are taken from the third
+   edge on, as the logic's notes state, and the bench waits for it.
+
+Zero-width glitches on the controls
+   In the monitor cases the bench saw MON fall and rise again within one time step while a
+   measurement ran, so its waits for the end of a measurement returned at once. The control flops
+   took a default and then their value by two nonblocking assignments in one cycle, which Icarus
+   shows as a glitch. Fix: the controls are decoded in a combinational block and each flop is
+   assigned once a cycle. The bench also finds MON edges by reading it once a cycle.

@@ -23,7 +23,9 @@ xhalfq VDD VSS bqp bqn DIV_RESET h2p h2n icml_h2 half
 xhalf2 VDD VSS h1p h1n DIV_RESET h3p h3n icml_h3 half
 xc2c VDD VSS h3p h3n divck icml_c2c c2c
 xdiv VDD VSS divck DIV_RESETB div tspc4
-xlogclk VDD VSS REF EN CLK_LOGIC tspc4
+* The logic clock runs whenever REF does, because the logic raises EN on a CLK_LOGIC edge and the
+* register port needs the clock while the synthesizer is disabled.
+xlogclk VDD VSS REF VDD CLK_LOGIC tspc4
 
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd VDD VSS REF div DIV_RESET CLR SCLR up upb dn dnb WIDE SLIP_UP SLIP_DN SLIP2 pfd
