@@ -44,6 +44,8 @@ vinp inpsrc 0 pulse({vdd} {vdd-0.3} 0 40p 40p {tin/2-40p} {tin})
 vinn innsrc 0 pulse({vdd-0.3} {vdd} 0 40p 40p {tin/2-40p} {tin})
 xrinp inpsrc h1p 0 rppd w=1u l=1.67u b=0
 xrinn innsrc h1n 0 rppd w=1u l=1.67u b=0
+xrdummyp inpsrc h2p 0 rppd w=1u l=1.67u b=0 $ the Q dummy's output
+xrdummyn innsrc h2n 0 rppd w=1u l=1.67u b=0
 
 * REFERENCE
 vref refsrc 0 pulse(0 {vdd} {tr0-25p} 50p 50p {tref/2-50p} {tref})
@@ -79,7 +81,9 @@ venl enlsrc 0 pwl(0 0 {tr0+tref} 0 {tr0+tref+50p} {vdd})
 xdenl enlsrc enl vdd 0 drive
 
 * DIVIDER
+* The second Q dummy shares ICML_H3 with xhalf2, as at the top level.
 xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
+xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
 xc2c vdd_c2c 0 h3p h3n divck ibias_c2c c2c
 xdiv vdd_div 0 divck div_resetb div tspc4
 cpfd div 0 10f $ PFD DIV input

@@ -1,4 +1,4 @@
-iq bench: I/Q divider, buffers and both halvers from a tank-like 10 GHz source
+iq bench: I/Q divider, output buffers and feedback divider as at the top level, from a tank-like 10 GHz source
 
 .param fosc = 10g
 .param vtank = 0.325
@@ -14,7 +14,6 @@ xbias vdd 0 en itail vbase icml_iq icml_bi icml_bq icml_oi icml_oq icml_h1 icml_
 * OTHER BIAS CONSUMERS
 * Each output that this bench does not use sinks into the diode that its own block would offer.
 xlitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u
-xlic2c icml_c2c icml_c2c 0 0 sg13_lv_nmos w=4u l=0.5u
 xlicp icp icp 0 0 sg13_lv_nmos w=2u l=0.5u
 xlifcp ifol_cp ifol_cp 0 0 sg13_lv_nmos w=1u l=0.5u
 xlifcal ifol_cal ifol_cal 0 0 sg13_lv_nmos w=1u l=0.5u
@@ -27,18 +26,20 @@ cvbase vbaseload 0 200f
 * Each side is driven through 150 ohm, about half the tank's parallel resistance.
 vtankp tanksrcp 0 sin({vdd} {vtank} {fosc})
 vtankn tanksrcn 0 sin({vdd} {-vtank} {fosc})
-xrtankp tanksrcp tankp 0 rppd w=2u l=0.9u b=0
-xrtankn tanksrcn tankn 0 rppd w=2u l=0.9u b=0
+xrtankp tanksrcp p 0 rppd w=2u l=0.9u b=0
+xrtankn tanksrcn n 0 rppd w=2u l=0.9u b=0
 
 * DIVIDER RESET
 vrstsrc rstsrc 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 30p} 0)
-xrstp1 rstb rstsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrstn1 rstb rstsrc 0 0 sg13_lv_nmos w=1u l=0.13u
-xrstp2 rst rstb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrstn2 rst rstb 0 0 sg13_lv_nmos w=2u l=0.13u
+xrstp1 div_resetb rstsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrstn1 div_resetb rstsrc 0 0 sg13_lv_nmos w=1u l=0.13u
+xrstp2 div_reset div_resetb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrstn2 div_reset div_resetb 0 0 sg13_lv_nmos w=2u l=0.13u
 
-* I/Q DIVIDER AND OUTPUT BUFFERS
-xiq vdd 0 tankp tankn ip in qp qn icml_iq iqdiv
+* I/Q DIVIDER AND OUTPUTS
+* Every instance from iqdiv to DIV is a copy of its line in ip/larkpll.sp, with the same nets,
+* so that any difference between the I and Q loads shows here.
+xiq vdd 0 p n ip in qp qn icml_iq iqdiv
 xbufi vdd 0 ip in bip bin icml_bi buf1
 xbufq vdd 0 qp qn bqp bqn icml_bq buf1
 xobufi vdd 0 bip bin out_ip out_in icml_oi obuf
@@ -48,16 +49,14 @@ cloadin out_in 0 100f
 cloadqp out_qp 0 100f
 cloadqn out_qn 0 100f
 
-* HALVERS
-* The Q halver is the running dummy. Its output carries an estimate of the second halver's clock input,
-* and the second halver's output an estimate of the CML-to-CMOS input.
-xhalfi vdd 0 bip bin rst h1p h1n icml_h1 half
-xhalfq vdd 0 bqp bqn rst h2p h2n icml_h2 half
-xhalf2 vdd 0 h1p h1n rst h3p h3n icml_h3 half
-cdummyp h2p 0 27f
-cdummyn h2n 0 27f
-cc2cp h3p 0 10f
-cc2cn h3n 0 10f
+* FEEDBACK DIVIDER
+xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
+xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
+xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
+xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
+xc2c vdd 0 h3p h3n divck icml_c2c c2c
+xdiv vdd 0 divck div_resetb div tspc4
+cpfd div 0 10f $ PFD DIV input and wire
 
 * KICK
 * A 1 fC charge moves the I/Q divider off its balance point, as noise would.
@@ -111,6 +110,13 @@ meas tran ti_last when di=0 rise=5 td=$&th_first
 let div4_ghz = 1e-9 / (th_second - th_first)
 let div4_ratio = (th_second - th_first) / ((ti_last - ti_first) / 4)
 
+* Q DUMMIES
+* Both dummies must run for their switching loads to match, so the second one's division is checked.
+let dd = v(h4p) - v(h4n)
+meas tran td_first when dd=0 rise=1 td=$&tmeas
+meas tran td_second when dd=0 rise=2 td=$&tmeas
+let dummy_div4_ratio = (td_second - td_first) / ((ti_last - ti_first) / 4)
+
 echo "iq_error_deg = $&iq_error"
 echo "iq_sys_deg = $&iq_sys"
 echo "duty_min_pct = $&duty_min"
@@ -118,6 +124,7 @@ echo "duty_max_pct = $&duty_max"
 echo "swing_mv = $&swing"
 echo "div4_ghz = $&div4_ghz"
 echo "div4_ratio = $&div4_ratio"
+echo "dummy_div4_ratio = $&dummy_div4_ratio"
 .endc
 
 .end

@@ -8,8 +8,8 @@ xrbtop VDD bclk VSS rppd w=1u l=23.08u b=0 $ 6 kohm
 xrbbot bclk bdiode VSS rppd w=1u l=12u b=0 $ 3.1 kohm, clock bias 0.86 to 0.90 V over corners
 
 * CLOCK COUPLING
-xccp CKP ckpg cap_cmim w=12u l=12u $ 218 fF, 0.74 of the tank swing reaches the gates
-xccn CKN ckng cap_cmim w=12u l=12u
+xccp CKP ckpg cap_cmim w=17u l=17u $ 436 fF, 0.85 of the tank swing reaches the gates
+xccn CKN ckng cap_cmim w=17u l=17u
 xrgp bclk ckpg VSS rppd w=1u l=11.4u b=0 $ 3 kohm, corner 0.2 GHz
 xrgn bclk ckng VSS rppd w=1u l=11.4u b=0
 
@@ -21,10 +21,10 @@ xdm1 mp sp trackm VSS sg13_lv_nmos w=20u l=0.13u ng=10 $ 30 uA/um balanced, gm/I
 xdm2 mn sn trackm VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xlm1 mn mp holdm VSS sg13_lv_nmos w=12u l=0.13u ng=6 $ 50 uA/um, loop gain above 1 at ss without self-oscillation
 xlm2 mp mn holdm VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xrmp VDD IP VSS rppd w=1u l=0.895u b=0 $ 300 ohm, output tap
-xrmn VDD IN VSS rppd w=1u l=0.895u b=0
-xrmp2 IP mp VSS rppd w=1u l=0.70u b=0 $ 250 ohm, keeps the buffer load off the latch node
-xrmn2 IN mn VSS rppd w=1u l=0.70u b=0
+xrmp VDD IP VSS rppd w=3u l=3.23u b=0 $ 300 ohm output tap, 3 um wide for 0.45 % matching
+xrmn VDD IN VSS rppd w=3u l=3.23u b=0
+xrmp2 IP mp VSS rppd w=2u l=1.68u b=0 $ 250 ohm, keeps the buffer load off the latch node
+xrmn2 IN mn VSS rppd w=2u l=1.68u b=0
 
 * SLAVE LATCH
 * same devices as the master
@@ -35,10 +35,10 @@ xds1 sn mp tracks VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xds2 sp mn tracks VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xls1 sn sp holds VSS sg13_lv_nmos w=12u l=0.13u ng=6
 xls2 sp sn holds VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xrsp VDD QP VSS rppd w=1u l=0.895u b=0
-xrsn VDD QN VSS rppd w=1u l=0.895u b=0
-xrsp2 QP sp VSS rppd w=1u l=0.70u b=0
-xrsn2 QN sn VSS rppd w=1u l=0.70u b=0
+xrsp VDD QP VSS rppd w=3u l=3.23u b=0
+xrsn VDD QN VSS rppd w=3u l=3.23u b=0
+xrsp2 QP sp VSS rppd w=2u l=1.68u b=0
+xrsn2 QN sn VSS rppd w=2u l=1.68u b=0
 
 * WIRING
 cwip IP VSS 3f $ wire

@@ -17,9 +17,12 @@ xobufi VDD VSS bip bin OUT_IP OUT_IN icml_oi obuf
 xobufq VDD VSS bqp bqn OUT_QP OUT_QN icml_oq obuf
 
 * FEEDBACK DIVIDER
-* The Q halver runs as a dummy so both quadrature nodes carry the same switching load.
+* The Q halver runs as a dummy so both quadrature nodes carry the same switching load, and a
+* second dummy loads it as xhalf2 loads the I halver. The bias block has no spare CML output, so
+* xhalf2 and the second dummy share ICML_H3 and both run at half current.
 xhalfi VDD VSS bip bin DIV_RESET h1p h1n icml_h1 half
 xhalfq VDD VSS bqp bqn DIV_RESET h2p h2n icml_h2 half
+xhalfq2 VDD VSS h2p h2n DIV_RESET h4p h4n icml_h3 half
 xhalf2 VDD VSS h1p h1n DIV_RESET h3p h3n icml_h3 half
 xc2c VDD VSS h3p h3n divck icml_c2c c2c
 xdiv VDD VSS divck DIV_RESETB div tspc4

@@ -8,8 +8,8 @@ xrref IBIAS vref VSS rppd w=1u l=5.57u b=0 $ 1.5 kohm, drain near the tails' 0.2
 xtpre tpre IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 units, 1.5 mA
 xpinp pren INP tpre VSS sg13_lv_nmos w=18u l=0.13u ng=9 $ 42 uA/um balanced, ft 31 GHz
 xpinn prep INN tpre VSS sg13_lv_nmos w=18u l=0.13u ng=9
-xrprep VDD prep VSS rppd w=1u l=2.06u b=0 $ 600 ohm
-xrpren VDD pren VSS rppd w=1u l=2.06u b=0
+xrprep VDD prep VSS rppd w=2u l=4.39u b=0 $ 600 ohm, 2 um wide for 0.5 % matching
+xrpren VDD pren VSS rppd w=2u l=4.39u b=0
 
 * INTERSTAGE COUPLING
 * Each output gate is biased from the opposite output, so the stage servoes its own offset to zero.
@@ -22,13 +22,13 @@ xrin OUTP outg_n VSS rppd w=1u l=7.51u b=0
 xtail tail IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 units, 1.5 mA
 xinp OUTN outg_p tail VSS sg13_lv_nmos w=30u l=0.26u ng=15 $ L 0.26u halves the offset that L 0.13u gets from its length spread
 xinn OUTP outg_n tail VSS sg13_lv_nmos w=30u l=0.26u ng=15
-xrp1 VDD OUTP VSS rppd w=1u l=3.88u b=0 $ four 1.07 kohm in parallel, 267 ohm, 0.4 V at 1.5 mA
-xrp2 VDD OUTP VSS rppd w=1u l=3.88u b=0
-xrp3 VDD OUTP VSS rppd w=1u l=3.88u b=0
-xrp4 VDD OUTP VSS rppd w=1u l=3.88u b=0
-xrn1 VDD OUTN VSS rppd w=1u l=3.88u b=0
-xrn2 VDD OUTN VSS rppd w=1u l=3.88u b=0
-xrn3 VDD OUTN VSS rppd w=1u l=3.88u b=0
-xrn4 VDD OUTN VSS rppd w=1u l=3.88u b=0
+xrp1 VDD OUTP VSS rppd w=2u l=8.01u b=0 $ four 1.07 kohm in parallel, 267 ohm, 0.4 V at 1.5 mA, 0.2 % matching
+xrp2 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrp3 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrp4 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrn1 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrn2 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrn3 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrn4 VDD OUTN VSS rppd w=2u l=8.01u b=0
 
 .ends obuf
