@@ -126,7 +126,7 @@ foreach offset -100 -250 -400 100 250 400
   end
   if $offset eq 400
     meas tran tur when v(up)=$&vh rise=1
-    meas tran tud when v(xpfd.updel)=$&vh rise=1
+    meas tran tud when v(wide)=$&vh rise=1
     let delay = (tud - tur) * 1e12
     set wide_delay_ps = "$&delay"
   end
@@ -194,7 +194,7 @@ echo "lost_slip_errors = $lost_slip_errors"
 * CLR pulses every four REF cycles and must not clear the slip flags. SCLR at 38.6 ns must.
 alter @vdiv[pulse] = [ $&vddc 0 2.2n 50p 50p 1.87n 3.84n ]
 alter @vclr[pulse] = [ 0 $&vddc 2.8n 50p 50p 0.8n 12.8n ]
-alter @vsclr[pulse] = [ 0 $&vddc 38.6n 50p 50p 0.4n 2 ]
+alter @vsclr[pulse] = [ 0 $&vddc 38.6n 50p 50p 0.2n 2 ]
 tran 20p 39.6n
 let n = length(time)
 let late = (time gt 1n) * (time lt 38.5n)
@@ -213,6 +213,105 @@ let slip2_errors = (slips_seen lt 1.5) + (twoearly gt vh) + (twoend lt vh)
 let slip2_errors = slip2_errors + (upcleared gt vh) + (twocleared gt vh)
 echo "slips_seen = $&slips_seen"
 echo "slip2_errors = $&slip2_errors"
+
+* SLOW SLIPS
+* DIV runs 0.5 % or 2 % slow or fast from 600 ps short of a full period of phase, so the first
+* slip comes within 30 cycles at every corner. At 0.5 % four start phases 4 ps apart put the
+* slipping edge at different points of the reset window. The 2 % runs go on to a second slip and
+* end with a 0.2 ns SCLR. A flag must rise before the next edge of its clock after the lost edge,
+* and SLIP2 only on the second slip. Edges are counted up to 0.6 ns after the last edge of each
+* clock, so no output pulse is cut off at the end of the window.
+set slow_slip_errors = 0
+set slip_flag_ps = 0
+alter @vrst[pulse] = [ $&vddc 0 0.8n 50p 50p 1 2 ]
+alter @vclr[pulse] = [ $&vddc 0 0.8n 50p 50p 1 2 ]
+alter @vsclr[pulse] = [ 0 $&vddc 1 50p 50p 1n 2 ]
+foreach error -2 -0.5 0.5 2
+  foreach step 0 4 8 12
+    let period = 3.2n / (1 + $error / 100)
+    let width = period / 2 - 50p
+    if $error lt 0
+      set clock = ref
+      set out = up
+      set flag = slip_up
+      set other = dn
+      set otherclock = div
+      set otherflag = slip_dn
+      alter @vref[pulse] = [ $&vddc 0 1.6n 50p 50p 1.55n 3.2n ]
+      let tdiv = 4.2n + $step * 1p
+    else
+      set clock = div
+      set out = dn
+      set flag = slip_dn
+      set other = up
+      set otherclock = ref
+      set otherflag = slip_up
+      alter @vref[pulse] = [ $&vddc 0 4.8n 50p 50p 1.55n 3.2n ]
+      let tdiv = 2.2n - $step * 1p
+    end
+    alter @vdiv[pulse] = [ $&vddc 0 $&tdiv 50p 50p $&width $&period ]
+    let tstop = 99.1n
+    if abs($error) gt 1
+      let tstop = 199.7n
+      alter @vsclr[pulse] = [ 0 $&vddc 198.6n 50p 50p 0.2n 1 ]
+    end
+    tran 20p $&tstop
+    let slips = 1 + (abs($error) gt 1)
+    let tend = 98.3n + 100.2n * (slips gt 1.5)
+    let n = length(time)
+    let later = time[1,n-1]
+    let clockhigh = v($clock) gt vh
+    let outhigh = v($out) gt vh
+    let otherclockhigh = v($otherclock) gt vh
+    let otherhigh = v($other) gt vh
+    let lost = ((clockhigh[0,n-2] - clockhigh[1,n-1]) gt 0) - ((outhigh[1,n-1] - outhigh[0,n-2]) gt 0)
+    let otherlost = ((otherclockhigh[0,n-2] - otherclockhigh[1,n-1]) gt 0) - ((otherhigh[1,n-1] - otherhigh[0,n-2]) gt 0)
+    let tcount = tend - 0.6n
+    meas tran tlast when v($clock)=$&vh fall=last to=$&tcount
+    meas tran tother when v($otherclock)=$&vh fall=last to=$&tcount
+    let seen = mean(lost * (later gt 1n) * (later lt tlast + 0.6n)) * (n - 1)
+    let otherseen = mean(otherlost * (later gt 1n) * (later lt tother + 0.6n)) * (n - 1)
+    meas tran flagend find v($flag) at=$&tend
+    meas tran otherend find v($otherflag) at=$&tend
+    meas tran twoend find v(slip2) at=$&tend
+    let count = (abs(seen - slips) gt 0.5) + (abs(otherseen) gt 0.5) + (otherend gt vh)
+    let count = count + (twoend gt vh) * (slips lt 1.5) + (twoend lt vh) * (slips gt 1.5)
+    let count = count + (flagend lt vh)
+    if flagend gt vh
+      meas tran tflag when v($flag)=$&vh rise=1
+      meas tran tedge when v($clock)=$&vh fall=last to=$&tflag
+      let early = mean(lost * (later gt 1n) * (later lt tedge - 10p)) * (n - 1)
+      let onedge = mean(lost * (later gt 1n) * (later lt tedge + 400p)) * (n - 1)
+      let count = count + (abs(early) gt 0.5) + (abs(onedge - 1) gt 0.5)
+      let delay = (tflag - tedge) * 1e12
+      let worst = $slip_flag_ps
+      let worst = worst + (delay - worst) * (delay gt worst)
+      set slip_flag_ps = "$&worst"
+    end
+    if twoend gt vh
+      meas tran ttwo when v(slip2)=$&vh rise=1
+      meas tran tedge when v($clock)=$&vh fall=last to=$&ttwo
+      let early = mean(lost * (later gt 1n) * (later lt tedge - 10p)) * (n - 1)
+      let onedge = mean(lost * (later gt 1n) * (later lt tedge + 400p)) * (n - 1)
+      let count = count + (abs(early - 1) gt 0.5) + (abs(onedge - 2) gt 0.5)
+    end
+    if slips gt 1.5
+      meas tran upcleared find v(slip_up) at=199.6n
+      meas tran dncleared find v(slip_dn) at=199.6n
+      meas tran twocleared find v(slip2) at=199.6n
+      let count = count + (upcleared gt vh) + (dncleared gt vh) + (twocleared gt vh)
+      alter @vsclr[pulse] = [ 0 $&vddc 1 50p 50p 1n 2 ]
+    end
+    echo "slow_slip $error $step seen $&seen other $&otherseen flag $&flagend two $&twoend errors $&count"
+    let count = count + $slow_slip_errors
+    set slow_slip_errors = "$&count"
+    if abs($error) gt 1
+      break
+    end
+  end
+end
+echo "slow_slip_errors = $slow_slip_errors"
+echo "slip_flag_ps = $slip_flag_ps"
 .endc
 
 .end

@@ -6,25 +6,36 @@ xrefb1p refn REF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xrefb1n refn REF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdivb1p divn DIV VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xdivb1n divn DIV VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* fanout about 3 into the half, the slip stage and the wire
+* fanout about 3 into the half, the slip stages and the wire
 xrefb2p refck refn VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 xrefb2n refck refn VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xdivb2p divck divn VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 xdivb2n divck divn VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xrstip rstinv RST VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xrstip rstinv RST VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the three 2 um flag clears
 xrstin rstinv RST VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xsclrp sclrinv SCLR VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ same load as rstinv, SCLR pulses are short
+xsclrn sclrinv SCLR VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * PRECHARGED HALF, REF
 * refpre is discharged while REF is high and the reset is off, and upq rises on the falling
 * REF edge. The clocked PMOS sits next to upq so the stack node is charged before the edge.
 xrefpu refpre rstb VDD VDD sg13_lv_pmos w=2.5u l=0.13u $ sets the refpre rise inside the reset loop
 xrefhold refpre rstinv VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static hold only
-xrefpd1 refpre refck refs VSS sg13_lv_nmos w=1.6u l=0.13u $ re-arms 64 ps after REF rises (tt)
+xrefpd1 refpre refck refs VSS sg13_lv_nmos w=1.6u l=0.13u $ re-arms early in the high half of REF
 xrefpd2 refs rstb refs2 VSS sg13_lv_nmos w=1.2u l=0.13u $ smaller, it loads rstb
 xrefpd3 refs2 rstinv VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 xrefev1 refm refpre VDD VDD sg13_lv_pmos w=4u ng=2 l=0.13u $ wide series pair, upq must reach the rail
 xrefev2 upq refck refm VDD sg13_lv_pmos w=4u ng=2 l=0.13u
-xrefev3 upq refpre VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ ends the pulse 40 ps after refpre
+xrefev3 upq refpre VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+* A REF edge that lands while refpre is still discharging leaves refpre and upq at a ratioed
+* level, and UP then crept up as late as 1.3 ns after the edge. The keeper closes the loop
+* from upq back to refpre so the half settles to one state or the other. Its PMOS
+* works only while REF is low and its NMOS only outside the reset, so it fights neither the
+* re-arm nor the reset pulse.
+xrefkp1 refkm refck VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ a quarter of pd1, re-arm still wins
+xrefkp2 refpre upq refkm VDD sg13_lv_pmos w=0.6u l=0.13u
+xrefkn1 refpre upq refkn VSS sg13_lv_nmos w=0.6u l=0.13u $ a quarter of refpu, reset still wins
+xrefkn2 refkn rstb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * PRECHARGED HALF, DIV
 xdivpu divpre rstb VDD VDD sg13_lv_pmos w=2.5u l=0.13u
@@ -35,178 +46,140 @@ xdivpd3 divs2 rstinv VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 xdivev1 divm divpre VDD VDD sg13_lv_pmos w=4u ng=2 l=0.13u
 xdivev2 dnq divck divm VDD sg13_lv_pmos w=4u ng=2 l=0.13u
 xdivev3 dnq divpre VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+xdivkp1 divkm divck VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xdivkp2 divpre dnq divkm VDD sg13_lv_pmos w=0.6u l=0.13u
+xdivkn1 divpre dnq divkn VSS sg13_lv_nmos w=0.6u l=0.13u
+xdivkn2 divkn rstb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * RESET
-* The NAND pull-down sets the reset pulse (133 ps at tt, 186 at ss_lv_hot, 101 at ff_hv_cold).
-* A shorter pulse leaves the later output short of the rail and raises the gain near zero.
+* The pull-down is split into two stacks of opposite order. One stack put the later input at
+* a different place each way and gave 3.7 ps of static offset at ss_lv_hot.
 xrstp1 rstb upq VDD VDD sg13_lv_pmos w=1u l=0.13u
 xrstp2 rstb dnq VDD VDD sg13_lv_pmos w=1u l=0.13u
-xrstn1 rstb upq rstn1 VSS sg13_lv_nmos w=2.2u l=0.13u
-xrstn2 rstn1 dnq VSS VSS sg13_lv_nmos w=2.2u l=0.13u
+xrstn1 rstb upq rstn1 VSS sg13_lv_nmos w=1.6u l=0.13u $ sets the reset pulse, 145 ps at tt
+xrstn2 rstn1 dnq VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+xrstn3 rstb dnq rstn2 VSS sg13_lv_nmos w=1.6u l=0.13u
+xrstn4 rstn2 upq VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 
 * UP OUTPUTS
-* Tapered from upq to the 12 fF loads in three stages (tables: inverter FO4 75 ps at tt,
-* 95 ps at ss_lv_hot). UP passes a transmission gate and UPB an inverter from the same node,
-* sized so the four output edges lie within 2.2 ps at every corner.
-xup1p upa upq VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-xup1n upa upq VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ low threshold, follows the slow upq rise
-xup2p upint upa VDD VDD sg13_lv_pmos w=6u ng=2 l=0.13u
-xup2n upint upa VSS VSS sg13_lv_nmos w=3u ng=2 l=0.13u
-xup3p UPB upint VDD VDD sg13_lv_pmos w=7u ng=2 l=0.13u
-xup3n UPB upint VSS VSS sg13_lv_nmos w=3.5u ng=2 l=0.13u
-xuptp UP VSS upint VDD sg13_lv_pmos w=1.6u l=0.13u
-xuptn UP VDD upint VSS sg13_lv_nmos w=1.6u l=0.13u
+* UP is inverted from upa and UPB passes a transmission gate from the same node, sized so the
+* four output edges lie within 2 ps at every corner with 12 fF on each.
+xup1p upa upq VDD VDD sg13_lv_pmos w=4u ng=2 l=0.13u $ about 20 fF of load
+xup1n upa upq VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ a fast fall keeps the later output's pulse whole
+xup2p UP upa VDD VDD sg13_lv_pmos w=3.6u ng=2 l=0.13u $ 12 fF pump gate and wire
+xup2n UP upa VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+xuptp UPB VSS upa VDD sg13_lv_pmos w=1.2u l=0.13u $ matches the inverter delay
+xuptn UPB VDD upa VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * DN OUTPUTS
-xdn1p dna dnq VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-xdn1n dna dnq VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-xdn2p dnint dna VDD VDD sg13_lv_pmos w=6u ng=2 l=0.13u
-xdn2n dnint dna VSS VSS sg13_lv_nmos w=3u ng=2 l=0.13u
-xdn3p DNB dnint VDD VDD sg13_lv_pmos w=7u ng=2 l=0.13u
-xdn3n DNB dnint VSS VSS sg13_lv_nmos w=3.5u ng=2 l=0.13u
-xdntp DN VSS dnint VDD sg13_lv_pmos w=1.6u l=0.13u
-xdntn DN VDD dnint VSS sg13_lv_nmos w=1.6u l=0.13u
+xdn1p dna dnq VDD VDD sg13_lv_pmos w=4u ng=2 l=0.13u
+xdn1n dna dnq VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+xdn2p DN dna VDD VDD sg13_lv_pmos w=3.6u ng=2 l=0.13u
+xdn2n DN dna VSS VSS sg13_lv_nmos w=1.8u l=0.13u
+xdntp DNB VSS dna VDD sg13_lv_pmos w=1.2u l=0.13u
+xdntn DNB VDD dna VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* WIDE DELAY, UP
-* updel rises only when UP has stayed high about 360 ps (tt). Most of that is the rppd and
-* MIM time constant (7.8 kohm, 25 fF), and the reset pulse subtracts from it, so the WIDE
-* threshold moves less over the corners than either delay.
-xupd0p upr upint VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ own driver, an rppd on a chain node made the pulse ends uneven
-xupd0n upr upint VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xupdr upr uprc VSS rppd w=0.5u l=15u b=0 $ threshold 150 to 160 ps at tt
-xupdc uprc VSS cap_cmim w=4u l=4u
-xupd1p upd1 uprc VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ small, slow input ramp
-xupd1n upd1 uprc VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-xupd2p upd2 upd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xupd2n upd2 upd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xupd3p updel upd2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xupd3n updel upd2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* WIDE DELAY, DN
-xdnd0p dnr dnint VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xdnd0n dnr dnint VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xdndr dnr dnrc VSS rppd w=0.5u l=15u b=0
-xdndc dnrc VSS cap_cmim w=4u l=4u
-xdnd1p dnd1 dnrc VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-xdnd1n dnd1 dnrc VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-xdnd2p dnd2 dnd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xdnd2n dnd2 dnd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdnd3p dndel dnd2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xdnd3n dndel dnd2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* WIDE LATCH
-* ratioed set, the set devices overpower the long weak pull-up on wideb
-xwsup wideb updel VSS VSS sg13_lv_nmos w=1u l=0.13u
-xwsdn wideb dndel VSS VSS sg13_lv_nmos w=1u l=0.13u
-xwl2p wideb widq VDD VDD sg13_lv_pmos w=0.3u l=0.26u
-xwl2n wideb widq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xwl1p1 wl1m CLR VDD VDD sg13_lv_pmos w=1u l=0.13u $ fast widq rise, it latches the set
-xwl1p2 widq wideb wl1m VDD sg13_lv_pmos w=1u l=0.13u
-xwl1n1 widq CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xwl1n2 widq wideb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xwop WIDE wideb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xwon WIDE wideb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* WIDE
+* widerc rises while UP or DN is high, so the delay runs from the leading output's own edge and
+* the reset pulse adds to the width. The NAND is 1.2 um so its own resistance stays well under
+* the rppd's (7.3 kohm into 24 fF).
+xwnp1 widerc upa VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xwnp2 widerc dna VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xwnn1 widerc upa wn1 VSS sg13_lv_nmos w=1.2u l=0.13u
+xwnn2 wn1 dna VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xwr widerc widercv VSS rppd w=0.5u l=14u b=0 $ WIDE 335 ps after a long UP rises (tt)
+xwc widercv VSS cap_cmim w=4u l=4u
+xwdp wideset widercv VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small, slow input ramp
+xwdn wideset widercv VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* ratioed latch, the set PMOS and CLR overpower the long keeper devices
+xwset WIDE wideset VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xwclr WIDE CLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xwap wideb WIDE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xwan wideb WIDE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xwkp WIDE wideb VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xwkn WIDE wideb VSS VSS sg13_lv_nmos w=0.2u l=1u
 
 * SLIP DETECT, REF
-* rslpre is discharged while REF is high and the half cannot fire (UP still high, or refpre
-* not yet re-armed after the reset), and refslip then rises on the REF falling edge. It uses
-* upint, which rises 127 ps after refck, so the edge that does fire never reaches it.
-xrslp1 rslm refpre VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ minimum sizes, the stage has half a period
-xrslp2 rslpre upint rslm VDD sg13_lv_pmos w=0.6u l=0.13u
-xrslp3 rslpre rstinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xrsln1 rslpre refck rsln1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xrsln2 rsln1 rstinv rsln2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xrsln3 rsln2 refpre VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xrsln4 rsln2 upint VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xrslev1 rslm2 rslpre VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xrslev2 refslip refck rslm2 VDD sg13_lv_pmos w=0.6u l=0.13u
-xrslev3 refslip rslpre VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* A REF edge slips when it gives no fresh UP pulse. upbusy holds whether UP was high when REF
+* fell, and upwait stays high until UP itself rises in the same low half of REF. The flag is
+* set from that outcome: busy at the edge, or no pulse while refpre is high. A normal edge never
+* turns the stack on, because refpre and upbusy are both low when REF falls. upwait follows UP
+* and not upq, because upq can rise half way on a near miss that the outputs never pass on.
+* minimum sizes, the stages have half a period
+xupbp1 upbm refn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xupbp2 upbusy upa upbm VDD sg13_lv_pmos w=0.6u l=0.13u
+xupbn1 upbusy refck upbn VSS sg13_lv_nmos w=0.3u l=0.13u
+xupbn2 upbn upa VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xupwp upwait refn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xupwn1 upwait refn upwn VSS sg13_lv_nmos w=0.6u l=0.13u
+xupwn2 upwn UP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* set stacks, three in series against the long keeper of the flag
+xups1 slipupb refn upset1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xups2 upset1 upwait upset2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xups3 upset2 refpre VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xups4 upset1 upbusy VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xupt1 slip2b refn uptwo1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xupt2 uptwo1 upwait uptwo2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xupt3 uptwo2 refpre uptwo3 VSS sg13_lv_nmos w=0.6u l=0.13u
+xupt4 uptwo1 upbusy uptwo3 VSS sg13_lv_nmos w=0.8u l=0.13u
+xupt5 uptwo3 uparm VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xupt6 uptwo3 SLIP_DN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+* SLIP_UP as it was before this edge. A single PMOS pass device let the clock edge couple
+* uparm up to 0.7 V, so a full transmission gate is used.
+xupan SLIP_UP refck uparm VSS sg13_lv_nmos w=0.3u l=0.13u
+xupap SLIP_UP refn uparm VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * SLIP DETECT, DIV
-xdslp1 dslm divpre VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xdslp2 dslpre dnint dslm VDD sg13_lv_pmos w=0.6u l=0.13u
-xdslp3 dslpre rstinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xdsln1 dslpre divck dsln1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xdsln2 dsln1 rstinv dsln2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xdsln3 dsln2 divpre VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdsln4 dsln2 dnint VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdslev1 dslm2 dslpre VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xdslev2 divslip divck dslm2 VDD sg13_lv_pmos w=0.6u l=0.13u
-xdslev3 divslip dslpre VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdnbp1 dnbm divn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xdnbp2 dnbusy dna dnbm VDD sg13_lv_pmos w=0.6u l=0.13u
+xdnbn1 dnbusy divck dnbn VSS sg13_lv_nmos w=0.3u l=0.13u
+xdnbn2 dnbn dna VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdnwp dnwait divn VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xdnwn1 dnwait divn dnwn VSS sg13_lv_nmos w=0.6u l=0.13u
+xdnwn2 dnwn DN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xdns1 slipdnb divn dnset1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xdns2 dnset1 dnwait dnset2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xdns3 dnset2 divpre VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xdns4 dnset1 dnbusy VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xdnt1 slip2b divn dntwo1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xdnt2 dntwo1 dnwait dntwo2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xdnt3 dntwo2 divpre dntwo3 VSS sg13_lv_nmos w=0.6u l=0.13u
+xdnt4 dntwo1 dnbusy dntwo3 VSS sg13_lv_nmos w=0.8u l=0.13u
+xdnt5 dntwo3 dnarm VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xdnt6 dntwo3 SLIP_UP VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xdnan SLIP_DN divck dnarm VSS sg13_lv_nmos w=0.3u l=0.13u
+xdnap SLIP_DN divn dnarm VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* SLIP_UP LATCH
-* minimum NOR latches, the slip pulses last until the next re-arm
-xsuap1 suam refslip VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsuap2 sub suq suam VDD sg13_lv_pmos w=0.6u l=0.13u
-xsuan1 sub refslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsuan2 sub suq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsubp1 subm1 SCLR VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-xsubp2 subm2 RST subm1 VDD sg13_lv_pmos w=0.9u l=0.13u
-xsubp3 suq sub subm2 VDD sg13_lv_pmos w=0.9u l=0.13u
-xsubn1 suq SCLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsubn2 suq RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsubn3 suq sub VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsuop SLIP_UP sub VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsuon SLIP_UP sub VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* SLIP_UP FLAG
+* The MIM slows the set by a few hundred ps, so a half that settles late after a near miss
+* cannot set the flag on an edge that still fires. The clears act on the slow node itself.
+xsuc slipupb VSS cap_cmim w=2u l=2u
+xsukp slipupb SLIP_UP VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ weak both ways, the stacks and clears win
+xsukn slipupb SLIP_UP VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xsuop SLIP_UP slipupb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 5 fF of logic input
+xsuon SLIP_UP slipupb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsuclr slipupb sclrinv VDD VDD sg13_lv_pmos w=2u l=0.13u $ clears within a 0.2 ns SCLR at ss_lv_hot
+xsurst slipupb rstinv VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* SLIP_DN LATCH
-xsdap1 sdam divslip VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsdap2 sdb sdq sdam VDD sg13_lv_pmos w=0.6u l=0.13u
-xsdan1 sdb divslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsdan2 sdb sdq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsdbp1 sdbm1 SCLR VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-xsdbp2 sdbm2 RST sdbm1 VDD sg13_lv_pmos w=0.9u l=0.13u
-xsdbp3 sdq sdb sdbm2 VDD sg13_lv_pmos w=0.9u l=0.13u
-xsdbn1 sdq SCLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsdbn2 sdq RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsdbn3 sdq sdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsdop SLIP_DN sdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsdon SLIP_DN sdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* SLIP_DN FLAG
+xsdc slipdnb VSS cap_cmim w=2u l=2u
+xsdkp slipdnb SLIP_DN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xsdkn slipdnb SLIP_DN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xsdop SLIP_DN slipdnb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xsdon SLIP_DN slipdnb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsdclr slipdnb sclrinv VDD VDD sg13_lv_pmos w=2u l=0.13u
+xsdrst slipdnb rstinv VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * SECOND SLIP
-* armq is set only once the first slip pulse has ended, so one pulse never counts twice.
-xqtp1 qtm refslip VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xqtp2 quiet divslip qtm VDD sg13_lv_pmos w=0.6u l=0.13u
-xqtn1 quiet refslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xqtn2 quiet divslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xfsp1 fsm suq VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xfsp2 noslip sdq fsm VDD sg13_lv_pmos w=0.6u l=0.13u
-xfsn1 noslip suq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xfsn2 noslip sdq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-xasp1 asm1 noslip VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-xasp2 asm2 refslip asm1 VDD sg13_lv_pmos w=0.9u l=0.13u
-xasp3 armset divslip asm2 VDD sg13_lv_pmos w=0.9u l=0.13u
-xasn1 armset noslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xasn2 armset refslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xasn3 armset divslip VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xaap1 aam armset VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xaap2 armb armq aam VDD sg13_lv_pmos w=0.6u l=0.13u
-xaan1 armb armset VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xaan2 armb armq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xabp1 abm1 SCLR VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-xabp2 abm2 RST abm1 VDD sg13_lv_pmos w=0.9u l=0.13u
-xabp3 armq armb abm2 VDD sg13_lv_pmos w=0.9u l=0.13u
-xabn1 armq SCLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xabn2 armq RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xabn3 armq armb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-xtsp1 tsm armb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xtsp2 twoset quiet tsm VDD sg13_lv_pmos w=0.6u l=0.13u
-xtsn1 twoset armb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtsn2 twoset quiet VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtap1 tam twoset VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xtap2 twob twoq tam VDD sg13_lv_pmos w=0.6u l=0.13u
-xtan1 twob twoset VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtan2 twob twoq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtbp1 tbm1 SCLR VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-xtbp2 tbm2 RST tbm1 VDD sg13_lv_pmos w=0.9u l=0.13u
-xtbp3 twoq twob tbm2 VDD sg13_lv_pmos w=0.9u l=0.13u
-xtbn1 twoq SCLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtbn2 twoq RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtbn3 twoq twob VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtop SLIP2 twob VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xton SLIP2 twob VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Set by a slip on either side while a flag was already up. Each side reads its own flag
+* through the sampled copy, so the slip that sets SLIP_UP never counts twice.
+xs2c slip2b VSS cap_cmim w=2u l=2u
+xs2kp slip2b SLIP2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xs2kn slip2b SLIP2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xs2op SLIP2 slip2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xs2on SLIP2 slip2b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xs2clr slip2b sclrinv VDD VDD sg13_lv_pmos w=2u l=0.13u
+xs2rst slip2b rstinv VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOADS
 cwrefck refck VSS 2f
