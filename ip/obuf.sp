@@ -19,10 +19,12 @@ xrip OUTN outg_p VSS rppd w=1u l=7.51u b=0 $ 2 kohm, servo settles in about 0.8 
 xrin OUTP outg_n VSS rppd w=1u l=7.51u b=0
 
 * OUTPUT STAGE
-xtail tail IBIAS VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 $ 15 units, 1.5 mA
-xinp OUTN outg_p tail VSS sg13_lv_nmos w=30u l=0.26u ng=15 $ L 0.26u halves the offset that L 0.13u gets from its length spread
+xtail tail IBIAS VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 $ 30 units, 3 mA
+xinp OUTN outg_p tail VSS sg13_lv_nmos w=30u l=0.26u ng=15 $ 50 uA/um balanced, L 0.26u halves the offset from the length spread
 xinn OUTP outg_n tail VSS sg13_lv_nmos w=30u l=0.26u ng=15
-xrp1 VDD OUTP VSS rppd w=2u l=8.01u b=0 $ four 1.07 kohm in parallel, 267 ohm, 0.4 V at 1.5 mA, 0.2 % matching
+* Eight units a side halve the load at the same I R. The output time constant into the pad load
+* halves with it, and so does the I/Q skew that a mismatch of that time constant gives.
+xrp1 VDD OUTP VSS rppd w=2u l=8.01u b=0 $ eight 1.07 kohm in parallel, 134 ohm, 0.4 V at 3 mA
 xrp2 VDD OUTP VSS rppd w=2u l=8.01u b=0
 xrp3 VDD OUTP VSS rppd w=2u l=8.01u b=0
 xrp4 VDD OUTP VSS rppd w=2u l=8.01u b=0
@@ -30,5 +32,13 @@ xrn1 VDD OUTN VSS rppd w=2u l=8.01u b=0
 xrn2 VDD OUTN VSS rppd w=2u l=8.01u b=0
 xrn3 VDD OUTN VSS rppd w=2u l=8.01u b=0
 xrn4 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrp5 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrp6 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrp7 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrp8 VDD OUTP VSS rppd w=2u l=8.01u b=0
+xrn5 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrn6 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrn7 VDD OUTN VSS rppd w=2u l=8.01u b=0
+xrn8 VDD OUTN VSS rppd w=2u l=8.01u b=0
 
 .ends obuf
