@@ -16,11 +16,11 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# TYPICAL LOOP AND ITS PLOTS
+# WHOLE TRANSISTOR SETTLING AT TYPICAL AND ITS PLOTS
 loop:
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(PYTHON) -m pll.plots --tuning build/signoff/larkpll.sim.osc/spec/osc/tt/osc_table.csv --out doc/plots
-	$(PYTHON) -m pll.loopbench --folder build/loop
+	$(PYTHON) -m pll.loopbench --whole --folder build/loop
 	$(PYTHON) -m pll.plots --loop build/loop --out doc/plots
 
 # BEHAVIOURAL STAND-INS SWAPPED FOR TRANSISTORS ONE GROUP AT A TIME

@@ -6,6 +6,7 @@ loop bench: whole larkpll loop from a preset band and control voltage with a pha
 .param t_release = 6n
 .param vstart = 0.575
 .param pump_on = 1
+.param t_pump = 1p
 .param b3 = 1 b2 = 0 b1 = 0 b0 = 0
 .param tstop = 20n
 .param tsave = 0
@@ -14,14 +15,17 @@ loop bench: whole larkpll loop from a preset band and control voltage with a pha
 vdd vdd 0 {vdd}
 
 * REFERENCE DRIVER
-vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} 50p 50p {tref / 2 - 50p} {tref})
+* REF starts high and first falls at ref_delay. With REF low at the operating point the logic clock
+* divider's dynamic nodes float, and the whole deck found no operating point at ss_lv_hot.
+vrefsrc refsrc 0 pulse({vdd} 0 {ref_delay} 50p 50p {tref / 2 - 50p} {tref})
 xrefp1 refb refsrc vdd vdd sg13_lv_pmos w=4u l=0.13u
 xrefn1 refb refsrc 0 0 sg13_lv_nmos w=2u l=0.13u
 xrefp2 ref refb vdd vdd sg13_lv_pmos w=8u l=0.13u
 xrefn2 ref refb 0 0 sg13_lv_nmos w=4u l=0.13u
 
 * CONTROLS
-* Band, enables and the divider reset are what the logic would hold during this run.
+* Band, enables and the divider reset are what the logic would hold during this run. The pump is
+* enabled at t_pump, so the detector can run for a few cycles before its first correction counts.
 ven en 0 {vdd}
 vb3 b3 0 {b3 * vdd}
 vb2 b2 0 {b2 * vdd}
@@ -30,7 +34,7 @@ vb0 b0 0 {b0 * vdd}
 vpreset preset 0 0
 vdivrst div_reset 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 50p} 0)
 vdivrstb div_resetb 0 pwl(0 0 {t_release} 0 {t_release + 50p} {vdd})
-vpumpen pump_en 0 {pump_on * vdd}
+vpumpen pump_en 0 pwl(0 0 {t_pump} 0 {t_pump + 50p} {pump_on * vdd})
 vcalen cal_en 0 0
 vpol pol 0 0
 vprech precharge 0 0

@@ -7,25 +7,156 @@ from the runs named in each entry.
 Loop and benches
 ----------------
 
-Whole-loop deck too slow (open)
-   The first whole transistor deck at typical (about 450 MOS) took 24.8 ms a time step in its timed
-   20 ns run. Each sg13_lv MOS costs about 12 us per Newton iteration (measured on a chain of 100
-   inverters), the deck takes about three iterations a step, and the 10 GHz tank holds the step at
-   2 ps. A budget of about 350 MOS is set for the whole chip, and ratios are made with fingers of one
-   device instead of repeated units. ``bias`` went from 58 to 34 MOS and ``follower`` from 13 to 9, and
-   the pump's switch drive from 24 to 8. The committed deck still has 549 MOS and took 33.5 ms a step
-   on a loaded machine, so the settling run at typical takes about an hour. ``pfd`` (156 MOS),
-   ``tspc4`` (35 each) and the calibration blocks are the next to cut.
+Two runs a corner
+   The whole transistor deck (about 550 MOS, 2 ps steps) cost 33 to 50 ms a step on this machine, so settling
+   from a 300 ps step took about an hour a corner. The loop bench now makes the two runs that the
+   specification allows when one run would take over 30 minutes.
 
-Loop not settled at ss_lv_hot (open)
-   In the CI run the loop at ss_lv_hot overshot the 300 ps step to -130 ps and was still -12.9 ps
-   off at the end of the 230 ns window, where tt and ff_hv_cold settled in 153.6 and 147.2 ns. The
-   cause is not analysed yet. The constant-gm pump reference is 13 % high at that corner, which raises
-   the loop gain above the design's.
+   * Run 1 fits ``model/osc.va`` to the transistor oscillator at the corner, starts in the band whose
+     lock voltage lies nearest VPRESET with REF leading DIV by 300 ps, and runs until settled or
+     1000 ns after the step. The bias, phase detector, main pump, its dump follower and the loop filter
+     are transistors. The calibration detector, the preset follower and the logic clock divider sit
+     idle through this run, so they are replaced by their input loads (5 fF on each detector output,
+     6 fF on REF). It gives ``settle_ns`` and ``spur_dbc``.
+   * Run 2 takes the whole transistor deck from run 1's VCTRL and zero node with the pump on, holds it
+     in lock for three reference cycles, then steps REF's phase by 100 ps and runs ten more cycles. It
+     gives ``count_errors``, ``sign_errors``, ``power_mw`` and the per-cycle phase error, which is
+     compared with ``pll.model.phase_step`` from the same loop state (``step_error_pct``).
 
-First DIV period long at ff_hv_cold (open)
+   Run 1 stops early once the zero node has moved less than 0.3 mV over 64 ns, checked every 64 ns from
+   192 ns on. A moving zero node means the pump still delivers net charge, and 0.3 mV over 20 cycles is
+   under 1 ps of mean phase error. The whole-transistor settling run at typical stays ``make loop``.
+
+   At ff_hv_cold, with the machine's load average near 10 on 8 cores, the fit took 5.3 minutes of wall
+   time and the settling run 6.0 (5.6 of ngspice analysis), so run 1 took 11.3 minutes against the aim
+   of 10. Run 2 took 5.1 minutes for its timed start and 16.1 for the ten cycles (50 ms a step), 21
+   minutes against 20. The model's comparison added 10 minutes, since ``pll.model`` measures its own
+   blocks again.
+
+Loop overshoot and slow tail at ss_lv_hot (open)
+   In the CI run at ss_lv_hot the loop overshot the 300 ps step to -132 ps (44 %, 24 % at typical),
+   its tail decayed with a time constant of about 90 ns (35 ns at typical), and VCTRL peaked at 0.865 V
+   in the first correction. We measured each part of the loop gain at the three corners with short
+   benches of our own: the oscillator alone for Kvco at the lock point, the pump with its dump follower
+   for UP and DN currents over VCTRL, and R and C from the kit's corner models. Margins are from
+   ``pll.loopdesign`` with C2 taken as the drawn capacitor plus 0.41 pF of varactor and pump.
+
+   ========== ==== ====== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+   Corner     Band Lock   Kvco  Icp   R     C1    C2    Icp R fc    PM    PM, lag
+                   V      GHz/V uA    kohm  pF    pF    V     MHz   deg   and delay
+   ========== ==== ====== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+   tt         8    0.582  1.23  541   3.40  18.6  1.25  1.84  10.4  62    56
+   ss_lv_hot  10   0.607  1.11  606   3.80  20.5  1.33  2.31  11.5  61    54
+   ff_hv_cold 5    0.580  1.09  531   3.03  16.8  1.17  1.61  8.6   60    58
+   ========== ==== ====== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+
+   Band, lock voltage and Kvco are run 1's fit at each corner. The last column adds the varactor gates'
+   fitted lag and a sampling delay of half a reference period.
+
+   The small-signal margin was never short, so the fault is large-signal.
+   The mean voltage that the proportional path adds over C1 during a phase error e is
+   Icp R e / Tref, so a 300 ps step lifts VCTRL by 0.17 V at typical and 0.22 V at ss_lv_hot, and the
+   C2 ripple adds about half as much again at each pulse. At ss_lv_hot, where Icp R is 25 % high,
+   VCTRL reached the flat top of the tuning curve, where the oscillator alone gave 58 % of the
+   lock-point Kvco 0.13 V above the lock point and 29 % 0.23 V above it, and the pump's UP current had
+   fallen 5 % at 0.85 V. The proportional path was clipped while C1 went on integrating, so the
+   loop overshot, and C1's excess charge then drained at the rate of the loop's zero, whose time
+   constant rppd and MIM at wcs raise from 63 to 78 ns.
+
+   Icp R was high because the pump reference came from the constant-gm core, whose current rises 12 %
+   at ss and 125 C, while rppd rises 12 % at wcs. Fix: ``ICP`` is taken from the bias block's V/R branch,
+   whose current goes as 1/R of the same rppd, so Icp R follows a resistor ratio.
+
+   ========== ===== ===== ===== ===== ==========
+   Corner     Icp   Icp R fc    PM    PM, lag
+              uA    V     MHz   deg   and delay
+   ========== ===== ===== ===== ===== ==========
+   tt         523   1.78  10.1  62    57
+   ss_lv_hot  479   1.82  9.3   62    56
+   ff_hv_cold 583   1.77  9.3   60    58
+   ========== ===== ===== ===== ===== ==========
+
+   Run 1 of the loop bench with the new reference, from a 300 ps step:
+
+   ========== ======== ========= ========= =========
+   Corner     Settled  Overshoot VCTRL max Final
+              ns       %         V         ps
+   ========== ======== ========= ========= =========
+   tt         121.6    23        0.737     -18.6
+   ss_lv_hot  185.6    22        0.736     -8.0
+   ff_hv_cold 156.8    17        0.722     -6.1
+   ========== ======== ========= ========= =========
+
+   ``pfd`` and ``cp`` were being reworked while these ran, and tt ran on a later ``pfd`` than the
+   other two, which moved its final error.
+
+   The model does not reproduce the whole 44 %. An earlier run 1 at ss_lv_hot with the constant-gm
+   reference, over a 60 ns window, reached 0.80 V and overshot 19 %, and moving the reference lowered
+   the peak to 0.76 V with the overshoot unchanged. The rest of the transistor overshoot and the 90 ns
+   tail came from something that the model leaves out, which is not found yet. The whole transistor
+   settling at ss_lv_hot with the new reference (about an hour and a half) has not been run.
+
+Model and transistors disagree on the phase step (open)
+   Run 2's per-cycle response lagged the model's from the same start: 45 % of the step at ff_hv_cold,
+   39 % at ss_lv_hot and 28 % at tt, against 20 %. At ff_hv_cold the transistors took 2.0 and 2.8 ps
+   off the error in the first two cycles where the model took 11.6 and 16.1. Two causes showed in run
+   2's records, and neither is in the model.
+
+   * The pump, enabled half a period before the step, delivered about a tenth of its charge in the
+     first cycle (the zero node moved 0.3 mV against 3.2 mV) and full charge only after about five.
+   * While the pump is off, about 4 uA is drawn from VCTRL, which sat 5 to 10 mV below the zero node
+     at the step, so the oscillator started about 0.1 % slow.
+
+   A trial run outside the bench at ff_hv_cold kept the pump on from the start, gave REF two cycles at
+   DIV's running phase and then stepped REF's phase by 100 ps. Its response from the step was 97,
+   86, 70, 52, 33 and 14 ps (taking off the 22 ps that the two quiet cycles showed), against the
+   model's 100, 88, 72, 55, 40 and 26 ps. The bench still enables the pump at the step, so this is
+   not yet its figure.
+
+First DIV period after release
    In the CI run at ff_hv_cold the first DIV period after the divider's release held 33 oscillator
-   cycles, and every later one 32. Not analysed yet.
+   cycles and every later one 32. The divider does not miscount. The halvers are reset with both
+   outputs at VDD, a state that the running chain never passes through, so their first edges after
+   release come at a different time from the running phase. In run 2's timed run at ff_hv_cold the
+   first halver's first edge came 0.26 tank cycles late and the second halver's 0.37 cycles early, and
+   the first DIV fall landed 0.15 cycles off the running chain's phase (a first period of 31.85
+   cycles). Counted as tank rises between DIV falls, such a period reads 31, 32 or 33 according to
+   where the first fall lies against a tank crossing, and in run 2 at ss_lv_hot it read 31.
+
+   Fix in the bench: the count starts at the second DIV fall, the first one of the running chain, and
+   REF is lined up with the running chain from there on. Run 2 prints the first period's count beside
+   the figures (``first_period_cycles``), and the offset of the first DIV fall from the running phase
+   (``run2_first_pair_offset_ps``), which the pump corrects in the first cycle.
+
+Model DIV edges stepped over
+   DIV is a function of the model's phase, not a state of its own, so with the transistor blocks quiet
+   the solver took 50 ps steps across DIV edges, and the detector saw a slow ramp. The per-cycle error
+   moved up to 11 ps against a 5 ps reference run. Fix: the model bounds the step to half the time left
+   to the nearer DIV edge, and to 5 ps inside an edge. With that, run 1 at 100 ps maximum step agrees
+   with a 5 ps run within 1.5 ps over the first 20 cycles (ss_lv_hot).
+
+Model phase as a rotating pair ran slow
+   The first model held the divided phase as a rotating pair (x, y) to keep its states bounded. The
+   trapezoidal rule shortens a rotation by about (w h)^2 / 12, so at 200 ps steps DIV ran 0.7 % slow.
+   Fix: the phase is a plain ``ddt`` state counting DIV cycles, which the trapezoidal rule integrates
+   exactly for a constant frequency, and the step bound above keeps the edges sharp.
+
+Oscillator fit missed the loop's loads
+   The first fit deck drove VCTRL from a stiff source and left the I/Q divider's outputs open. At
+   typical the whole deck then ran 0.53 % below the fitted frequency at the same VCTRL, so run 2 drifted
+   16 ps a cycle from run 1's lock point. The two ``buf1`` inputs account for 0.2 %, and the varactors'
+   RF current into the filter's impedance for 0.33 %. Fix: the fit deck includes both ``buf1`` with
+   estimated loads and feeds VCTRL through the filter's zero resistor onto its drawn shunt capacitor.
+   Fitted and whole-deck frequencies now agree within 0.01 % (9.9428 against 9.9436 GHz, band 8,
+   0.533 V, tt). The control step for the varactor gates keeps a stiff source, because only its shape
+   is fitted.
+
+Whole deck failed its operating point at ss_lv_hot
+   Once ``xlogclk`` had its reset tied to VDD, the whole deck's operating point failed at ss_lv_hot
+   (source stepping and the transient start both stopped at the bias block's ``xq1``). The logic clock
+   divider is dynamic TSPC logic, and with REF low at time zero its internal clock is low and q1 and q2
+   have no driver. Node sets from an operating point of the bias alone did not cure it. Fix: the bench's
+   REF starts high, which drives every TSPC node, and the node sets stay as a help.
 
 Stand-in flip-flops divided by 42
    The behavioural stand-ins of the dividers toggled once every 2.2 ns at a 10 GHz clock. XSPICE's
@@ -129,7 +260,9 @@ WIDE missed narrow overlaps at ss
 
 Output chain slower than the reset pulse
    The later output topped out near 1.0 V, so pulse ends depended on which input came first. Fix:
-   wider evaluate PMOS, tapered three-stage outputs and a 133 ps reset pulse.
+   wider evaluate PMOS and a reset pulse near 140 ps. In the present detector the first output
+   inverter is 4 um over 2.4 um, so the later output's pulse stays whole and the first pulse after a
+   reset release reads within 20 ps of the phase at ss_lv_hot.
 
 Node name shorted to a port
    An internal node named upb was the port UPB. Fix: renamed to upint and dnint.
@@ -137,6 +270,67 @@ Node name shorted to a port
 Slow reset release
    RST as a series PMOS in the reset gate delayed the release. Fix: a NAND2 for the reset, with RST
    applied at the precharge nodes.
+
+SLIP2 set by a single slow slip
+   At 0.5 % error (pfd bench, slow slips) the 156-device detector set SLIP2 on a single slip at tt in
+   two of the eight runs, one slow and one fast. A REF edge that came while refpre was re-arming
+   left refpre near 0.6 V and upq between the rails, and UP rose about 0.6 ns after the edge. The
+   slip stage had read refpre and UP before the edge and flagged that edge as well, and the next
+   edge slipped for real. The monitor would have counted two slips. Fix: the keeper and the flag
+   logic in the next two entries.
+
+Half left between states
+   Nothing fed upq back to refpre, so the ratioed level held for the whole low half of REF, and in
+   one trial design UP came up 1.35 ns after the edge. Fix: a keeper from upq back to refpre. Its
+   PMOS conducts only while REF is low and its NMOS only outside the reset, so it fights neither the
+   re-arm nor the reset pulse.
+
+Slip flag decided apart from the half
+   Reading refpre and UP before the edge gave a second decision that could disagree with the half's
+   own. Fix: the flag follows the outcome of the half. upbusy holds whether UP was high when REF
+   fell, upwait holds whether UP has risen since, and the set stack also needs refpre high, so a
+   normal edge never turns it on. A 6 fF MIM on the flag node keeps a half that settles late from
+   setting the flag on an edge that still fires. upwait is cleared by UP and not by upq, because at
+   ff_hv_cold upq rose half way on a near miss and cleared upwait with no pulse at the outputs.
+
+SLIP2 arm off the rail
+   A single PMOS passing SLIP_UP to uparm let the clock edge couple uparm up to 0.7 V, and SLIP2 did
+   not set on the second slip. Fix: a transmission gate.
+
+Reset gate order
+   With one series stack in the reset NAND the later input sat at a different place in the stack
+   each way. That gave 3.7 ps of static offset and a 28 ps error on the first pulse after the release
+   at ss_lv_hot. Fix: two stacks in opposite order.
+
+Narrow WIDE window over the corners
+   The time from UP to WIDE moves almost two to one between ss_lv_hot and ff_hv_cold, with the rppd
+   and MIM corners and the gates all slow at one end. DIV 100 ps off must leave WIDE clear at
+   ff_hv_cold and 250 ps must set it at ss_lv_hot, and a 0.6 um NAND in front of the RC pushed the
+   spread past that. Fix: a 1.2 um NAND and a 14 um rppd, which give 454, 335 and 246 ps at
+   ss_lv_hot, tt and ff_hv_cold.
+
+Short SCLR did not clear at ss_lv_hot
+   A 0.2 ns SCLR raised the flag's slow node only to 0.75 V against its keeper, and the flag set
+   again. Fix: 2 um clear PMOS on the slow node itself and long devices on both sides of the keeper.
+
+Detector cut from 156 to 122 devices
+   The keeper, the new slip logic and the split reset gate are all in the count. Every error count
+   of the pfd bench (WIDE, reset, lost edges, two slips, slow slips) is 0 at the three corners, and
+   a 0.2 ns SCLR clears every flag. The other figures, schematic, from ``signoff sim`` at each
+   corner:
+
+   ========== ===== ===== ====== ========= ========= =====
+   Corner     Reset Skew  Offset UP to     Lost edge IDD
+                                 WIDE      to flag
+              ps    ps    ps     ps        ps        uA
+   ========== ===== ===== ====== ========= ========= =====
+   tt         145   0.7   0.3    335       681       121
+   ss_lv_hot  202   1.8   0.4    454       1103      113
+   ff_hv_cold 107   1.6   0.3    246       467       130
+   ========== ===== ===== ====== ========= ========= =====
+
+   The flag delay is the worst over the slow-slip runs, from the REF or DIV pin to the flag. The
+   156-device detector gave reset pulses of 133, 186 and 101 ps and 131, 122 and 142 uA.
 
 Divider and CML-to-CMOS
 -----------------------
@@ -153,6 +347,122 @@ Late release at ss_lv_hot (open)
    The halver's reset pulls both outputs to VDD, so after release ``c2c`` sees a weak first
    half-wave, and one release in seven at ss_lv_hot came a whole c2c period late. The fix belongs in
    ``half``, keeping the master clamp and dropping the slave-tail dump, and is not built yet.
+
+I/Q spread left to chance
+   Over the ten seeds of the iq bench the mean I-to-Q lag of each seed had a sigma of 1.01 degrees
+   at tt, so the worst seed passing the 2.5 degree limit said little. We moved every device of the
+   chain by its own mismatch sigma, one at a time at tt, and summed the squares. That gave about
+   0.9 degrees, made of:
+
+   - the iqdiv clock pairs, 0.37 degrees;
+   - the 300 and 250 ohm iqdiv loads, 0.31 degrees;
+   - the obuf output pairs, 0.45 degrees over both sides;
+   - the buf1 pairs, loads and current references, 0.39 degrees over both sides.
+
+   The kit draws its 2 nm length spread once for each instance, whatever the finger count, so at
+   L 0.13u it gives as much offset as the area term, and more fingers do not average it out. Note
+   also that a wider pair loads the stage before it, which slows every edge, so a larger gate does
+   not always give a smaller timing error.
+
+   At ss_lv_hot every stage of the chain is a linear amplifier with a gain near one at 5 GHz
+   (0.16 to 0.19 V differential peak from the iqdiv taps to the obuf gates, 0.13 to 0.15 V at the
+   outputs). There the offset of the obuf output pair left after its servo sets almost the whole
+   spread, 2.8 degrees for 10 mV against 1.3 degrees at tt.
+
+   Fix as built:
+
+   - every load of iqdiv, buf1 and obuf is rppd of 2 or 3 um width at the same value, which
+     matches to 0.45 to 0.55 % instead of 1.1 to 1.7 % (200 draws of the kit's model);
+   - the iqdiv clock coupling grows from 218 to 436 fF, so 0.85 of the tank swing reaches the clock
+     gates. Each tank node sees 69.5 fF instead of 60.1 fF at 10 GHz, about 0.55 % lower in
+     frequency.
+
+   Tried and dropped, each with ten seeds or a nominal run at the corner named:
+
+   - obuf output pairs of 60u, the obuf preamplifier at L 0.18u and the buf1 pairs at L 0.26u: the
+     output swing at ss_lv_hot fell from 142 to 91 mV;
+   - every iqdiv pair at L 0.18u with the same gate area: the divider no longer divided at
+     ss_lv_hot (19 mV output swing);
+   - buf1 and obuf preamplifier pairs at L 0.18u: sigma 0.93 degrees at ss_lv_hot, with 101 to
+     120 mV of swing;
+   - obuf output pairs of 16u: sigma 0.92 degrees at ss_lv_hot;
+   - the obuf output pair degenerated at DC only (600 ohm between two 0.7 mA tails, bypassed by
+     390 fF): its own share fell from 2.8 to 1.5 degrees for 10 mV at ss_lv_hot, but the mismatch of
+     the two tails through the resistor more than made up for it, and sigma rose to 1.01 degrees at
+     tt and 1.07 at ss_lv_hot.
+
+   Results (iq bench, ten seeds, schematic, with the Q dummies below):
+
+   ============  ===========  ===========  =================  ==============  =============
+   Corner        Mean (deg)   Sigma (deg)  Mean -+ 3 sigma    Worst error     Duty (%)
+   ============  ===========  ===========  =================  ==============  =============
+   tt            +0.17        0.70         -1.93, +2.27       1.21            49.63 to 50.46
+   ss_lv_hot     +0.03        0.83         -2.47, +2.53       1.54            49.49 to 50.67
+   ff_hv_cold    +0.20        0.56         -1.49, +1.89       1.10            49.65 to 50.42
+   ============  ===========  ===========  =================  ==============  =============
+
+   The row ``iq_error_3sigma`` holds the spread. With these sizes it missed by 0.03 degrees at
+   ss_lv_hot, which the next entry closes.
+
+I/Q spread closed in the obuf output stage
+   The obuf output stage now runs at twice the current (30 tail units, 3 mA nominal) into half the
+   load (eight 1.07 kohm rppd a side, 134 ohm), so the swing I R is unchanged and still follows the
+   replica bias. The output time constant into the 100 fF pad load halves, and with it the I/Q skew
+   that any mismatch of that time constant gives (loads, tail currents, drain capacitance). The
+   preamplifier, coupling, servo and bias block are as before.
+
+   Tried and dropped, ten seeds each at ss_lv_hot:
+
+   - preamplifier at 3 mA into 300 ohm (two 600 ohm units a side) with the 18u pair: sigma
+     0.65 degrees. The pair then runs at 83 uA/um, its tail node sits at 0.13 V and the tail is in
+     triode, so the obuf drew 3.0 mA instead of about 4.6 mA;
+   - that preamplifier with the output stage as built: sigma 1.14 degrees, 6.1 mA nominal;
+   - preamplifier at 2.2 mA into 400 ohm (three 1.2 kohm units a side) with a 27u pair, and the
+     output stage as built: sigma 0.65 degrees, 5.3 mA nominal, and 50 % more gate on buf1.
+
+   Results (iq bench, ten seeds, schematic). The swing is the differential peak over the ten seeds,
+   and the current is one obuf's supply current in a nominal run.
+
+   ============  ==========  ===========  ===============  =============  ============  ==========  =======
+   Corner        Mean (deg)  Sigma (deg)  Mean -+ 3 sigma  Worst error    Duty (%)      Swing (mV)  I (mA)
+   ============  ==========  ===========  ===============  =============  ============  ==========  =======
+   tt            +0.39       0.52         -1.16, +1.94     1.25           49.49, 50.45  222 to 253  4.27
+   ss_lv_hot     +0.39       0.50         -1.12, +1.91     1.41           49.46, 50.61  121 to 141  3.53
+   ff_hv_cold    +0.34       0.58         -1.40, +2.09     1.47           49.51, 50.42  287 to 322  4.99
+   ============  ==========  ===========  ===============  =============  ============  ==========  =======
+
+   - The nominal systematic error is -0.17 degrees at tt, 0.00 at ss_lv_hot and -0.05 at
+     ff_hv_cold. Each seed draws the same mismatch at every corner, which is why the mean of the
+     ten seeds is about +0.4 degrees at all three.
+   - Ten seeds give sigma only to about 25 %, so the built stage and the two 0.65 degree variants
+     are not far apart. We kept the one that costs least and leaves buf1's load as it was.
+   - The swing did not grow (136 mV nominal at ss_lv_hot against 400 mV in the architecture). The
+     output pair at 50 uA/um keeps about 0.75 of its former DC gain, which offsets the faster
+     pole. The swing follows the drive at the obuf gates, so more of it needs more gain in buf1.
+   - Each obuf draws 4.27 mA at tt instead of 2.86 mA. Both together add 2.8 mA, or 3.4 mW, to the
+     whole loop.
+   - In seed 1 at ss_lv_hot the second halver settled late after release (div4_ratio 1.95 for the
+     first measured period), which is the late release above. It does not enter the I/Q figures.
+
+Running Q dummy unloaded
+   The running dummy halver on Q had open outputs at the top level, while the iq bench loaded them
+   with 27 fF. With the outputs open the systematic I/Q error was -0.71 degrees at tt and -0.92 at
+   ss_lv_hot (nominal, final sizes), against -0.19 and -0.01 with a second dummy at full current.
+   Fix: a second dummy ``half`` on the first dummy's outputs, at the top level and in the iq bench.
+   The iq bench now repeats every instance from ``iqdiv`` to DIV with the nets of the top level, and
+   ``tests/test_iq_bench.py`` compares the two.
+
+   The bias block has no spare CML output, so xhalf2 and the second dummy share ICML_H3 and each
+   runs at half current. We also tried the two dummies on ICML_H2, which keeps the feedback divider
+   as it was, but the first dummy then stopped dividing at ss_lv_hot in most seeds, and a second
+   dummy with no tail current left -0.42 degrees at tt. With the shared ICML_H3 the divider bench
+   gives no count or release error at the three corners (nominal), and xhalf2 divided in every seed
+   of the iq bench at ss_lv_hot. The systematic error is then -0.17 degrees at tt and 0.00 at
+   ss_lv_hot (nominal). With six seeds at ss_lv_hot the divider bench gives no count error and two
+   late releases out of 42. The same six seed numbers without the second dummy, run by hand, gave
+   seven late releases, so the shared current does not add to the late release above. The half
+   current does slow the divider, from 466 to 481 ps at tt and from 614 to 640 ps at ss_lv_hot
+   (second halver input to DIV, nominal).
 
 I/Q divider, buffers and halvers
 --------------------------------
@@ -193,13 +503,145 @@ Dummy halver output open (open)
    the dummy's outputs with 22 fF each moved the systematic I/Q error from about -0.6 to -0.8 degrees
    to under 0.4 degrees. The top level does not load them yet.
 
-Calibration pump
-----------------
+Charge pump
+-----------
 
-Unequal polarities
+The pump bench (``benches/pump.sp``) holds three copies of the phase detector, main pump, dump
+follower and loop filter in lock at VCTRL 0.35, 0.575 and 0.80 V. Each copy closes through a
+behavioural oscillator and divider in the bench, whose DIV lag integrates the VCTRL error at
+1.2 GHz/V, and REF and DIV reach the detector through two-inverter drivers. The calibration pump
+stays on the detector outputs as their load, disabled as in lock. We take the static phase error as
+the DIV lag at the detector pins over the last two of 30 reference cycles, less their net charge
+over the UP current, which is the lag where the net charge per cycle is zero. The oscillator gain
+sets only how fast a copy settles, and that correction (``spe_res_ps``) stayed under 1 ps. Two
+static copies, one with UP held and one with DN held, give the DC currents at their own operating
+points and then slew at 15 mV/ns through the locked run (``icp_slew_pct``). Icp is 0.50 mA at tt
+because ICP arrives at about 48 uA, against the 50 uA that the ratio of 10.5 was set for.
+
+Figures from ``signoff sim signoff/larkpll.toml pump --corner X``, schematic, with ICP from the bias
+block's V/R branch and the trimmed detector (122 MOS):
+
+============================== =================== =================== ===================
+Figure                         tt                  ss_lv_hot           ff_hv_cold
+============================== =================== =================== ===================
+SPE at 0.35, 0.575, 0.80 V, ps 5.6, 5.4, 3.4       7.0, 7.0, 5.7       6.0, 5.7, 3.9
+UP at 0.35, 0.575, 0.80 V, uA  509, 507, 500       460, 458, 449       579, 578, 570
+DN at 0.35, 0.575, 0.80 V, uA  498, 503, 506       450, 459, 462       561, 566, 569
+Worst mismatch, %              2.1                 2.9                 3.1
+Icp under slew, %              4.4                 4.9                 4.2
+Source drain at 0.80 V, V      0.85 to 1.05        0.86 to 1.02        0.85 to 1.06
+Sink drain, lowest, V          0.053               0.043               0.062
+============================== =================== =================== ===================
+
+Open-loop pump bench
+   The first bench stepped DIV 12 ps either side of REF with no loop and interpolated the charge to
+   zero, and its calibration pumps integrated on their own CCAL beside the main pumps. It never showed
+   where a loop settles. Fix: the closed copies above, with the calibration pumps disabled and their
+   followers and CCAL removed. The bench has 874 MOS and takes 7 to 10 minutes a corner on one thread.
+
+Icp followed the VCTRL slew
+   A 225 mV step of the static copies' level in 1 ns left UP at 614 uA against 539 uA at DC 14 ns
+   later (tt), and a 15 mV/ns ramp at ss_lv_hot moved DN by up to 26 % and UP by up to 13 % (hand
+   ngspice runs of the two static copies, outside CI). The cascode gates sit on IREF, and the L 1u
+   cascodes, with 2.2 pF of gate each and near triode at low VCTRL, pulled IREF with every move of OUT and DUMP. IREF then took tens of ns to return. Fix: the
+   cascodes and their replicas are L 0.26u (0.2 pF of gate), and xrref is 7.0 kohm so that the mirror
+   drain stays near 0.2 V. The same ramp now moves Icp by under 5 % outside its DC range. The loop's
+   first correction slews VCTRL at a similar rate, so this also shaped the loop's large-signal
+   response.
+
+UP stronger than DN
+   With ICP from the bias block's V/R branch and the short cascodes, UP exceeded DN by 4.1 % at 0.35 V
+   at tt and ss_lv_hot. Fix: the source ratio went from 87/8 to 85/8 against 84/8 for the sink.
+
+Operating point failed
+   The pump bench's operating point failed at ss_lv_hot in some runs and not in others of the same
+   deck, after the kit's bipolar model reported a NaN in its temperature limiting and every stepping
+   method failed. Starting values for the dump followers' nodes held it at ss_lv_hot but broke tt
+   once the detector was trimmed, and holding VCTRL through the filter's PRESET switch in place of
+   ``.ic`` did not help. Fix: RST holds the three detectors through the operating point and falls
+   0.15 ns into the run. The operating point then converged at tt and ss_lv_hot with the trimmed
+   detector, with or without the starting values, so the bench keeps none.
+
+Operating point at the crossings (open)
+   The operating point fails at the slow, cold crossing (ss, 1.14 V, -40 C), also with the RST fix.
+   At the fast, hot crossing (ff, 1.14 V, 125 C) it failed before the RST fix, and the bench has not
+   been run there since, so it has no figure at either crossing.
+
+Static phase error rose with the trimmed detector
+   With the detector of 156 MOS the bench read 1.3, 4.8 and 2.8 ps at tt, ss_lv_hot and ff_hv_cold.
+   With the trimmed detector, whose outputs are one stage shorter and weaker, it read 14.0, 19.8 and
+   8.2 ps with DIV early at every voltage, so the source's switch turned off late against the sink's.
+   Fix: the pull-up on gpout went from 6u to 12u, which gives the figures in the table above.
+
+Source and sink drains swing in the pulses (open)
+   With the trimmed detector the source drain at VCTRL 0.80 V rises to 1.02 to 1.06 V and the sink
+   drain falls to 0.043 to 0.062 V for part of each pulse, against 0.88 V and 0.139 V with the old
+   detector. That points to each pair of output switches being off together for part of an edge.
+   At ss_lv_hot the source then has about 0.1 V across it for that time. The static phase error is
+   within its limit, but the switch drive still has to be matched to the new detector outputs.
+
+Device count
+   The reference and the PMOS reference tap now share one enable replica, so ``cp`` has 37 MOS. The
+   other devices each set a bias, match one, or give each detector output the same load.
+
+Calibration detector
+--------------------
+
+Unequal polarities (open)
    The first calibration pump moved CCAL by +16.9 mV a cycle with POL low and -14.4 mV with POL high
-   for the same pulses, in a bench with ideal pulses (typical). The PMOS source runs higher than the
-   NMOS sink. Not fixed yet; the reversal then leaves a start-phase term in the reading.
+   for the same pulses (typical, ideal pulses), and the calibration deck read 25.3 mV of start-phase
+   spread, 42 mV at zero error and 8 wrong decisions at tt. The pump now has ``cp``'s topology at
+   16 uA, with a cascoded sink, switches on the output side and both idle currents steered into DUMP.
+   The source ratio is set from the charge that each polarity moves for the same pulses. In the
+   calibration deck the spread is 9.4 mV at tt and 6.3 mV at ff_hv_cold, the zero-error reading
+   3.3 and 5.7 mV, and the polarity mismatch 3.0 and 4.4 %, so the 1 % target is not met. The deck
+   did not finish at ss_lv_hot. In scratch runs of the e = 0 cases the current
+   mismatch moved by 2 to 3 % from ss_lv_hot to ff_hv_cold, and differed by about 1 % between VC
+   above and below VPRE.
+
+PMOS fingers carried more current
+   Splitting the source into 0.66 um fingers for the monitor cut raised its current by about 25 %
+   against a reference of 5 um fingers, and the reading at e = 0 rose to 28 mV (scratch deck, tt).
+   Fix: the PMOS reference uses fingers of nearly the source's width, and the NMOS reference and the
+   sink share one 0.32 um finger.
+
+Charge lost per source pulse (open)
+   At e = 0 and zero start phase the reading is negative, because the source moves less charge per
+   pulse than its current and pulse width give. Before the last trim this term was about -5 mV at tt,
+   -2 mV at ss_lv_hot and -9 mV at ff_hv_cold (scratch runs). A weaker pull-up on the source's output
+   switch gate (0.4 um instead of 0.6 um) turns the switch off later and moved the reading by +1.9 mV
+   at tt. A timing trim cannot follow a term that grows toward the fast corner. The source node is
+   shared between OUT and DUMP, so the dump follower's offset is the first suspect, not yet checked.
+
+Reading gain low (open)
+   The calibration deck reads 113.6 mV per percent at tt and 121.0 at ff_hv_cold against
+   Vref (Cs/CCAL) 256 = 133.6 mV, so the 100 mV thresholds sit near 0.85 % instead of 0.75 %, and
+   most cases at 0.9 % read inside the window. Ical is 16.9 uA, 3.8 % above Cs Vref fref, so the loss
+   is on VC. A scratch run at tt with 18 units in ``ccal`` instead of 23 moved VC 107.7 mV instead of
+   89.2 mV for the same 16 pulses, which puts about 0.26 pF of devices and wiring on VC beside the
+   1.0 pF. The dump follower's 40 um by 2 um input pair is likely the largest part, though it was not
+   measured alone. That load does not track Cs, so taking units out of ``ccal`` is only a partial fix
+   and is not built yet.
+
+Slip flags cleared before they were read
+   The deck read SLIP_UP and SLIP_DN 1.5 cycles after the window, when the divider reset had already
+   cleared them, so both 5 % cases counted as wrong. Fix: the flags are read 0.1 ns before the divider
+   reset rises. The deck has not been rerun since.
+
+Monitor current (open)
+   MON must cut the pump to a sixteenth without a second set of switches. The source and the sink are
+   each one fine finger and 15 coarse fingers on a shared drain, and MON opens the enable switches of
+   the coarse fingers. The fine finger keeps the same output switches, DUMP path and follower. In a
+   scratch run at tt with MON high and a constant 0.4 ns phase, the sink moved VC about 8 mV in 16
+   cycles and the source only about 1 mV, against about 5.6 mV each expected. The switches' charge
+   per pulse, which is a small term at 16 uA, dominates at 1 uA, so the monitor's reversal would not
+   cancel the start phase yet.
+
+Calibration deck CPU time (open)
+   The deck runs 17 measurements of 43 reference cycles after a 307 ns power-up, on about 330 MOS,
+   and needs trtol = 1 for charge packets of a few fC. It took 36 to 40 minutes of CPU at tt and
+   ff_hv_cold on a loaded machine, against about 4 minutes wanted for each corner and seed. Its first
+   runs stopped at signoff's 30-minute limit, so the bench has ``minutes = 60``.
 
 Control logic
 -------------
@@ -222,3 +664,114 @@ Zero-width glitches on the controls
    took a default and then their value by two nonblocking assignments in one cycle, which Icarus
    shows as a glitch. Fix: the controls are decoded in a combinational block and each flop is
    assigned once a cycle. The bench also finds MON edges by reading it once a cycle.
+
+Behavioural model
+-----------------
+
+The model bench (``python3 -m pll.model``) measures the blocks at its own corner and then runs the
+behavioural loop from power-up. We take the bank from ``pll/oscfit.py``, the main pump's UP and DN
+currents from rail to rail and the capacitance that the pump, dump follower and varactors add on
+VCTRL, R, C1 and C2 of the loop filter with its PRESET switch, VPRESET and its follower's output
+resistance, the release delay of the feedback divider from a tank-like source,
+the REF to CLK_LOGIC delay, and the calibration pump's slope on CCAL in each polarity with the window
+thresholds of ``wincmp``. The PFD and the logic-clock divider are XSPICE, the oscillator is
+``model/osc.va`` and the logic runs in d_cosim through Verilator. The worst preset band is the one
+whose search takes the most readings at that corner, found from the fitted bank. The lock run stops
+when the logic's locked flag rises, and a second run with a reference 5 % above the top of the bank
+must end with calibration failed.
+
+The ADC bridges that feed the PFD add up to one time step of jitter, so the lock run holds the step
+to 5 ps and the phase-step run to 1 ps.
+
+The model bench gave these figures, each from ``signoff sim signoff/larkpll.toml model --corner X -j 1``
+on the schematic blocks. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst preset band
+     - Readings
+     - Final band
+     - Calibration done
+     - Lock time
+     - Reference outside the bank
+   * - tt
+     - 1
+     - 5
+     - 8
+     - 1.377 us
+     - 2.209 us
+     - 355.1 MHz, calibration failed
+   * - ss_lv_hot
+     - 0
+     - 4
+     - 10
+     - 1.212 us
+     - 2.082 us
+     - 346.5 MHz, calibration failed
+   * - ff_hv_cold
+     - 14
+     - 4
+     - 4
+     - 1.211 us
+     - 2.056 us
+     - 364.4 MHz, calibration failed
+
+The band that the logic chose matched the band that the search predicts from the fitted bank at
+every corner. Of the lock time, 0.51 us is the sequencer's wait for the bias and VPRESET, and 0.82 us
+is the 64 quiet logic cycles of the lock detector, which leaves 0.7 to 0.9 us for the search and
+the acquisition.
+
+d_cosim outputs a nanosecond late
+   The first d_cosim test moved every output 1 ns after its clock edge, which is d_cosim's default
+   output delay. Fix: the model card sets 290 ps, the clock-to-output of sg13g2_dfrbp_1 into 23 fF in
+   the kit's typical Liberty.
+
+Verilator library named ``.so``
+   vlnggen names the library after the first ``.v`` file on its command line. With SystemVerilog
+   sources only, it wrote a hidden file named ``.so``. Fix: the wrapper is ``model/larkpll_cosim.v``.
+
+Bit order of d_cosim vectors
+   The nodes of a d_cosim port list map to the wrapper's vector most significant bit first, as a
+   Verilog concatenation reads. The wrapper's port comments list the pins in that order.
+
+Detector deck stopped at 132 ns
+   With the supply on from the start, the calibration deck stopped on a time step too small in the
+   dump follower. Fix: the supply ramps over 100 ns, as in the calibration bench.
+
+Operating point of the loop
+   Before the logic's first output, DIV_RESET sat at VDD/2 and DIV on the PFD's threshold, so every
+   analog and event pass went through gmin and source stepping. Fix: the power-on reset is ORed into
+   the divider hold. VC had no DC path and gets 100 Gohm to VPRE.
+
+Pump UP read at half its current
+   The first pump sweep gave 274 uA for UP against 536 uA for DN at typical. The sweep set its
+   sources with ``alter`` and a brace expression, which a control section does not evaluate, so UP
+   and its complement were both low and the source split between OUT and the dump node. Fix: the
+   control sections take numbers only. UP now reads 514 uA and DN 511 uA at VPRESET.
+
+VCTRL below ground
+   With the pump's curves held flat outside 0.35 to 0.85 V, a loop that could not lock drove VCTRL to
+   -0.53 V. Fix: the pump is swept from rail to rail in 20 mV steps, so its current falls to zero at
+   the rails as the transistors' does.
+
+Time step too small in the loop filter
+   With ``loop_filter`` itself in the deck, the typical run stopped at 680.8 ns on a time step too
+   small at the supply of the PRESET switch, with gear integration as with trap and with d_cosim
+   declared irreversible. Fix: the model takes R, C1, C2 and the PRESET switch's resistance from an
+   AC and an operating-point run of ``loop_filter`` at the corner and uses them as plain elements.
+   The same run then passed that point and ran twice as fast.
+
+Divider release spread (open)
+   Five releases of the feedback divider, each a fifth of a tank period later against the tank
+   than the one before, should put the first DIV fall within one tank period (100 ps). At typical
+   the model's divider deck saw a spread of 362 to 618 ps, with one release about 390 ps late and
+   the next about 260 ps early. The model takes the median release delay. This looks like the late
+   release of ``half`` seen at ss_lv_hot in the divider bench.
+
+Logic clock held by EN
+   The top level reset the logic-clock ``tspc4`` with EN, and the logic raises ``en`` only on a
+   CLK_LOGIC edge, so on silicon the clock would never have started. The register port needs the
+   clock while the synthesizer is disabled as well. Fix: the logic-clock ``tspc4`` has its reset
+   tied off at the top level and runs whenever REF runs, as the model's logic clock does.

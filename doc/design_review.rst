@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second review of the plan added five cases.
+The first closed loop was then reviewed in the same way, which gave the third table.
 Each finding below is fixed in the design, or kept open with its reason, and names the bench or test
 that covers it. A bench that is written but whose figure is not yet judged says so in the last
 column. Severity is the effect on the specification if the fault were left in.
@@ -33,28 +34,36 @@ First review
      - The calibration pump's polarity is reversed for the first 16 of 32 cycles. The halvers and both
        ``tspc4`` are reset and released on a reference edge, and a slip flag overrides the reading.
      - calibration bench (benches/detector.sp), ``r2_spread_mv`` (at most 10 mV) over release instants
-       at e = 0, +-0.6 % and +-0.9 %: 25.3 mV at tt (signoff sim, outside CI), so still open, with 8
-       wrong decisions; the model's search from every preset band is not built yet
+       at e = 0, +-0.6 % and +-0.9 %: 9.35 mV at tt and 6.29 mV at ff_hv_cold with ``calpump``
+       rebuilt on ``cp``'s topology (signoff sim, outside CI), but 7 and 6 wrong decisions and
+       ss_lv_hot not run, so still open and listed; the model bench searches from the worst preset
+       band at every corner (``lock_time_us``), and the logic bench from every preset to every band
    * - R3
      - WIDE sampled only after REF, so DIV leading was never seen as wide.
      - blocks lock detection
      - DN is also sampled 300 ps after the DIV edge, the two samples are ORed and WIDE holds until
        CLR.
-     - pfd bench, ``wide_errors`` with DIV leading and lagging by 100, 250 and 400 ps: 0 at tt,
-       ss_lv_hot and ff_hv_cold (signoff sim, schematic, outside CI); the logic bench cases are not
-       built yet
+     - row ``pfd_wide_errors`` (pfd bench, DIV leading and lagging by 100, 250 and 400 ps), 0 at
+       the three corners (signoff sim, schematic); the logic bench's loss-of-lock cases at +-1 % and
+       +-3 % (``logic_bench``). With band 0 too fast the logic ends with calibration failed and
+       locked clear, and does not set loss of lock, which it flags only after a lock
    * - R4
      - Ical from the constant-gm core spreads 0.4 to 2.7 against fixed windows over the crossings.
      - blocks monitor and calibration
      - ``screfi`` draws Ical = Cs Vref fref from a capacitor matched to CCAL, and the thresholds are
        taps of the same Vref.
-     - not run yet; the monitor rows of the detector bench need the monitor sequence
+     - calibration bench, ``gain_mv_per_pct``: 113.6 mV a percent at tt against 133.6, because about
+       0.26 pF of parasitic capacitance on VC is not matched by ``screfi``; open and listed
+       (``calibration_gain``)
    * - R5
      - A single-polarity monitor reading depends on the start phase, so about 90 % of windows trip
        at 0.4 %.
      - blocks the monitor
-     - Not built yet. The monitor sequence belongs to the logic.
-     - listed in ``signoff/pending`` under the monitor rows
+     - The logic watches 160 reference cycles, trips on SLIP2 and judges the reversed reading only
+       when no slip came.
+     - logic bench, monitor cases at +-0.4, +-0.5, +-2 and +-3 % from seven start phases; the
+       detector bench on transistors does not run the sequence yet, so the monitor rows are listed
+       in ``signoff/pending``
    * - R6
      - Constant-gm tails move the CML swing from 0.69 to 1.53 of nominal, and the duty spread
        reaches 2.2 %.
@@ -74,14 +83,15 @@ First review
      - An idle dummy halver on Q leaves the I node with more Miller charge, about 2 degrees.
      - degrades I/Q error
      - The Q side drives a running ``half``.
-     - iq bench with both halvers running, ``iq_sys_deg``; the CI run gives it only with mismatch,
-       and the dummy's outputs are not loaded yet at the top level
+     - iq bench, which repeats the top level's chain from ``iqdiv`` to DIV, ``iq_sys_deg`` with no
+       mismatch: -0.17 degrees at tt and 0.00 at ss_lv_hot (signoff sim, schematic), and row
+       ``iq_error_3sigma`` over the ten seeds
    * - R9
      - VPRESET from a ladder tap charges C1 slowly, so the first measurement sees VCTRL 95 mV low.
      - degrades calibration
      - VPRESET has its own ``follower`` and PRESET is closed from power-on.
-     - calibration bench, ``r9_vctrl_err_mv`` and ``r9_thr_err_mv``: 1.74 mV and 0.04 mV at tt
-       (signoff sim, outside CI)
+     - calibration bench, ``r9_vctrl_err_mv`` and ``r9_thr_err_mv``: 2.27 and 0.33 mV at tt, 1.71
+       and 0.21 mV at ff_hv_cold (signoff sim, outside CI); ss_lv_hot not run
    * - R10
      - The transistor loop costs about 35 minutes a corner, and the fallback form gives no
        transistor phase-step response.
@@ -109,28 +119,30 @@ Second review
      - blocks calibration
      - ``pfd`` has a reset input RST, driven with the divider reset, that holds UP, DN and the slip
        flags low and is released with the divider.
-     - pfd bench, ``rst_errors``: 0 at the three corners (signoff sim, outside CI)
+     - row ``pfd_reset_errors``: 0 at the three corners (signoff sim, schematic)
    * - R12
      - An edge that arrives while the PFD's reset is still active is lost without a slip flag, so a
        band 3 % off can read inside the window.
      - blocks calibration
      - A REF or DIV edge that arrives while its output is high or while the reset is active sets
        its slip flag.
-     - pfd bench, ``lost_slip_errors`` with the REF edge stepped through the reset window: 0 at the
-       three corners (signoff sim, outside CI)
+     - rows ``pfd_lost_slip_errors`` (the REF edge stepped through the reset window) and
+       ``pfd_slow_slip_errors`` (slips at 0.5 % and 2 %): 0 at the three corners (signoff sim,
+       schematic)
    * - R13
      - In monitor mode a large start phase clips CCAL and trips the monitor at 0.2 %.
      - blocks the monitor
-     - Not built yet. The monitor will integrate over 128 cycles, reversed for the first 64, at one
-       sixteenth of the pump current.
-     - listed in ``signoff/pending`` under the monitor rows
+     - The logic integrates the last 128 of 160 cycles, reversed for the first 64, with MON high, and
+       ``calpump`` gives one sixteenth of its current with MON.
+     - logic bench (sequence and counts); on transistors the monitor rows are listed in
+       ``signoff/pending``
    * - R14
      - The monitor must count two slips, but the slip flags had no defined hold or clear.
      - blocks the monitor
      - ``pfd`` holds SLIP_UP, SLIP_DN and a second-slip flag SLIP2 until SCLR, a clear of their own
        apart from WIDE's CLR.
-     - pfd bench, ``slip2_errors``: 0 at the three corners (signoff sim, outside CI); the logic that
-       reads SLIP2 is not built yet
+     - rows ``pfd_second_slip_errors`` and ``pfd_slow_slip_errors``: 0 at the three corners
+       (signoff sim, schematic); the logic reads SLIP2 at the end of the watch (logic bench)
    * - R15
      - A band chosen at one temperature may not hold lock at the other end of the range.
      - blocks lock over temperature
@@ -139,3 +151,87 @@ Second review
        1.44 % either side. The model runs that calibrate at one extreme and hold lock at the other are
        not built yet.
      - listed in ``signoff/pending``
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - The whole transistor deck costs 27 to 33 ms a step, so each corner's settling run took about
+       an hour and a clean-clone CI run 76 minutes of wall time.
+     - blocks CI
+     - The loop bench runs in two parts a corner. Run 1 settles with ``model/osc.va`` fitted to the
+       transistor oscillator at that corner and everything else on transistors. Run 2 runs the whole
+       transistor deck for ten reference cycles from run 1's lock point. The whole-transistor
+       settling at typical stays ``make loop``.
+     - loop bench, ``run1_cpu_min`` and ``run2_cpu_min`` (about 6 and 12 to 16 minutes a corner on
+       a loaded machine); the CI wall time is printed by ``.ci/run``
+   * - L2
+     - At ss_lv_hot the loop overshot the 300 ps step to -132 ps and its tail decayed with about
+       90 ns, with VCTRL at 0.865 V in the first correction. The pump reference rose 12 % and rppd
+       12 %, so Icp R was 25 % high, and VCTRL reached the flat top of the tuning curve, which
+       clipped the proportional path while C1 kept integrating.
+     - blocks settling at ss_lv_hot
+     - The main pump's reference comes from the bias block's V/R branch, which holds Icp R within
+       3 % over the corners. The phase margin is 55 to 62 degrees at every corner (design notes).
+     - loop bench run 1, ``settle_ns`` 121.6, 185.6 and 156.8 ns and ``vctrl_max_v`` 0.737, 0.736
+       and 0.722 V at tt, ss_lv_hot and ff_hv_cold (signoff sim, behavioural oscillator and dividers)
+   * - L3
+     - The first DIV period after release held 33 oscillator cycles at ff_hv_cold. The halvers are
+       reset with both outputs high, a state the running divider never passes through, so the first
+       DIV fall lands up to 0.4 tank cycles off the running phase.
+     - degrades the count check
+     - Run 2 counts from the second DIV fall. The calibration integrates with the reversal, which
+       cancels a fixed start offset.
+     - loop bench run 2, ``count_errors`` 0 and ``first_period_cycles`` at every corner
+   * - L4
+     - The running Q halver's outputs were open while the I halver drives the second halver, which
+       gave -0.71 degrees of systematic I/Q error at tt and -0.92 at ss_lv_hot.
+     - degrades I/Q error
+     - A second dummy ``half`` loads the Q halver as ``xhalf2`` loads the I halver, both on
+       ICML_H3, and the iq bench instantiates the top level's chain.
+     - iq bench ``iq_sys_deg`` and ``dummy_div4_ratio``; ``tests/test_iq_bench.py`` compares the
+       bench's chain with ``ip/larkpll.sp``
+   * - L5
+     - Over the ten seeds the mean I-to-Q lag had a sigma of 1.0 to 1.2 degrees, so the worst seed
+       passed at 2.29 degrees by chance.
+     - blocks I/Q error
+     - Loads of 2 to 3 um wide rppd and 436 fF clock coupling in ``iqdiv``, and the ``obuf`` output
+       stage at 3 mA into 134 ohm, which halves its time constant into the 100 fF load.
+     - row ``iq_error_3sigma`` (statistic 3sigma over ten seeds): mean plus three sigma 1.94, 1.91
+       and 2.09 degrees at tt, ss_lv_hot and ff_hv_cold (signoff sim, schematic)
+   * - L6
+     - The logic-clock ``tspc4`` was reset by EN, and the logic raises EN only on a CLK_LOGIC edge,
+       so the clock would never have started.
+     - blocks start-up
+     - The logic-clock ``tspc4`` runs whenever REF runs.
+     - model bench, which runs the logic from power-up through d_cosim (``lock_time_us``)
+   * - L7
+     - DIV_RESET also clears the PFD's slip flags, so a flag raised at the end of a calibration
+       window would be gone before the logic reads it.
+     - blocks the slip override
+     - The divider runs two logic cycles past the window with the pump off, and the flags are read
+       through a synchroniser before the reset.
+     - logic bench, every-preset-to-every-band cases; a copy with the slip direction swapped fails
+       221 of 256
+   * - L8
+     - A CLR held for a whole logic cycle clears every WIDE event before the logic reads it.
+     - blocks lock detection
+     - CLR is high for the first half of the logic cycle only, so each reading covers the PFD
+       events of the second half.
+     - logic bench, loss-of-lock and search cases
+   * - L9
+     - An edge that lands while a PFD half re-arms at 0.5 % error left the half between states, so
+       one slip could set SLIP2 (2 of 8 runs at typical on the first detector).
+     - blocks the monitor
+     - A gated keeper holds the half, the slip flags are set from the half's own outcome and the
+       SLIP2 arm reads each flag through a transmission gate.
+     - row ``pfd_slow_slip_errors``: 0 at the three corners

@@ -19,7 +19,6 @@ xsttail na VBASE EN VDD sg13_lv_pmos w=0.5u l=2u $ L 2u holds the leak to 0.1 uA
 
 * CONSTANT-GM OUTPUTS
 * L 1u for output resistance: each current falls 2 to 4 % as its load moves from 0.35 to 0.75 V.
-xoicp ICP vp VDD VDD sg13_lv_pmos w=10u l=1u ng=5 $ 5 units, 50 uA
 xoifc IFOL_CP vp VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ 2 units, 20 uA
 xoifa IFOL_CAL vp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 xoifp IFOL_PRE vp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
@@ -63,6 +62,12 @@ xoh1 ICML_H1 vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 xoh2 ICML_H2 vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 xoh3 ICML_H3 vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 xoc2c ICML_C2C vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
+
+* MAIN PUMP REFERENCE
+* Icp is taken from the V/R branch rather than the constant-gm core. The core's current rises 12 %
+* at ss, 125 C, on top of rppd's +12 %, which raised Icp R and the loop gain by a quarter. From this
+* branch Icp R follows only the ratio of two rppd, so the loop gain stays put over corners.
+xoicp ICP vpb VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 $ 2.5 branch units, 50 uA
 
 * BASE BIAS
 * The replica xqv is the loop's own amplifier. xqg sinks twice the PTAT current of xq1 from g,

@@ -24,7 +24,8 @@ xb4p ph2 ph2b VDD VDD sg13_lv_pmos w=1u l=0.13u
 xb4n ph2 ph2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * SWITCHED CAPACITOR
-* Two of ccal's units, 86.9 fF. The switches' junctions add to Cs, so they are kept small.
+* Two of ccal's units, 86.9 fF. The switches' junctions add to Cs, and Ical comes out 3 to 7 % above
+* Cs VREF fref over the corners, so the switches are no wider than the slow corner needs.
 xcs1 top VSS cap_cmim w=5.33u l=5.33u $ unit matched to ccal
 xcs2 top VSS cap_cmim w=5.33u l=5.33u
 xsn top ph1 hold VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ settles Cs within the 1.4 ns phase at ss, 1.14 V, 125 C; two fingers share the drain

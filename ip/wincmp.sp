@@ -3,7 +3,8 @@
 * THRESHOLD LADDER
 * 144 units of 83.3 ohm from VDD (100 uA). Every tap is a fixed fraction of VDD, like the reading,
 * so the window in frequency is a ratio of resistors and capacitors. Lengths include the 35 ohm of the heads.
-* The ladder current is set by the precharge: VPRE sees 3 kohm, so CCAL settles with about 4 ns (5 ns slow).
+* The precharge sets the ladder current. VPRE sees 3 kohm, so CCAL settles with a time constant of
+* about 4 ns (5 ns at the slow corner).
 xr1 VDD vhim VSS rppd w=2u l=35.74u b=0 $ 56 units, VHI_MON = 0.6111 VDD
 xr2 vhim vhic VSS rppd w=2u l=2.30u b=0 $ 4 units, VHI_CAL = 0.5833 VDD
 xr3 vhic VPRE VSS rppd w=2u l=7.45u b=0 $ 12 units, VPRE = VDD/2

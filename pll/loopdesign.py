@@ -25,16 +25,21 @@ def magnitude_factor(wc, wz, wp):
     return math.hypot(1, wc / wz) / math.hypot(1, wc / wp)
 
 
-def open_loop(frequencies, icp, kvco_hz_per_v, ratio, r, c1, c2, detector_gain=1.0):
-    """Open-loop gain Icp Kvco Z(s) / (N s) with the filter's impedance Z."""
+def open_loop(frequencies, icp, kvco_hz_per_v, ratio, r, c1, c2, detector_gain=1.0, fast=1.0, tau=0.0, delay=0.0):
+    """Open-loop gain Icp Kvco Z(s) / (N s) with the filter's impedance Z.
+
+    fast and tau give the varactor gates' slow bias, which passes only the share fast of a quick control step
+    and the rest with the time constant tau. delay is the detector's sampling delay.
+    """
     s = 2j * math.pi * np.asarray(frequencies, dtype=float)
     z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    return detector_gain * icp * kvco_hz_per_v * z / (ratio * s)
+    gate = (1 + s * tau * fast) / (1 + s * tau)
+    return detector_gain * icp * kvco_hz_per_v * gate * z * np.exp(-s * delay) / (ratio * s)
 
 
-def crossover_and_margin(icp, kvco_hz_per_v, ratio, r, c1, c2, detector_gain=1.0):
+def crossover_and_margin(icp, kvco_hz_per_v, ratio, r, c1, c2, detector_gain=1.0, fast=1.0, tau=0.0, delay=0.0):
     frequencies = np.logspace(5, 9, 4001)
-    gain = open_loop(frequencies, icp, kvco_hz_per_v, ratio, r, c1, c2, detector_gain)
+    gain = open_loop(frequencies, icp, kvco_hz_per_v, ratio, r, c1, c2, detector_gain, fast, tau, delay)
     index = int(np.argmin(np.abs(np.abs(gain) - 1)))
     return frequencies[index], 180 + math.degrees(np.angle(gain[index]))
 

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from pll import edges, phase, wave
-from pll.loopbench import T_RELEASE
+from pll.loopbench import F_REF, T_RELEASE
 
 
 def tuning(table, out):
@@ -35,10 +35,13 @@ def tuning(table, out):
 
 def lock(folder, out, vdd=1.2):
     data = wave.read_wrdata(Path(folder) / "loop.dat")
+    start = float((Path(folder) / "step_time.txt").read_text())
     t = data["time"]
     ref = edges.crossings(t, data["v(ref)"], vdd / 2, "fall", hyst=0.1)
     div = edges.crossings(t, data["v(xdut.div)"], vdd / 2, "fall", hyst=0.1)
     times, errors = phase.phase_errors(ref[ref > T_RELEASE], div[div > T_RELEASE])
+    keep = times >= start - 0.25 / F_REF
+    times, errors = times[keep], errors[keep]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
     top.plot((times - times[0]) * 1e9, errors * 1e12, marker=".", linewidth=1)
     top.set_ylabel("DIV - REF (ps)")

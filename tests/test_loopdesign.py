@@ -21,3 +21,13 @@ def test_doubled_gain_moves_crossover_up():
     values = design(0.53e-3, 1.2e9, 32, 10e6)
     frequency, _ = crossover_and_margin(1.06e-3, 1.2e9, 32, values["r_ohm"], values["c1_f"], values["c2_f"])
     assert frequency > 15e6
+
+
+def test_sampling_delay_and_gate_lag_cost_margin():
+    values = design(0.53e-3, 1.2e9, 32, 10e6)
+    args = (0.53e-3, 1.2e9, 32, values["r_ohm"], values["c1_f"], values["c2_f"])
+    _, plain = crossover_and_margin(*args)
+    _, delayed = crossover_and_margin(*args, delay=1.6e-9)
+    assert plain - delayed == pytest.approx(360 * 10e6 * 1.6e-9, abs=1.0)
+    slow, _ = crossover_and_margin(*args, fast=0.5, tau=1e-6)
+    assert slow < 0.7 * 10e6

@@ -1,3 +1,3 @@
-.subckt calpump VDD VSS UP UPB DN DNB EN POL IREF OUT DUMP
+.subckt calpump VDD VSS UP UPB DN DNB EN POL MON IREF OUT DUMP
 rload IREF VSS 10k
 .ends calpump
