@@ -10,9 +10,9 @@ currents into a dump node held at VCTRL by a follower, and a second-order passiv
 loop. A ratiometric detector (switched-capacitor reference, calibration pump, CCAL and window
 comparators) serves the band calibration and the frequency monitor.
 
-Every figure below names the run that made it. All are from schematic netlists with the kit's junction
-areas and estimated wire loads. No figure comes from an extracted layout or from the behavioural
-model yet, because neither exists.
+Every figure below names the run that made it and whether it comes from the schematic (netlists with
+the kit's junction areas and estimated wire loads) or from the behavioural model. No figure comes from
+an extracted layout yet, because none is drawn.
 
 Ports
 -----
@@ -63,8 +63,13 @@ Ports
      - output
      - window comparator decisions
 
-The register block and its sequencer are not built yet, so these control ports are the top level's
-ports for now.
+The control ports are driven by the control logic ``larkpll_ctrl`` (``rtl/``), which runs on
+CLK_LOGIC. At power-up it enables the bias, holds VCTRL at VPRESET, searches the band with the loop
+opened (one calibration measurement every 13 logic cycles, from the preset band by 8, 4, 2 and 1 bands
+and then single steps), closes the loop and declares lock after 64 quiet logic cycles. In operation it
+can run the frequency monitor. Its sequence and its five registers (CTRL, PRESET, STATUS, BAND,
+MONPERIOD) are given in ``rtl/README.md``. The logic-clock ``tspc4`` runs whenever REF runs, so the
+register port works while the synthesizer is disabled.
 
 Performance
 -----------
@@ -91,14 +96,17 @@ of the README, taken from the CI run of this commit. Figures that no row holds:
      - 2.01, 1.44 and 1.78 %
      - osc bench, CI run
    * - Reset pulse of the phase detector
-     - 133, 186 and 101 ps at tt, ss_lv_hot and ff_hv_cold
-     - pfd bench (signoff sim, outside CI)
+     - 145, 202 and 107 ps at tt, ss_lv_hot and ff_hv_cold
+     - pfd bench, schematic (signoff sim, outside CI)
    * - Phase detector supply current
-     - 131 uA at tt
-     - pfd bench (signoff sim, outside CI)
-   * - Final phase error after the 300 ps step
-     - -0.45 ps at tt
-     - loop bench, CI run
+     - 121 uA at tt
+     - pfd bench, schematic (signoff sim, outside CI)
+   * - Main pump UP and DN current at VPRESET
+     - 507 and 503 uA at tt, 458 and 459 uA at ss_lv_hot, 578 and 566 uA at ff_hv_cold
+     - pump bench, schematic (signoff sim, outside CI)
+   * - Lock time from power-up, worst preset band
+     - 2.21, 2.08 and 2.06 us at tt, ss_lv_hot and ff_hv_cold
+     - model bench (signoff sim, outside CI), behavioural model fitted to schematic block runs
 
 Loop design
 -----------
@@ -109,3 +117,8 @@ crossover with the zero at a quarter and the pole at four times, C1 is 18.6 pF, 
 R 3.42 kohm. C2 is 0.83 pF drawn, and the varactors add 0.35 pF at VPRESET. The filter alone gives
 62 degrees of phase margin. The phase detector's gain near zero error is about 1.25 (pfd bench), which
 moves the small-signal crossover to about 12 MHz.
+
+The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
+corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis
+decks outside signoff). The phase margin is 55 to 62 degrees at every corner, as tabulated in the
+design notes.

@@ -18,10 +18,9 @@ Two runs a corner
      are transistors. The calibration detector, the preset follower and the logic clock divider sit
      idle through this run, so they are replaced by their input loads (5 fF on each detector output,
      6 fF on REF). It gives ``settle_ns`` and ``spur_dbc``.
-   * Run 2 takes the whole transistor deck from run 1's VCTRL and zero node with the pump on, holds it
-     in lock for three reference cycles, then steps REF's phase by 100 ps and runs ten more cycles. It
-     gives ``count_errors``, ``sign_errors``, ``power_mw`` and the per-cycle phase error, which is
-     compared with ``pll.model.phase_step`` from the same loop state (``step_error_pct``).
+   * Run 2 takes the whole transistor deck from run 1's VCTRL and zero node with a 100 ps step, for ten
+     reference cycles. It gives ``count_errors``, ``sign_errors``, ``power_mw`` and the per-cycle phase
+     error, which is compared with ``pll.model.phase_step`` from the same start (``step_error_pct``).
 
    Run 1 stops early once the zero node has moved less than 0.3 mV over 64 ns, checked every 64 ns from
    192 ns on. A moving zero node means the pump still delivers net charge, and 0.3 mV over 20 cycles is
@@ -113,6 +112,40 @@ Model and transistors disagree on the phase step (open)
    model's 100, 88, 72, 55, 40 and 26 ps. The bench still enables the pump at the step, so this is
    not yet its figure.
 
+Phase step from lock with the pump on (open)
+   We tried a run 2 that holds the transistor loop in lock with the pump on before the step, and kept
+   the bench as it was because the trial failed at ss_lv_hot and agreed worse elsewhere. In the trial,
+   PUMP_EN was high from the operating point, REF was lined up with the running DIV falls from the
+   second one, and after three quiet cycles every REF edge came 100 ps early. The step came from two
+   pulse sources in series with the reference source, which add the difference between the moved and
+   the unmoved waveform, so REF kept its 50 ps edges through the existing driver. The model started from
+   run 2's VCTRL and zero node half a reference period ahead of the step, took run 1's oscillator fit
+   instead of fitting again, and was compared with run 2's error less its mean over the quiet cycles.
+
+   ========== ====== ========================== ========================== ======= =====
+   Corner     Locked Run 2 from the step        Model from the step        Error   Raw
+              ps     ps                         ps                         %       %
+   ========== ====== ========================== ========================== ======= =====
+   tt         -15.2  110, 101, 74, 40, 6, -15   100, 92, 75, 55, 36, 19    49.3    49.8
+   ff_hv_cold -8.1   108, 98, 74, 46, 18, -6    100, 92, 77, 60, 44, 29    34.8    42.9
+   ========== ====== ========================== ========================== ======= =====
+
+   Counts and signs were clean at both corners and power was 28.2 and 34.2 mW. Run 2 took 17 minutes
+   and the model about 2, so a corner took 34 minutes. Three things showed.
+
+   * With the pump at full strength the transistors take the error down faster than the model, the
+     opposite of the bench's run 2. A pulse moves VCTRL by two to four times what the pump's DC current
+     over the pulse width gives on C2 (55 mV for the 33 ps first pulse in a shortened run at typical,
+     against about 13 mV). The model's pump is built from DC currents, so it should be built from the charge per
+     pulse against pulse width instead.
+   * At ss_lv_hot the whole deck found no operating point with PUMP_EN high at time zero (the
+     transient operating point stopped at the bias block's ``xq1``), so that corner gave no figure.
+     A shortened run 2 on the same netlist with PUMP_EN raised 1 ps into the transient found its
+     operating point. Its quiet cycles read -3.8, -10.2 and -11.2 ps and its first cycles from the step
+     91.2, 84.1 and 63.6 ps, with counts and signs clean, so a next trial should raise PUMP_EN there.
+   * The first DIV fall lands 34, 81 and 16 ps late on the running chain at tt, ss_lv_hot and
+     ff_hv_cold, so the first pair gives the loop a kick ahead of the quiet cycles.
+
 First DIV period after release
    In the CI run at ff_hv_cold the first DIV period after the divider's release held 33 oscillator
    cycles and every later one 32. The divider does not miscount. The halvers are reset with both
@@ -123,10 +156,9 @@ First DIV period after release
    cycles). Counted as tank rises between DIV falls, such a period reads 31, 32 or 33 according to
    where the first fall lies against a tank crossing, and in run 2 at ss_lv_hot it read 31.
 
-   Fix in the bench: the count starts at the second DIV fall, the first one of the running chain, and
-   REF is lined up with the running chain from there on. Run 2 prints the first period's count beside
-   the figures (``first_period_cycles``), and the offset of the first DIV fall from the running phase
-   (``run2_first_pair_offset_ps``), which the pump corrects in the first cycle.
+   Fix in the bench: the step and the count both start at the second DIV fall, the first one of the
+   running chain, and the pump is enabled just before it. Run 2 prints the first period's count beside
+   the figures (``first_period_cycles``).
 
 Model DIV edges stepped over
    DIV is a function of the model's phase, not a state of its own, so with the transistor blocks quiet

@@ -24,9 +24,11 @@ First review
        static phase error at VCTRL 0.35 V.
      - blocks static phase error
      - Idle currents of ``cp`` and ``calpump`` are steered into a dump node held at VCTRL by a
-       ``follower``. Icp is 0.53 mA.
-     - pump bench, ``spe_035_ps``, ``spe_0575_ps``, ``spe_080_ps`` and the source drain voltages; the
-       pump bench is not finished, so this is not run yet
+       ``follower``. The sink steers at its mirror drain under two L 0.26u cascodes, and every switch
+       gate has its own buffer, with a transmission gate on DN. Icp is about 0.5 mA.
+     - pump bench (three locked copies at VCTRL 0.35, 0.575 and 0.80 V), row ``static_phase_error``
+       (``spe_ps``) and row ``pump_mismatch``, with the source and sink drain voltages printed. The
+       drains swing close to the rails during each pulse, which is listed (``pump_drain_swing``)
    * - R2
      - The first DIV edge after a reset lands anywhere in 0.8 ns, which moves CCAL by up to twice the
        calibration window.
@@ -96,10 +98,10 @@ First review
      - The transistor loop costs about 35 minutes a corner, and the fallback form gives no
        transistor phase-step response.
      - blocks model agreement
-     - One settling run a corner, from the band and VCTRL of 10 GHz with a 300 ps phase error. A
-       20 ns run is timed first. A budget of about 350 MOS is set, and the committed deck has 549.
-     - loop bench, ``timed_ms_per_step`` and ``settle_cpu_min``: 33.5 ms a step and 61 minutes at
-       typical in the CI run on a loaded machine, so the settling run takes longer than 30 minutes; the device budget is open
+     - Two runs a corner, as case L1 of the review of the first loop describes. The phase detector
+       was cut from 156 to 122 MOS.
+     - loop bench, ``run1_cpu_min``, ``run2_timed_ms_per_step`` and ``run2_cpu_min``; run 2 gives the
+       transistor phase-step response that row ``model_agreement`` compares with the model
 
 Second review
 -------------
@@ -235,3 +237,18 @@ Review of the first loop
      - A gated keeper holds the half, the slip flags are set from the half's own outcome and the
        SLIP2 arm reads each flag through a transmission gate.
      - row ``pfd_slow_slip_errors``: 0 at the three corners
+   * - L10
+     - The behavioural model and the transistor deck disagree on the phase step by 28 to 45 % of the
+       step, against 20 %. Run 2 enabled the pump at the step, and the model's pump, built from DC
+       currents, lacks the charge per pulse that the transistor pump delivers.
+     - blocks model agreement
+     - None adopted yet. A run 2 held in lock with the pump on gave 49 and 35 % at tt and ff_hv_cold
+       and found no operating point at ss_lv_hot, so it was not kept (design notes).
+     - loop bench, ``step_error_pct`` (row ``model_agreement``), listed in ``signoff/pending``
+   * - L11
+     - The cut phase detector moved the static phase error of the first pump revision to 14.0, 19.8
+       and 8.2 ps at tt, ss_lv_hot and ff_hv_cold, 0.2 ps from the limit at ss_lv_hot, and the long
+       cascodes let Icp follow a 15 mV/ns VCTRL ramp by up to 26 %.
+     - blocks static phase error
+     - Cascodes of L 0.26u and a stronger pull-up on the UP switch gate.
+     - pump bench, rows ``static_phase_error`` and ``pump_mismatch``, and ``icp_slew_pct`` (under 5 %)
