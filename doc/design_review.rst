@@ -174,8 +174,9 @@ Review of the first loop
        transistor oscillator at that corner and everything else on transistors. Run 2 runs the whole
        transistor deck for ten reference cycles from run 1's lock point. The whole-transistor
        settling at typical stays ``make loop``.
-     - loop bench, ``run1_cpu_min`` and ``run2_cpu_min`` (about 6 and 12 to 16 minutes a corner on
-       a loaded machine); the CI wall time is printed by ``.ci/run``
+     - loop bench, ``run1_cpu_min`` 4.5 to 5.9 and ``run2_cpu_min`` 10.9 to 12.9 minutes a corner
+       in the CI run; ``.ci/run`` prints its wall time, which is still over its aim (``ci_time`` in
+       ``signoff/pending``)
    * - L2
      - At ss_lv_hot the loop overshot the 300 ps step to -132 ps and its tail decayed with about
        90 ns, with VCTRL at 0.865 V in the first correction. The pump reference rose 12 % and rppd
@@ -184,8 +185,8 @@ Review of the first loop
      - blocks settling at ss_lv_hot
      - The main pump's reference comes from the bias block's V/R branch, which holds Icp R within
        3 % over the corners. The phase margin is 55 to 62 degrees at every corner (design notes).
-     - loop bench run 1, ``settle_ns`` 121.6, 185.6 and 156.8 ns and ``vctrl_max_v`` 0.737, 0.736
-       and 0.722 V at tt, ss_lv_hot and ff_hv_cold (signoff sim, behavioural oscillator and dividers)
+     - loop bench run 1, ``settle_ns`` 54.4, 89.6 and 60.8 ns and ``vctrl_max_v`` 0.736, 0.791 and
+       0.747 V at tt, ss_lv_hot and ff_hv_cold (CI run, behavioural oscillator and dividers)
    * - L3
      - The first DIV period after release held 33 oscillator cycles at ff_hv_cold. The halvers are
        reset with both outputs high, a state the running divider never passes through, so the first
@@ -238,13 +239,14 @@ Review of the first loop
        SLIP2 arm reads each flag through a transmission gate.
      - row ``pfd_slow_slip_errors``: 0 at the three corners
    * - L10
-     - The behavioural model and the transistor deck disagree on the phase step by 28 to 45 % of the
+     - The behavioural model and the transistor deck disagree on the phase step by 21 to 39 % of the
        step, against 20 %. Run 2 enabled the pump at the step, and the model's pump, built from DC
        currents, lacks the charge per pulse that the transistor pump delivers.
      - blocks model agreement
      - None adopted yet. A run 2 held in lock with the pump on gave 49 and 35 % at tt and ff_hv_cold
        and found no operating point at ss_lv_hot, so it was not kept (design notes).
-     - loop bench, ``step_error_pct`` (row ``model_agreement``), listed in ``signoff/pending``
+     - loop bench, ``step_error_pct`` (row ``model_agreement``): 24.5, 39.3 and 21.2 % at tt,
+       ss_lv_hot and ff_hv_cold in the CI run, listed in ``signoff/pending``
    * - L11
      - The cut phase detector moved the static phase error of the first pump revision to 14.0, 19.8
        and 8.2 ps at tt, ss_lv_hot and ff_hv_cold, 0.2 ps from the limit at ss_lv_hot, and the long
