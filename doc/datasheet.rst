@@ -84,29 +84,30 @@ of the README, taken from the CI run of this commit. Figures that no row holds:
      - Value
      - Run
    * - Kvco at VPRESET, bands 0, 8 and 15
-     - 0.94, 1.20 and 1.54 GHz/V
-     - osc bench at tt (signoff sim, outside CI)
+     - 0.94, 1.20 and 1.54 GHz/V before the wider ``iqdiv`` coupling; 1.21 GHz/V in band 8 at tt now
+     - osc bench at tt, schematic (signoff sim, outside CI, for the three bands); CI run of 6335133 for
+       band 8
    * - Tank amplitude, band 8 at VPRESET
-     - 680, 523 and 818 mV differential peak at tt, ss_lv_hot and ff_hv_cold
-     - osc bench, CI run
+     - 661, 507 and 792 mV differential peak at tt, ss_lv_hot and ff_hv_cold
+     - osc bench, schematic, CI run of 6335133
    * - Peak base-collector forward voltage
-     - 378, 243 and 488 mV at tt, ss_lv_hot and ff_hv_cold
-     - osc bench, CI run
+     - 361, 228 and 468 mV at tt, ss_lv_hot and ff_hv_cold
+     - osc bench, schematic, CI run of 6335133
    * - Least reach of a band either side of VPRESET
-     - 2.01, 1.44 and 1.78 %
-     - osc bench, CI run
+     - 2.03, 1.42 and 1.80 %
+     - osc bench, schematic, CI run of 6335133
    * - Reset pulse of the phase detector
      - 145, 202 and 107 ps at tt, ss_lv_hot and ff_hv_cold
-     - pfd bench, schematic (signoff sim, outside CI)
+     - pfd bench, schematic, CI run of 6335133
    * - Phase detector supply current
      - 121 uA at tt
-     - pfd bench, schematic (signoff sim, outside CI)
+     - pfd bench, schematic, CI run of 6335133
    * - Main pump UP and DN current at VPRESET
      - 507 and 503 uA at tt, 458 and 459 uA at ss_lv_hot, 578 and 566 uA at ff_hv_cold
-     - pump bench, schematic (signoff sim, outside CI)
+     - pump bench, schematic, CI run of 6335133
    * - Lock time from power-up, worst preset band
      - 2.21, 2.08 and 2.06 us at tt, ss_lv_hot and ff_hv_cold
-     - model bench (signoff sim, outside CI), behavioural model fitted to schematic block runs
+     - model bench, behavioural model fitted to schematic block runs, CI run of 6335133
 
 Loop design
 -----------
@@ -118,7 +119,8 @@ R 3.42 kohm. C2 is 0.83 pF drawn, and the varactors add 0.35 pF at VPRESET. The 
 62 degrees of phase margin. The phase detector's gain near zero error is about 1.25 (pfd bench), which
 moves the small-signal crossover to about 12 MHz.
 
-The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
+Icp is now about 0.50 mA at tt (pump bench, CI run of 6335133), 5 % under the design value, which lowers
+the crossover by about 5 %. The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
 corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis
 decks outside signoff). The phase margin is 55 to 62 degrees at every corner, as tabulated in the
 design notes.

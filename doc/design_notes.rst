@@ -529,11 +529,12 @@ Bench errors in the iq bench
    A pulse width of 0 is the whole run in ngspice, which left a 50 uA kick on the I node, and a lag
    measured on both edges folded duty into the I/Q error. Fix: a 10 ps pulse and rising edges only.
 
-Dummy halver output open (open)
-   The running halver on Q has its outputs open at the top level, so the Q side's switching load
-   differs from the I side's, which loads its halver with the second halver. An iq run that loaded
+Dummy halver output open
+   The running halver on Q had its outputs open at the top level, so the Q side's switching load
+   differed from the I side's, which loads its halver with the second halver. An iq run that loaded
    the dummy's outputs with 22 fF each moved the systematic I/Q error from about -0.6 to -0.8 degrees
-   to under 0.4 degrees. The top level does not load them yet.
+   to under 0.4 degrees. Fix: a second dummy ``half`` (``xhalfq2``), as "Running Q dummy unloaded"
+   describes.
 
 Charge pump
 -----------
