@@ -1,4 +1,4 @@
-pump bench: static phase error of the phase detector and main pump, locked at VCTRL 0.35, 0.575 and 0.80 V
+pump bench: static phase error of the phase detector and main pump, locked at VCTRL 0.35, 0.575 and 0.80 V, and charge per cycle against phase offset at 0.575 V
 
 .param tref = 3.2n
 .param kedge = 22 $ tanh sharpness, about 50 ps source edges
@@ -28,6 +28,13 @@ bdiv1 divsrc1 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-
 bdiv2 divsrc2 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay2) * 1e-9) / {tref})))
 bdiv3 divsrc3 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay3) * 1e-9) / {tref})))
 
+* OFFSET STEPS
+* The open copy's DIV lags REF by 0, then -100, -50, 0, +50 and +100 ps for four cycles each. Every
+* step is made at 1.0 ns plus k tref, while REF and DIV are both high, so no edge is disturbed.
+voffs4 offs4 0 pwl(0 0 10.5n 0 10.7n -0.1 23.3n -0.1 23.5n -0.05 36.1n -0.05 36.3n 0 48.9n 0
++ 49.1n 0.05 61.7n 0.05 61.9n 0.1)
+bdiv4 divsrc4 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(offs4) * 1e-9) / {tref})))
+
 * REF AND DIV DRIVERS
 * One pair for each detector, so both pins of every copy see the same driver and load.
 xrefp1a refb1 refsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -56,6 +63,15 @@ xdivp3a divb3 divsrc3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdivn3a divb3 divsrc3 0 0 sg13_lv_nmos w=1u l=0.13u
 xdivp3b div3 divb3 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xdivn3b div3 divb3 0 0 sg13_lv_nmos w=3u l=0.13u
+
+xrefp4a refb4 refsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrefn4a refb4 refsrc 0 0 sg13_lv_nmos w=1u l=0.13u
+xrefp4b ref4 refb4 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xrefn4b ref4 refb4 0 0 sg13_lv_nmos w=3u l=0.13u
+xdivp4a divb4 divsrc4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdivn4a divb4 divsrc4 0 0 sg13_lv_nmos w=1u l=0.13u
+xdivp4b div4 divb4 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xdivn4b div4 divb4 0 0 sg13_lv_nmos w=3u l=0.13u
 
 * CONTROLS
 vctl ctl 0 0
@@ -108,12 +124,15 @@ xic2 iref2 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xic3 iref3 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xicup irefup bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xicdn irefdn bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xic4 iref4 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xia1 ical1 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4 $ 16 uA
 xia2 ical2 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
 xia3 ical3 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
+xia4 ical4 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
 xif1 ifol1 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
 xif2 ifol2 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
 xif3 ifol3 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
+xif4 ifol4 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
 
 * LOCKED COPIES
 * A 0.35 pF MIM stands for the varactors on VCTRL, and vout* are the ammeters the charge is read
@@ -142,6 +161,14 @@ xfol3 vdd 0 vctrl3 dump3 ifol3 follower
 xlf3 vdd 0 vctrl3 lev3 low loop_filter
 xvar3 vctrl3 0 cap_cmim w=15.3u l=15.3u
 xcal3 vdd 0 up3 upb3 dn3 dnb3 low low low ical3 lev3 lev3 calpump
+
+* OPEN COPY
+* VCTRL is held at 0.575 V and the charge of each cycle is read through vout4.
+xpfd4 vdd 0 ref4 div4 reset low low up4 upb4 dn4 dnb4 wide4 slipup4 slipdn4 slipsec4 pfd
+xcp4 vdd 0 up4 upb4 dn4 dnb4 high iref4 out4 dump4 cp
+vout4 out4 lev2 0
+xfol4 vdd 0 lev2 dump4 ifol4 follower
+xcal4 vdd 0 up4 upb4 dn4 dnb4 low low low ical4 lev2 lev2 calpump
 
 * STATIC COPIES
 * One pump with UP held and one with DN held, read at the operating point at each voltage.
@@ -270,6 +297,54 @@ meas tran xn2min min v(xcp2.xn) from=$&tsta to=$&tend
 meas tran xn3max max v(xcp3.xn) from=$&tsta to=$&tend
 meas tran xn3min min v(xcp3.xn) from=$&tsta to=$&tend
 
+* CHARGE PER CYCLE
+* The last cycle of each offset step of the open copy. Straight-line fits give the charge per
+* cycle against the offset (an effective current, to compare with the DC current), the UP less DN
+* width against the offset (the detector's own gain) and the charge against that width.
+let qopen = integ(i(vout4))
+let offset = vector(5)
+let qcycle = vector(5)
+let wdiff = vector(5)
+let nstep = 0
+while nstep < 5
+  let tsta = 1.2e-9 + (6 + 4 * nstep) * tcycle
+  let tend = tsta + tcycle
+  meas tran qa find qopen at=$&tsta
+  meas tran qb find qopen at=$&tend
+  meas tran ofs find v(offs4) at=$&tsta
+  meas tran wup trig v(up4) val=$&half rise=1 td=$&tsta targ v(up4) val=$&half fall=1 td=$&tsta
+  meas tran wdn trig v(dn4) val=$&half rise=1 td=$&tsta targ v(dn4) val=$&half fall=1 td=$&tsta
+  let offset[nstep] = ofs * 1e-9
+  let qcycle[nstep] = qb - qa
+  let wdiff[nstep] = wup - wdn
+  let nstep = nstep + 1
+end
+let moff = mean(offset)
+let mq = mean(qcycle)
+let mw = mean(wdiff)
+let varoff = mean((offset - moff) * (offset - moff))
+let charge_gain_ua = mean((offset - moff) * (qcycle - mq)) / varoff * 1e6
+let pfd_gain = mean((offset - moff) * (wdiff - mw)) / varoff
+let width_gain_ua = mean((wdiff - mw) * (qcycle - mq)) / mean((wdiff - mw) * (wdiff - mw)) * 1e6
+let icp_up_ua = icp_up_0575_ua
+let charge_gain_err_pct = abs(100 * (charge_gain_ua / icp_up_ua - 1))
+let width_gain_err_pct = abs(100 * (width_gain_ua / icp_up_ua - 1))
+let q_m100_fc = qcycle[0] * 1e15
+let q_m50_fc = qcycle[1] * 1e15
+let q_0_fc = qcycle[2] * 1e15
+let q_p50_fc = qcycle[3] * 1e15
+let q_p100_fc = qcycle[4] * 1e15
+
+* Drain extremes of the open copy over every step, and their idle levels before the first step.
+let tsta = 1.2e-9 + 3 * tcycle
+let tend = 1.2e-9 + 23 * tcycle
+meas tran src_drain_max_v max v(xcp4.xp) from=$&tsta to=$&tend
+meas tran snk_drain_min_v min v(xcp4.xn) from=$&tsta to=$&tend
+meas tran src_drain_idle_v find v(xcp4.xp) at=$&tsta
+meas tran snk_drain_idle_v find v(xcp4.xn) at=$&tsta
+let src_drain_rise_v = src_drain_max_v - src_drain_idle_v
+let snk_drain_fall_v = snk_drain_idle_v - snk_drain_min_v
+
 echo "spe_ps = $&spe_ps"
 echo "spe_035_ps = $&spe_035_ps"
 echo "spe_0575_ps = $&spe_0575_ps"
@@ -298,6 +373,23 @@ echo "vdn_0575_max_v = $&xn2max"
 echo "vdn_0575_min_v = $&xn2min"
 echo "vdn_080_max_v = $&xn3max"
 echo "vdn_080_min_v = $&xn3min"
+echo "icp_up_ua = $&icp_up_ua"
+echo "charge_gain_ua = $&charge_gain_ua"
+echo "charge_gain_err_pct = $&charge_gain_err_pct"
+echo "pfd_gain = $&pfd_gain"
+echo "width_gain_ua = $&width_gain_ua"
+echo "width_gain_err_pct = $&width_gain_err_pct"
+echo "q_m100_fc = $&q_m100_fc"
+echo "q_m50_fc = $&q_m50_fc"
+echo "q_0_fc = $&q_0_fc"
+echo "q_p50_fc = $&q_p50_fc"
+echo "q_p100_fc = $&q_p100_fc"
+echo "src_drain_max_v = $&src_drain_max_v"
+echo "src_drain_idle_v = $&src_drain_idle_v"
+echo "src_drain_rise_v = $&src_drain_rise_v"
+echo "snk_drain_min_v = $&snk_drain_min_v"
+echo "snk_drain_idle_v = $&snk_drain_idle_v"
+echo "snk_drain_fall_v = $&snk_drain_fall_v"
 .endc
 
 .end

@@ -1,8 +1,10 @@
 .subckt ccal VDD VSS VC VPRE PRECHARGE
 
 * INTEGRATING CAPACITOR
-* 23 units of 43.5 fF make 1.0 pF. screfi's Cs is two of the same unit, so Cs/CCAL = 2/23 = 0.087
-* and the reading depends on no absolute capacitance. The bottom plate (MINUS) sits on VSS.
+* 22 units of 43.5 fF. screfi's Cs is two of the same unit, and the reading depends on no absolute
+* capacitance. The unit count is one less than Cs/CCAL = 0.087 asks, because the comparators, the
+* pump and the dump follower add about 60 fF on VC and Ical comes out about 4 % above Cs VREF fref.
+* The bottom plate (MINUS) sits on VSS.
 xcu1 VC VSS cap_cmim w=5.33u l=5.33u $ unit, 43.5 fF
 xcu2 VC VSS cap_cmim w=5.33u l=5.33u
 xcu3 VC VSS cap_cmim w=5.33u l=5.33u
@@ -25,7 +27,6 @@ xcu19 VC VSS cap_cmim w=5.33u l=5.33u
 xcu20 VC VSS cap_cmim w=5.33u l=5.33u
 xcu21 VC VSS cap_cmim w=5.33u l=5.33u
 xcu22 VC VSS cap_cmim w=5.33u l=5.33u
-xcu23 VC VSS cap_cmim w=5.33u l=5.33u
 
 * PRECHARGE SWITCH
 xinvp prechb PRECHARGE VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter, drives only the gate

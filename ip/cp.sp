@@ -4,32 +4,38 @@
 xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* INPUT BUFFERS
-* One equal load on each detector output, 8 fF from the tables' Cgg at L 0.13u.
+* DETECTOR LOADS
+* UPB and DNB only load the detector, so its outputs and the calibration pump keep their timing.
+* They rise slowly and stay above 0.25 V through the pulses of lock, so they drive nothing here.
 xuo1p uo1 UPB VDD VDD sg13_lv_pmos w=4u l=0.13u
 xuo1n uo1 UPB VSS VSS sg13_lv_nmos w=2u l=0.13u
-xud1p ud1 UP VDD VDD sg13_lv_pmos w=4u l=0.13u
-xud1n ud1 UP VSS VSS sg13_lv_nmos w=2u l=0.13u
 xdo1p do1 DNB VDD VDD sg13_lv_pmos w=4u l=0.13u
 xdo1n do1 DNB VSS VSS sg13_lv_nmos w=2u l=0.13u
-xdd1p dd1 DN VDD VDD sg13_lv_pmos w=4u l=0.13u
-xdd1n dd1 DN VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * UP DRIVE
-* The pull-up on gpout sets when the source's output switch turns off, which balances the charge
-* per pulse against the sink. At 6u the source ran late with the trimmed detector (14 ps at tt).
-xuo2p gpout uo1 VDD VDD sg13_lv_pmos w=12u l=0.13u
-xuo2n gpout uo1 VSS VSS sg13_lv_nmos w=6u l=0.13u
-xud2p gpdump ud1 VDD VDD sg13_lv_pmos w=12u l=0.13u $ FO 2 into the 40u switch gate
-xud2n gpdump ud1 VSS VSS sg13_lv_nmos w=6u l=0.13u
+* The dump switch turns off only once gpout is low, and turns on from ud1 a stage before
+* gpout rises, so one switch of the pair always conducts and the source drain stays near VCTRL.
+xud1p ud1 UP VDD VDD sg13_lv_pmos w=7u l=0.13u $ 14 fF on UP, equal to the DN pin's load
+xud1n ud1 UP VSS VSS sg13_lv_nmos w=3.5u l=0.13u
+xud2p ud2 ud1 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xud2n ud2 ud1 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xgop gpout ud2 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xgon gpout ud2 VSS VSS sg13_lv_nmos w=12u l=0.13u $ fast fall into the 40u switch gate
+xgdu gpdump ud1 VSS VSS sg13_lv_nmos w=6u l=0.13u $ dump back on a stage before gpout rises
+xgdo gpdump gpout VSS VSS sg13_lv_nmos w=4u l=0.13u $ holds gpdump low until gpout falls
+xgdpu gdm ud1 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xgdpo gpdump gpout gdm VDD sg13_lv_pmos w=8u l=0.13u
 
 * DN DRIVE
-* Transmission gates stand where the UP side has its inverter, so both switch pairs are
-* one stage behind the buffers.
-xdotgn do1 VDD gnout VSS sg13_lv_nmos w=4u l=0.13u
-xdotgp do1 VSS gnout VDD sg13_lv_pmos w=8u l=0.13u
-xddtgn dd1 VDD gndump VSS sg13_lv_nmos w=4u l=0.13u
-xddtgp dd1 VSS gndump VDD sg13_lv_pmos w=8u l=0.13u
+* The mirror image for the sink: gndump falls only once gnout is high, and rises straight from DN.
+xdd1p dd1 DN VDD VDD sg13_lv_pmos w=3u l=0.13u
+xdd1n dd1 DN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xgnp gnout dd1 VDD VDD sg13_lv_pmos w=6u l=0.13u $ 10u switch gate and the NAND, about 25 fF
+xgnn gnout dd1 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xgndn gndump DN VDD VDD sg13_lv_pmos w=3u l=0.13u
+xgndo gndump gnout VDD VDD sg13_lv_pmos w=2u l=0.13u
+xgnno gndump gnout gnm VSS sg13_lv_nmos w=3u l=0.13u
+xgnnd gnm DN VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * NMOS REFERENCE
 * 50 uA through xrref puts the cascode gate 0.35 V above the mirror gate, so the mirror

@@ -40,7 +40,7 @@ xfolpre VDD VSS vpt vpreset ifol_pre follower
 * CALIBRATION DETECTOR
 xscref VDD VSS REF vref ical screfi
 xcalp VDD VSS up upb dn dnb CAL_EN POL MON ical vc dumpcal calpump
-xfolcal VDD VSS vc dumpcal ifol_cal follower
+xfolcal VDD VSS vc dumpcal ifol_cal calfollower
 xccal VDD VSS vc vpre PRECHARGE ccal
 xwin VDD VSS vc MON vref vpre vpt CMP_HI CMP_LO iwin wincmp
 

@@ -22,19 +22,21 @@ cwt tail VSS 5f $ wire
 
 * VARACTOR BIAS
 * Half the varactor has its gates at VBASE, which falls with temperature, and half at a VDD tap,
-* which does not. Their drifts cancel, so band 8 holds within 0.1 % from -40 to 125 C.
-* The 20 kohm resistors give the gates a time constant of 25 ns (VBASE) and 63 ns (tap), short
+* which does not. Their drifts cancel, so band 8 holds within 0.11 % from -40 to 125 C.
+* The tap sits 25 mV above VBASE at typical. At 1.14 V and 125 C both biases fall and the C-V
+* step moves below VPRESET, and the higher tap keeps the reach above VPRESET at 1.5 %.
+* The 20 kohm resistors give the gates a time constant of 25 ns (VBASE) and 60 ns (tap), short
 * enough for power-up. Above a few MHz the gates follow the tank, and the loop sees 0.92 to
 * 0.96 of the settled gain.
-xrdt VDD vbv VSS rppd w=0.5u l=33.7u b=0 $ 17.5 kohm
-xrdb vbv VSS VSS rppd w=0.5u l=197u b=0 $ 102.5 kohm, 1.025 V at 1.2 V, 10 uA
+xrdt VDD vbv VSS rppd w=0.5u l=28.85u b=0 $ 15 kohm
+xrdb vbv VSS VSS rppd w=0.5u l=201.9u b=0 $ 105 kohm, 1.05 V at 1.2 V, 10 uA
 xrap ga VBASE VSS rppd w=0.5u l=38u b=0
 xran gb VBASE VSS rppd w=0.5u l=38u b=0
 xrbp ha vbv VSS rppd w=0.5u l=38u b=0
 xrbn hb vbv VSS rppd w=0.5u l=38u b=0
 
 * VARACTORS
-* L 0.2u centres the large-signal C-V step on VPRESET with the gates near 1.025 V.
+* L 0.2u centres the large-signal C-V step on VPRESET with the gates near 1.025 and 1.05 V.
 * The rf model puts a fixed 40 ohm of gate resistance on each instance, so each group is
 * three instances of 14 um rather than one of 42 um.
 xcap P ga cap_cmim w=28u l=28u $ 1.2 pF, 11 times the inversion capacitance
