@@ -2,7 +2,8 @@ loop bench: whole larkpll loop from a preset band and control voltage with a pha
 .include $ROOT/ip/larkpll.sp
 
 .param tref = {1 / 312.5e6}
-.param ref_delay = 0.5n
+.param ref_first = 0.5n
+.param ref_step = 0
 .param t_release = 6n
 .param vstart = 0.575
 .param pump_on = 1
@@ -15,17 +16,20 @@ loop bench: whole larkpll loop from a preset band and control voltage with a pha
 vdd vdd 0 {vdd}
 
 * REFERENCE DRIVER
-* REF starts high and first falls at ref_delay. With REF low at the operating point the logic clock
-* divider's dynamic nodes float, and the whole deck found no operating point at ss_lv_hot.
-vrefsrc refsrc 0 pulse({vdd} 0 {ref_delay} 50p 50p {tref / 2 - 50p} {tref})
+* REF starts high and first falls at ref_first. Every later fall comes ref_step early, which is
+* the phase step: the second source adds the moved train. With REF low at the operating point the
+* logic clock divider's dynamic nodes float, and the whole deck found no operating point at ss_lv_hot.
+vrefa refsrc refstep pulse({vdd} 0 {ref_first} 50p 50p {tref / 2 - 50p} 1)
+vrefb refstep 0 pulse(0 {-vdd} {ref_first + tref - ref_step} 50p 50p {tref / 2 - 50p} {tref})
 xrefp1 refb refsrc vdd vdd sg13_lv_pmos w=4u l=0.13u
 xrefn1 refb refsrc 0 0 sg13_lv_nmos w=2u l=0.13u
 xrefp2 ref refb vdd vdd sg13_lv_pmos w=8u l=0.13u
 xrefn2 ref refb 0 0 sg13_lv_nmos w=4u l=0.13u
 
 * CONTROLS
-* Band, enables and the divider reset are what the logic would hold during this run. The pump is
-* enabled at t_pump, so the detector can run for a few cycles before its first correction counts.
+* Band, enables and the divider reset are what the logic would hold during this run. PUMP_EN
+* rises at t_pump, just after the operating point, because with it high the whole deck found no
+* operating point at ss_lv_hot.
 ven en 0 {vdd}
 vb3 b3 0 {b3 * vdd}
 vb2 b2 0 {b2 * vdd}
@@ -52,7 +56,8 @@ cloadin out_in 0 100f
 cloadqp out_qp 0 100f
 cloadqn out_qn 0 100f
 
-.ic v(xdut.vctrl)={vstart} v(xdut.xlf.nz)={vstart} v(xdut.p)={vdd + 0.05} v(xdut.n)={vdd - 0.05}
+* CCAL floats while PRECHARGE is low, so VC starts at the window's centre.
+.ic v(xdut.vctrl)={vstart} v(xdut.xlf.nz)={vstart} v(xdut.p)={vdd + 0.05} v(xdut.n)={vdd - 0.05} v(xdut.vc)={vdd / 2}
 .tran 2p {tstop} {tsave}
 
 .end

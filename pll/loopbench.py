@@ -1,22 +1,19 @@
 """Loop bench: settling with the behavioural oscillator and dividers, then the whole transistor deck."""
 
 import argparse
-import importlib
 import os
 import re
 import shutil
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from pll import edges, oscfit, phase, spur, wave
+from pll import edges, model, oscfit, phase, spur, wave
+from pll.decks import BLOCKS, Setup
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-BLOCKS = ["bias", "screfi", "follower", "pfd", "cp", "loop_filter", "coil", "vco", "iqdiv", "buf1",
-          "obuf", "half", "c2c", "tspc4", "calpump", "ccal", "wincmp"]
 SETTLING_CELLS = {"bias", "pfd", "cp", "loop_filter"}
 SETTLING_STAND_INS = [
     "* BEHAVIOURAL OSCILLATOR AND DIVIDERS",
@@ -38,6 +35,8 @@ TRANSISTOR_STEP = 100e-12     # run 2
 SETTLE_BAND = 5e-12
 SIGN_DEADBAND = 20e-12
 T_RELEASE = 6e-9
+T_TIMED = T_RELEASE + 2.4e-9       # the first timed run's stop; the first DIV fall comes before it
+T_REF_PROBE = T_TIMED - 0.3e-9      # REF's only fall in that run, which gives the driver's delay
 T_SETTLE = 230e-9             # whole transistor settling, outside CI
 T_LIMIT = 1000e-9             # the rows' settling limit
 T_MODEL_STEP = 100e-12
@@ -53,71 +52,23 @@ STAND_IN_ICP = 0.53e-3
 
 # NETLISTS
 
-CORNERS = {
-    "tt": ("tt", "typ", 27, 1.2),
-    "ss_lv_hot": ("ss", "wcs", 125, 1.14),
-    "ff_hv_cold": ("ff", "bcs", -40, 1.26),
-}
-
-
-def kit_header(corner):
-    """Models, temperature and supply for runs outside signoff, matching its three corners."""
-    if corner not in CORNERS:
-        raise ValueError(f"no corner named {corner}")
-    process, passive, temp, vdd = CORNERS[corner]
-    models = KIT / "models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerRES.lib res_{passive}",
-             f".lib {models}/cornerCAP.lib cap_{passive}", f".lib {models}/cornerHBT.lib hbt_{passive}",
-             ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
-
-
-def block_netlist(stand_ins):
-    parts = []
-    for block in BLOCKS:
-        folder = ROOT / "model" / "stand_in" if block in stand_ins else ROOT / "ip"
-        parts.append((folder / f"{block}.sp").read_text())
+def stand_in_cells(stand_ins):
+    """Netlists of the behavioural stand-ins under model/stand_in, with the stand-in tuning curve filled in."""
     volts, freqs = stand_in_tuning()
-    text = "\n".join(parts).replace("CONTROL_VOLTS", " ".join(f"{v:g}" for v in volts))
-    return text.replace("FREQUENCIES", " ".join(f"{f:.6g}" for f in freqs))
+    cells = {}
+    for block in stand_ins:
+        text = (ROOT / "model" / "stand_in" / f"{block}.sp").read_text()
+        text = text.replace("CONTROL_VOLTS", " ".join(f"{v:g}" for v in volts))
+        cells[block] = text.replace("FREQUENCIES", " ".join(f"{f:.6g}" for f in freqs))
+    return cells
 
 
-class Setup:
-    def __init__(self, folder, stand_ins, corner):
-        self.folder = Path(folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.stand_ins = stand_ins
-        self.corner = corner
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.header = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-            self.netlist = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-            self.env = dict(os.environ)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            (self.folder / "header.spice").write_text(kit_header(corner))
-            (self.folder / "cells.spice").write_text(block_netlist(stand_ins))
-            self.header = f'.include "{self.folder / "header.spice"}"\n'
-            self.netlist = f'.include "{self.folder / "cells.spice"}"\n'
-            init = self.folder / "init"
-            init.mkdir(exist_ok=True)
-            text = (KIT / ".spiceinit").read_text()
-            (init / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]))
-            self.vdd = CORNERS[corner][3]
-        if stand_ins:
-            self.header += f".param icp = {STAND_IN_ICP}\n"
-
-    def run(self, name, body):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"{name}\n{self.header}{self.netlist}{body}\n.end\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|aborted", text):
-            raise RuntimeError(f"ngspice failed on {deck}; see {log}")
-        return text
+def make_setup(folder, stand_ins, corner):
+    setup = Setup(folder, corner, stand_in_cells(stand_ins))
+    setup.stand_ins = stand_ins
+    if stand_ins:
+        setup.header += f".param icp = {STAND_IN_ICP}\n"
+    return setup
 
 
 def stand_in_tuning():
@@ -129,16 +80,6 @@ def stand_in_tuning():
 
 def band_bits(band):
     return {f"b{bit}": value for bit, value in enumerate(oscfit.band_bits(band))}
-
-
-def compile_model(folder):
-    """Build model/osc.va into the run's own folder."""
-    target = Path(folder) / "osc.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "osc.va"), "-o", str(target)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not target.is_file():
-        raise RuntimeError(f"openvaf failed on model/osc.va:\n{done.stdout}{done.stderr}")
-    return target
 
 
 def settling_top(card):
@@ -293,9 +234,9 @@ def analysis_seconds(text):
 
 
 def simulate(setup, name, body):
-    text = setup.run(name, body)
+    """Run a loop_body deck under `name`, so that runs side by side in one folder keep their own records."""
+    text = setup.run(name, body.replace("wrdata loop.dat", f"wrdata {name}.dat"))
     path = setup.folder / f"{name}.dat"
-    shutil.move(setup.folder / "loop.dat", path)
     return wave.read_wrdata(path), analysis_seconds(text), timepoints(path)
 
 
@@ -304,24 +245,62 @@ def falling(data, name, vdd, after):
     return found[found > after]
 
 
-def place_step(data, vdd, error):
-    """Reference delay and pump enable time for a REF fall `error` ahead of the second DIV fall.
+def timed_settings(settings):
+    """A timed run is the real run up to the first DIV fall: PUMP_EN rises at once and REF stays high.
 
-    The first DIV fall after the release comes out of the dividers' reset state, so the first period is not one
-    of the running chain. The step is placed on the second fall, and the pump is enabled half a reference period
-    before it. The reference starts high and first falls at the source's delay, and that fall pairs with the
-    first DIV fall while the pump is still off.
+    REF falls once after that DIV fall, late enough to leave the run identical until then, which matters
+    at ss_lv_hot, where the first DIV period after the release takes 29 to 33 oscillator cycles
+    depending on the tank's phase at the release.
     """
-    ref = falling(data, "v(ref)", vdd, 0)
+    return dict(settings, pump_on=1, t_pump="1p", ref_first=f"{T_REF_PROBE:.6e}", ref_step="0")
+
+
+def place_step(data, vdd, error, period, driver=None):
+    """Reference times for a quiet first pair and a step of `error` on the second, from a timed run.
+
+    REF's first fall is placed on the first DIV fall after the release, so the detector's first pair is
+    quiet. The second DIV fall is taken `period` after the first, and every later REF fall comes `error`
+    ahead of it and of the running DIV falls. The timed run's single REF fall gives the driver's delay,
+    unless REF's first fall is given as `driver`.
+    """
     div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
-    if ref.size == 0 or div.size < 2:
-        raise RuntimeError(f"the timed run gave {ref.size} REF and {div.size} DIV falls, needs 1 and 2")
-    driver = ref[0] - 0.5e-9
-    step_at = div[1] - error
-    delay = step_at - driver - 1 / F_REF
-    if step_at - 1 / F_REF <= T_RELEASE or delay <= 0:
-        raise RuntimeError("the divider's edges come too early to place the phase step")
-    return {"ref_delay": f"{delay:.6e}", "t_pump": f"{step_at - 0.5 / F_REF:.6e}"}, step_at
+    if driver is None:
+        ref = falling(data, "v(ref)", vdd, T_RELEASE)
+        if ref.size != 1 or div.size == 0:
+            raise RuntimeError(f"the timed run gave {ref.size} REF and {div.size} DIV falls, needs 1 and 1")
+        if not div[0] < T_REF_PROBE:
+            raise RuntimeError("the first DIV fall came after the timed run's REF fall")
+        first = div[0] - (ref[0] - T_REF_PROBE)
+    elif div.size == 0:
+        raise RuntimeError("the timed run gave no DIV fall after the release")
+    else:
+        first = driver
+    step = 1 / F_REF - period + error
+    if first <= T_RELEASE or not -0.25 / F_REF < step < 0.25 / F_REF:
+        raise RuntimeError("the divider's edges leave no room for the quiet pair and the phase step")
+    placed = {"ref_first": f"{first:.6e}", "ref_step": f"{step:.6e}", "pump_on": 1, "t_pump": "1p"}
+    return placed, div[0], div[0] + period - error
+
+
+def transistor_placement(setup, vdd, settings, initial, hints, probes, error):
+    """Quiet pair and step for a run of the whole transistor deck, from two timed runs.
+
+    The first is the real run up to the first DIV fall. The second adds REF's first fall on it and holds
+    REF high after, so it is the real run up to the second DIV fall, and gives that fall exactly. The
+    first DIV period after the release holds 28 to 33 oscillator cycles and its first fall lands up to
+    0.4 of a cycle off the running phase, so neither run can stand in for the other.
+    """
+    data, seconds, points = simulate(setup, f"{setup.timed_name}_1", loop_body(timed_settings(settings), T_TIMED, 0,
+                                                                               probes, initial=initial, hints=hints))
+    (placed, quiet, _), ms_per_step = place_step(data, vdd, error, 1 / F_REF), 1e3 * seconds / points
+    held = {**settings, **placed, "ref_step": "-1"}
+    data, _, _ = simulate(setup, f"{setup.timed_name}_2", loop_body(held, quiet + 1.15 / F_REF, 0, probes,
+                                                                    initial=initial, hints=hints))
+    div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
+    if div.size < 2 or abs(div[0] - quiet) > 2e-12:
+        raise RuntimeError("the second timed run did not repeat the first DIV fall and give the second")
+    placed, quiet, start = place_step(data, vdd, error, div[1] - div[0], driver=float(placed["ref_first"]))
+    return placed, quiet, start, ms_per_step
 
 
 # MEASUREMENTS
@@ -335,6 +314,18 @@ def cycle_errors(data, vdd, start):
     if not np.any(keep):
         raise RuntimeError("no REF fall at or after the phase step")
     return times[keep], errors[keep], div[div >= start - 0.75 / F_REF]
+
+
+def quiet_error(data, vdd, at):
+    """DIV minus REF at the detector's first pair, which the step placement lines up."""
+    ref = falling(data, "v(ref)", vdd, T_RELEASE)
+    div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
+    if ref.size == 0 or div.size == 0:
+        raise RuntimeError("no REF or DIV fall after the release")
+    nearest = ref[np.argmin(np.abs(ref - at))]
+    if abs(nearest - at) > 0.25 / F_REF:
+        raise RuntimeError("no REF fall near the first DIV fall")
+    return div[np.argmin(np.abs(div - at))] - nearest
 
 
 def corrections(data, times):
@@ -399,21 +390,14 @@ def measure_whole(data, vdd, start):
 
 # MODEL COMPARISON
 
-def model_step(band, vctrl, zero_node, step, cycles, corner, folder):
-    """Per-cycle phase errors (DIV minus REF) of the behavioural loop from run 2's start.
+def model_step(setup, blocks, params, band, state, step, cycles):
+    """Per-cycle phase errors (DIV minus REF) of the behavioural loop from run 2's state at the step.
 
-    pll.model.phase_step gives REF minus DIV, so its errors are negated here. Returns None while pll/model.py
-    offers no phase_step.
+    The model takes run 1's oscillator fit and the pump and filter measured in this run.
+    pll.model gives REF minus DIV, so its errors are negated here.
     """
-    try:
-        model = importlib.import_module("pll.model")
-    except ImportError:
-        return None
-    function = getattr(model, "phase_step", None)
-    if function is None:
-        return None
-    errors = -np.asarray(function(band=band, vstart=vctrl, step=step, cycles=cycles, folder=folder, corner=corner,
-                                  zero_node=zero_node), dtype=float)
+    errors = -model.phase_step_errors(setup, blocks, band, state["vctrl"], step, cycles, params,
+                                      zero_node=state["nz"])
     if errors.size == 0 or abs(errors[0] - step) > 0.25 * abs(step):
         raise RuntimeError(f"the model's first error is not the {step * 1e12:.0f} ps step")
     return errors
@@ -429,25 +413,36 @@ def step_error_pct(model_errors, transistor_errors, step):
 
 # RUNS
 
-def settling_run(setup, vdd, target):
-    """Run 1: fit the oscillator at this corner, then settle from a 300 ps step on the model."""
+def fit_oscillator(setup, target):
+    """Fit model/osc.va to the transistor oscillator at this corner, and find run 1's band and start."""
     params, raw = oscfit.measure(setup, target=target)
     band, vstart = oscfit.lock_point(params, target)
     print(f"run1_band = {band}")
     print(f"run1_start_vctrl_v = {vstart:.4f}")
     print(f"run1_kvco_mhz_per_v = {oscfit.kvco(params, band, vstart) / 1e6:.5g}")
-    print(f"run1_fit_bank_error_pct = {100 * max(abs(oscfit.model_frequency(params, b, VPRESET) / f - 1) for b, f in enumerate(raw['bank_hz'])):.3g}")
-    compile_model(setup.folder)
+    worst = max(abs(oscfit.model_frequency(params, b, VPRESET) / f - 1) for b, f in enumerate(raw["bank_hz"]))
+    print(f"run1_fit_bank_error_pct = {100 * worst:.3g}")
+    return params, band, vstart
+
+
+def settling_run(setup, vdd, params, band, vstart):
+    """Run 1: settle from a 300 ps step on the fitted oscillator, with transistors elsewhere."""
+    model.build_oscillator(setup)
     card = oscfit.model_card(params, "oscillator", vdd=vdd, ratio=RATIO)
     top = settling_top(card)
     probes = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) i(vdd)"
     settings = {"vstart": f"{vstart:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
     initial = {"xdut.vctrl": f"{vstart:.5f}", "xdut.xlf.nz": f"{vstart:.5f}"}
 
-    timed_stop = T_RELEASE + 2.6 / F_REF
-    data, _, _ = simulate(setup, "run1_timed", loop_body(settings, timed_stop, 0, probes, T_MODEL_STEP, top, initial))
-    placed, start = place_step(data, vdd, PHASE_STEP)
-    settings.update(placed, pump_on=1)
+    data, _, _ = simulate(setup, "run1_timed", loop_body(timed_settings(settings), T_TIMED, 0, probes, T_MODEL_STEP,
+                                                         top, initial))
+    at = falling(data, "v(xdut.div)", vdd, T_RELEASE)[:1]
+    if at.size == 0:
+        raise RuntimeError("run 1's timed run gave no DIV fall after the release")
+    vctrl = float(np.interp(at[0], data["time"], data["v(xdut.vctrl)"]))
+    period = RATIO / float(oscfit.model_frequency(params, band, vctrl))
+    placed, _, start = place_step(data, vdd, PHASE_STEP, period)
+    settings.update(placed)
     stop = start + T_LIMIT + 0.5 / F_REF
     body = loop_body(settings, stop, T_RELEASE, probes, T_MODEL_STEP, top, initial, early=True)
     data, seconds, points = simulate(setup, "run1_settle", body)
@@ -455,7 +450,7 @@ def settling_run(setup, vdd, target):
     figures["spur_dbc"] = model_spur(data, params, band)
     figures["run1_window_ns"] = (data["time"][-1] - start) * 1e9
     end = {"vctrl": float(data["v(xdut.vctrl)"][-1]), "nz": float(data["v(xdut.xlf.nz)"][-1])}
-    return band, end, figures, seconds
+    return end, figures, seconds
 
 
 def model_spur(data, params, band):
@@ -474,27 +469,35 @@ def model_spur(data, params, band):
     return spur.spur_dbc(grid, np.cos(angle), RATIO * F_REF / 2, F_REF)
 
 
-def transistor_run(setup, vdd, band, end):
-    """Run 2: the whole transistor deck from run 1's lock point with a 100 ps step."""
-    probes = ("v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd) "
-              "v(xdut.divck) v(xdut.h3p) v(xdut.h3n) v(xdut.h1p) v(xdut.h1n)")
-    settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
-    initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
-               "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}"}
+TRANSISTOR_PROBES = ("v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd) "
+                     "v(xdut.divck) v(xdut.h3p) v(xdut.h3n) v(xdut.h1p) v(xdut.h1n)")
 
-    # The first DIV fall comes from the reset state, so the step is placed on the second one.
-    hints = operating_hints(setup)
-    timed_stop = T_RELEASE + 1.75 / F_REF
-    data, seconds, points = simulate(setup, "run2_timed", loop_body(settings, timed_stop, 0, probes, initial=initial,
-                                                                    hints=hints))
-    print(f"run2_timed_ms_per_step = {1e3 * seconds / points:.3f}")
-    placed, start = place_step(data, vdd, TRANSISTOR_STEP)
-    settings.update(placed, pump_on=1)
+
+def transistor_timing(setup, vdd, band, end, hints):
+    """Run 2's timed runs, which place the quiet pair and the step, from run 1's lock point."""
+    settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, **band_bits(band)}
+    initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
+               "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}", "xdut.vc": "{vdd / 2}"}
+    setup.timed_name = "run2_timed"
+    placed, quiet, start, ms_per_step = transistor_placement(setup, vdd, settings, initial, hints, TRANSISTOR_PROBES,
+                                                             TRANSISTOR_STEP)
+    return (placed, quiet, start), ms_per_step
+
+
+def transistor_run(setup, vdd, band, end, timing, hints):
+    """Run 2: the whole transistor deck from run 1's lock point, a quiet pair, then a 100 ps step."""
+    placed, quiet, start = timing
+    settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, **band_bits(band), **placed}
+    initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
+               "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}", "xdut.vc": "{vdd / 2}"}
     stop = start + (TRANSISTOR_CYCLES + 0.5) / F_REF
-    data, seconds, _ = simulate(setup, "run2_transistors", loop_body(settings, stop, T_RELEASE, probes, initial=initial,
-                                                                    hints=hints))
+    data, seconds, _ = simulate(setup, "run2_transistors", loop_body(settings, stop, T_RELEASE, TRANSISTOR_PROBES,
+                                                                    initial=initial, hints=hints))
     figures, times, errors = measure_transistors(data, vdd, start)
-    return figures, errors, seconds
+    figures["quiet_error_ps"] = quiet_error(data, vdd, quiet) * 1e12
+    state = {name: float(np.interp(start - 0.5 / F_REF, data["time"], data[f"v(xdut.{node})"]))
+             for name, node in (("vctrl", "vctrl"), ("nz", "xlf.nz"))}
+    return figures, errors, seconds, state
 
 
 def whole_run(setup, vdd, settle_ns):
@@ -505,11 +508,10 @@ def whole_run(setup, vdd, settle_ns):
     probes = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd)"
     settings = {"vstart": f"{vstart:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
     hints = operating_hints(setup)
-    data, seconds, points = simulate(setup, "loop_timed", loop_body(settings, T_RELEASE + 2.0 / F_REF, 0, probes,
-                                                                    hints=hints))
-    print(f"timed_ms_per_step = {1e3 * seconds / points:.3f}")
-    placed, start = place_step(data, vdd, PHASE_STEP)
-    settings.update(placed, pump_on=1)
+    setup.timed_name = "loop_timed"
+    placed, _, start, ms_per_step = transistor_placement(setup, vdd, settings, None, hints, probes, PHASE_STEP)
+    print(f"timed_ms_per_step = {ms_per_step:.3f}")
+    settings.update(placed)
     stop = start + settle_ns * 1e-9 + 0.5 / F_REF
     data, seconds, _ = simulate(setup, "loop_settle", loop_body(settings, stop, T_RELEASE, probes, hints=hints))
     shutil.copy(setup.folder / "loop_settle.dat", setup.folder / "loop.dat")
@@ -544,7 +546,7 @@ def main(argv=None):
     unknown = set(stand_ins) - set(BLOCKS)
     if unknown:
         parser.error(f"no such block: {', '.join(sorted(unknown))}")
-    setup = Setup(args.folder, stand_ins, args.corner)
+    setup = make_setup(args.folder, stand_ins, args.corner)
     snapshot_top(setup.folder)
     vdd = setup.vdd
     target = RATIO * F_REF
@@ -556,15 +558,25 @@ def main(argv=None):
         return 0
 
     # RUN 1
-    band, end, settled, seconds = settling_run(setup, vdd, target)
+    params, band, vstart = fit_oscillator(setup, target)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        hinted = pool.submit(operating_hints, setup)
+        end, settled, seconds = settling_run(setup, vdd, params, band, vstart)
+        hints = hinted.result()
     print("# run 1 (behavioural oscillator and dividers, transistors elsewhere, 300 ps step)")
     for name, value in settled.items():
         print(f"{name} = {value:.6g}")
     print(f"run1_end_vctrl_v = {end['vctrl']:.5f}")
     print(f"run1_cpu_min = {seconds / 60:.3g}")
 
-    # RUN 2
-    figures, errors, seconds = transistor_run(setup, vdd, band, end)
+    # RUN 2, WITH THE MODEL'S BLOCKS MEASURED BESIDE IT
+    model_setup = Setup(setup.folder / "model", setup.corner)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(model.measure_step_blocks, model_setup)
+        timing, ms_per_step = transistor_timing(setup, vdd, band, end, hints)
+        print(f"run2_timed_ms_per_step = {ms_per_step:.3f}")
+        figures, errors, seconds, state = transistor_run(setup, vdd, band, end, timing, hints)
+        blocks = measured.result()
     print(f"# run 2 (whole transistor deck, {TRANSISTOR_CYCLES} reference cycles from run 1's lock point, 100 ps step)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -572,13 +584,10 @@ def main(argv=None):
     print(f"run2_cpu_min = {seconds / 60:.3g}")
 
     # MODEL AGAINST TRANSISTORS
-    model_errors = model_step(band, end["vctrl"], end["nz"], TRANSISTOR_STEP, errors.size, args.corner,
-                              setup.folder / "model")
-    if model_errors is None:
-        print("# model against transistors: pll/model.py offers no phase-step response, so step_error_pct is not printed")
-    else:
-        print("# model from run 2's start (behavioural loop), against run 2")
-        print(f"step_error_pct = {step_error_pct(model_errors, errors, TRANSISTOR_STEP):.4g}")
+    model_errors = model_step(model_setup, blocks, params, band, state, float(errors[0]), errors.size)
+    print("# model from run 2's state at the step (behavioural loop, run 1's oscillator fit), against run 2")
+    print("# model per-cycle phase error, ps: " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
+    print(f"step_error_pct = {step_error_pct(model_errors, errors, TRANSISTOR_STEP):.4g}")
     return 0
 
 

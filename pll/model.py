@@ -4,14 +4,15 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from pll import edges, oscfit, wave
+from pll.decks import Setup
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 F_REF = 312.5e6
 RATIO = 32
@@ -22,6 +23,7 @@ T_EDGE_STEP = 5e-12
 LOCK_RUN = 6e-6
 OUTSIDE_RUN = 3.5e-6
 CCAL_MODEL = 1e-12
+IDLE_LOGIC_DELAY = 1e-9        # the phase step has no logic clock, but digital.sp's models need a value
 
 OTHER_BIAS_LOADS = """
 xlibi icml_bi icml_bi 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -43,58 +45,6 @@ xbias vdd 0 en itail vbase icml_iq icml_bi icml_bq icml_oi icml_oq icml_h1 icml_
 
 # RUNS
 
-def kit_header(corner):
-    """Models for runs outside signoff, typical corner only."""
-    if corner != "tt":
-        raise ValueError(f"outside signoff only the typical corner is set up, not {corner}")
-    models = KIT / "models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
-             f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerHBT.lib hbt_typ",
-             ".option method=trap", ".temp 27", ".param vdd=1.2"]
-    return "\n".join(lines) + "\n"
-
-
-class Setup:
-    """Header, block netlist and run folder of one corner, from signoff or made here at typical."""
-
-    def __init__(self, folder, corner="tt"):
-        self.folder = Path(folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        init = self.folder / "init"
-        init.mkdir(exist_ok=True)
-        (init / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "\nset num_threads=1\n")
-        self.env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.header = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-            self.netlist = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-        else:
-            (self.folder / "header.spice").write_text(kit_header(corner))
-            cells = "\n".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in CELLS)
-            (self.folder / "cells.spice").write_text(cells)
-            self.header = f'.include "{self.folder / "header.spice"}"\n'
-            self.netlist = f'.include "{self.folder / "cells.spice"}"\n'
-            self.env.update(PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]))
-
-    def run(self, name, body):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"{name}\n{self.header}{self.netlist}{body}\n.end\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        # d_cosim reports a co-simulation that has fallen out of step, whose results are then wrong.
-        failed = r"(?m)^\s*(Error|ERROR)\b|Timestep too small|aborted|behind vtime|impossible delay|event is in the past"
-        if done.returncode != 0 or re.search(failed, text):
-            raise RuntimeError(f"ngspice failed on {deck}; see {log}")
-        return text
-
-
-CELLS = ["bias", "screfi", "follower", "pfd", "cp", "loop_filter", "coil", "vco", "iqdiv", "buf1",
-         "obuf", "half", "c2c", "tspc4", "calpump", "ccal", "wincmp"]
-
-
 def figures(text, names):
     """Values printed as `name = number`, every name required."""
     found = {}
@@ -110,6 +60,18 @@ def figures(text, names):
             raise RuntimeError(f"{name} is not a number")
         found[name] = value
     return found
+
+
+def echo_rows(name, vector):
+    """Control lines that print a vector as `name index value` rows, which vector_rows reads back."""
+    return f"""let rows = {vector}
+let k = 0
+while k < length(rows)
+  let a = rows[k]
+  echo "{name} $&k $&a"
+  let k = k + 1
+end
+"""
 
 
 def vector_rows(text, name):
@@ -159,26 +121,12 @@ echo "vpreset_ohm = $&preset_ohm"
 alter vup dc = {setup.vdd}
 alter vupb dc = 0
 dc vctl {volts[0]} {volts[-1]} {PUMP_STEP}
-let current = i(vctl)
-let k = 0
-while k < length(current)
-  let a = current[k]
-  echo "pump_up $&k $&a"
-  let k = k + 1
-end
-alter vup dc = 0
+{echo_rows('pump_up', 'i(vctl)')}alter vup dc = 0
 alter vupb dc = {setup.vdd}
 alter vdn dc = {setup.vdd}
 alter vdnb dc = 0
 dc vctl {volts[0]} {volts[-1]} {PUMP_STEP}
-let current = -i(vctl)
-let k = 0
-while k < length(current)
-  let a = current[k]
-  echo "pump_dn $&k $&a"
-  let k = k + 1
-end
-.endc
+{echo_rows('pump_dn', '-i(vctl)')}.endc
 """
     text = setup.run("pump", body)
     found = figures(text, ["vpreset_v", "vctrl_cap_f", "vpreset_ohm"])
@@ -280,7 +228,7 @@ vdnb dnb 0 pwl({level("dn", None, True)})
 vprech precharge 0 pwl({" ".join(prech)})
 xscref vdd 0 ref vref ical screfi
 xcalp vdd 0 up upb dn dnb en pol mon ical vc dumpcal calpump
-xfolcal vdd 0 vc dumpcal ifol_cal follower
+xfolcal vdd 0 vc dumpcal ifol_cal calfollower
 xccal vdd 0 vc vpre precharge ccal
 vmon mon 0 0
 xwin vdd 0 vc mon vref vpre vpt cmp_hi cmp_lo iwin wincmp
@@ -390,6 +338,7 @@ cloadqn oqn 0 100f
 xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
 xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
 xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
+xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
 xc2c vdd 0 h3p h3n divck icml_c2c c2c
 xdiv vdd 0 divck div_resetb div tspc4
 cpfd div 0 10f
@@ -510,10 +459,10 @@ def table(volts, values):
     return ", ".join(f"{v:.4f}, {i:.6e}" for v, i in zip(volts, values))
 
 
-def analog_parts(blocks, vdd):
-    """Oscillator card, filter and main pump from the measured blocks."""
-    pump, divider, loop = blocks["pump"], blocks["divider"], blocks["filter"]
-    card = oscfit.model_card(blocks["oscillator"], name="oscillator", vdd=vdd, delay=divider["release_delay"])
+def analog_parts(blocks, vdd, delay):
+    """Oscillator card with the dividers' delay, filter and main pump from the measured blocks."""
+    pump, loop = blocks["pump"], blocks["filter"]
+    card = oscfit.model_card(blocks["oscillator"], name="oscillator", vdd=vdd, delay=delay)
     return f"""
 {card}
 nosc vctrl b3 b2 b1 b0 div_reset osc_div osc_i oscillator
@@ -603,7 +552,7 @@ ahold [ddivrst porb] ddivhold pfd_or
 arail [db3 db2 db1 db0 ddivhold] [b3 b2 b1 b0 div_reset] to_rail
 aunit [dup ddn den dpumpen dcalen dpol dprech dmon dpreset dlocked dcaldone dcalfail]
 + [up_a dn_a en_a pump_a cal_a pol_a prech_a mon_a preset_a locked_a caldone_a calfail_a] to_unit
-{analog_parts(blocks, vdd)}{detector_parts(blocks["detector"])}
+{analog_parts(blocks, vdd, blocks["divider"]["release_delay"])}{detector_parts(blocks["detector"])}
 .control
 pre_osdi {blocks["osdi"]}
 * The run stops at the event that it waits for. linearize then fills the rest of the grid with
@@ -669,15 +618,17 @@ def run_model(setup, blocks, name, preset, f_ref, tstop, stop_on):
     return found
 
 
-def measure_blocks(setup, logic=True):
-    """Every block figure that the behavioural loop takes, simulated at the setup's corner."""
-    params, raw = oscfit.measure(setup, target=RATIO * F_REF)
-    blocks = {"oscillator": params, "bank_hz": raw["bank_hz"], "pump": measure_pump(setup),
-              "filter": measure_filter(setup), "divider": measure_divider(setup),
-              "osdi": build_oscillator(setup)}
-    if logic:
-        blocks["detector"] = measure_detector(setup)
-        blocks["library"] = build_logic(setup)
+def measure_blocks(setup):
+    """Every block figure that the behavioural loop takes, simulated at the setup's corner side by side."""
+    tasks = {"oscillator": lambda: oscfit.measure(setup, target=RATIO * F_REF), "pump": lambda: measure_pump(setup),
+             "filter": lambda: measure_filter(setup), "divider": lambda: measure_divider(setup),
+             "detector": lambda: measure_detector(setup), "osdi": lambda: build_oscillator(setup),
+             "library": lambda: build_logic(setup)}
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        blocks = {name: future.result() for name, future in futures.items()}
+    blocks["oscillator"], raw = blocks["oscillator"]
+    blocks["bank_hz"] = raw["bank_hz"]
     return blocks
 
 
@@ -699,67 +650,74 @@ def cycle_errors(ref, div, cycles, tref):
     return np.array(errors)
 
 
-def phase_step_errors(setup, band, vstart, step, cycles, blocks=None, zero_node=None):
-    """Phase error of every reference cycle, REF falling edge minus DIV falling edge in seconds, of the
-    behavioural loop closed in one band from VCTRL = vstart, with REF leading DIV by step at the
-    first edge after the divider's release. The pump is on, the filter open and no logic acts.
+def measure_step_blocks(setup):
+    """Pump, filter and the compiled oscillator for phase_step_errors, measured side by side."""
+    tasks = {"pump": lambda: measure_pump(setup), "filter": lambda: measure_filter(setup),
+             "osdi": lambda: build_oscillator(setup)}
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        return {name: future.result() for name, future in futures.items()}
 
-    setup needs header, netlist, folder, env and run(name, body), as pll.loopbench.Setup has, and
-    blocks is the return of measure_blocks(setup, logic=False), measured here when not given.
-    zero_node is the start voltage of the filter's zero node, VCTRL when not given.
+
+def phase_step_errors(setup, blocks, band, vstart, step, cycles, oscillator, zero_node=None):
+    """Phase error of every reference cycle, REF falling edge minus DIV falling edge in seconds, of the
+    behavioural loop closed in one band from VCTRL = vstart, with REF leading DIV by step at the first DIV
+    fall after the divider's release. The pump is on, the filter open and no logic acts.
+
+    blocks is the return of measure_step_blocks at the setup's corner, and oscillator the fit of
+    pll.oscfit.measure there. A first run without REF finds the model's first DIV fall, and the second
+    places REF on it, so the dividers' delay, which moves every DIV edge alike, is left out. zero_node is
+    the start voltage of the filter's zero node, VCTRL when not given.
     """
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is outside 0 to 15")
     if cycles < 1:
         raise ValueError("at least one cycle is needed")
-    vdd = float(getattr(setup, "vdd", os.environ.get("SIGNOFF_VDD", "1.2")))
-    if blocks is None:
-        blocks = measure_blocks(setup, logic=False)
+    vdd = setup.vdd
+    blocks = dict(blocks, oscillator=oscillator)
     tref = 1 / F_REF
     release = 5e-9
-    first_div = release + 15e-12 + blocks["divider"]["release_delay"]
-    delay = first_div - step - tref / 2 - 25e-12
-    if not 0 < delay < release:
-        raise ValueError(f"a phase step of {step * 1e12:.0f} ps cannot be placed after the release")
-    tstop = first_div + (cycles + 0.6) * tref
-    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(4))
-    body = f"""
+
+    def run(name, reference, tstop):
+        bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(4))
+        body = f"""
 vdd vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} {delay:.6e} 50p 50p {tref / 2 - 50e-12:.6e} {tref:.6e})
+vref ref 0 {reference}
 {bits}
 vdivrst div_reset 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 30e-12:.4e} 0)
 vpreset preset_a 0 0
 ven en_a 0 1
 vpump pump_a 0 1
-{digital_parts(blocks["divider"]["logic_delay"])}
+{digital_parts(IDLE_LOGIC_DELAY)}
 adivrst [div_reset] [ddivrst] to_digital
 aquiet dclr low_level
 asquiet dsclr low_level
 aunit [dup ddn] [up_a dn_a] to_unit
-{analog_parts(blocks, vdd)}
+{analog_parts(blocks, vdd, 0)}
 .ic v(vctrl)={vstart:.5f} v(nz)={vstart if zero_node is None else zero_node:.5f}
 .control
 pre_osdi {blocks["osdi"]}
 tran 1p {tstop:.6e} 0 {1e-12}
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat v(ref) v(osc_div)
+wrdata {name}.dat v(ref) v(osc_div)
 .endc
 """
-    name = f"model_step_b{band}"
-    setup.run(name, body)
-    path = Path(setup.folder) / f"{name}.dat"
-    shutil.move(Path(setup.folder) / "step.dat", path)
-    data = wave.read_wrdata(path)
-    ref = edges.crossings(data["time"], data["v(ref)"], vdd / 2, "fall", hyst=0.1)
-    div = edges.crossings(data["time"], data["v(osc_div)"], vdd / 2, "fall", hyst=0.1)
-    ref, div = ref[ref > release], div[div > release]
+        setup.run(name, body)
+        data = wave.read_wrdata(Path(setup.folder) / f"{name}.dat")
+        ref = edges.crossings(data["time"], data["v(ref)"], vdd / 2, "fall", hyst=0.1)
+        div = edges.crossings(data["time"], data["v(osc_div)"], vdd / 2, "fall", hyst=0.1)
+        return ref[ref > release], div[div > release]
+
+    _, div = run(f"model_div_b{band}", f"{vdd}", release + 1.5 * tref)
+    if div.size == 0:
+        raise RuntimeError("the model's divider gave no fall after the release")
+    first = div[0] - step - 25e-12
+    if first <= release:
+        raise ValueError(f"a phase step of {step * 1e12:.0f} ps cannot be placed after the release")
+    reference = f"pulse({vdd} 0 {first:.6e} 50p 50p {tref / 2 - 50e-12:.6e} {tref:.6e})"
+    ref, div = run(f"model_step_b{band}", reference, div[0] + (cycles - 0.4) * tref)
     return cycle_errors(ref, div, cycles, tref)
-
-
-def phase_step(band, vstart, step, cycles, folder, corner="tt", zero_node=None):
-    """phase_step_errors on a set-up of its own in folder, for the loop bench's comparison."""
-    return phase_step_errors(Setup(folder, corner), band, vstart, step, cycles, zero_node=zero_node)
 
 
 # BENCH

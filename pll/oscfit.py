@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -22,6 +24,8 @@ STEP_TO = 0.605
 STEP_AT = 3e-9
 STEP_STOP = 31e-9
 STEP_WINDOW = 2e-9
+BANK_GROUPS = 4
+WORKERS = max(1, min(8, os.cpu_count() or 1))
 
 
 # TRANSISTOR OSCILLATOR
@@ -48,7 +52,7 @@ def bit_sources(bands, vdd):
     return "\n".join(lines)
 
 
-def oscillator_deck(bits, control, stop, filtered=True):
+def oscillator_deck(bits, control, stop, output, filtered=True):
     """Oscillator, coil, bias, the I/Q divider and its two buffers, with the given bit and control sources.
 
     The buffers matter: without them the divider's latch nodes sit higher and the tank runs 0.5 % fast. Each
@@ -85,15 +89,24 @@ cobqn bqn 0 50f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tank.dat v(p) v(n)
+wrdata {output}.dat v(p) v(n)
 .endc
 """
 
 
+def run_decks(setup, decks):
+    """Run (name, body) decks side by side, one ngspice thread each, and return the tank rises of each."""
+    def one(job):
+        name, body = job
+        setup.run(name, body)
+        return tank_edges(setup, name)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, decks))
+
+
 def tank_edges(setup, name):
-    path = setup.folder / f"{name}.dat"
-    (setup.folder / "tank.dat").replace(path)
-    data = wave.read_wrdata(path)
+    data = wave.read_wrdata(setup.folder / f"{name}.dat")
     return edges.differential_crossings(data["time"], data["v(p)"], data["v(n)"], "rise", hyst=0.05)
 
 
@@ -105,36 +118,44 @@ def window_frequency(rises, start, stop):
 
 
 def band_frequencies(setup, vctrl=VPRESET):
-    """Every band's frequency at one static control voltage, from one run that steps through the bank."""
-    stop = T_START + len(BAND_ORDER) * T_SEGMENT
-    name = f"osc_bank_{vctrl:.3f}"
-    setup.run(name, oscillator_deck(bit_sources(BAND_ORDER, setup.vdd), vctrl, stop))
-    rises = tank_edges(setup, name)
+    """Every band's frequency at one static control voltage, from runs that each step through part of the bank."""
+    groups = [BAND_ORDER[index::BANK_GROUPS] for index in range(BANK_GROUPS)]
+    decks = []
+    for index, bands in enumerate(groups):
+        name = f"osc_bank_{vctrl:.3f}_{index}"
+        stop = T_START + len(bands) * T_SEGMENT
+        decks.append((name, oscillator_deck(bit_sources(bands, setup.vdd), vctrl, stop, name)))
     found = {}
-    for index, band in enumerate(BAND_ORDER):
-        end = T_START + (index + 1) * T_SEGMENT
-        found[band] = window_frequency(rises, end - T_WINDOW, end)
+    for bands, rises in zip(groups, run_decks(setup, decks)):
+        for index, band in enumerate(bands):
+            end = T_START + (index + 1) * T_SEGMENT
+            found[band] = window_frequency(rises, end - T_WINDOW, end)
     return [found[band] for band in range(16)]
 
 
-def frequency(setup, band, vctrl):
-    """Free-running frequency in one band at one static control voltage."""
+def curve_deck(setup, band, vctrl):
     name = f"osc_b{band}_{vctrl:.3f}"
-    setup.run(name, oscillator_deck(bit_sources([band], setup.vdd), vctrl, T_START + T_SEGMENT))
-    rises = tank_edges(setup, name)
+    return name, oscillator_deck(bit_sources([band], setup.vdd), vctrl, T_START + T_SEGMENT, name)
+
+
+def curve_frequency(rises):
     return window_frequency(rises, T_START + T_SEGMENT - T_WINDOW, T_START + T_SEGMENT)
 
 
 def tuning_curve(setup, band, volts=CURVE_VOLTS):
-    return [frequency(setup, band, v) for v in volts]
+    """Free-running frequency in one band at each static control voltage."""
+    found = run_decks(setup, [curve_deck(setup, band, v) for v in volts])
+    return [curve_frequency(rises) for rises in found]
 
 
-def step_response(setup, band, low=STEP_FROM, high=STEP_TO):
-    """Frequency in windows after a control step, which shows the varactor gates' slow bias."""
+def step_deck(setup, band, low=STEP_FROM, high=STEP_TO):
     name = f"osc_step_b{band}"
     ramp = pwl([(0, low), (STEP_AT, low), (STEP_AT + 0.2e-9, high), (STEP_STOP, high)])
-    setup.run(name, oscillator_deck(bit_sources([band], setup.vdd), ramp, STEP_STOP, filtered=False))
-    rises = tank_edges(setup, name)
+    return name, oscillator_deck(bit_sources([band], setup.vdd), ramp, STEP_STOP, name, filtered=False)
+
+
+def step_windows(rises):
+    """Frequency in windows after a control step, which shows the varactor gates' slow bias."""
     starts = np.arange(STEP_AT + 0.4e-9, STEP_STOP - STEP_WINDOW + 1e-12, STEP_WINDOW)
     times = starts + 0.5 * STEP_WINDOW - STEP_AT
     freqs = [window_frequency(rises, start, start + STEP_WINDOW) for start in starts]
@@ -259,23 +280,25 @@ def measure(setup, target=None, band=None):
     if band is None:
         centre = target if target is not None else F_SCALE
         band = int(np.argmin(np.abs(np.array(bank) - centre)))
-    curve = tuning_curve(setup, band)
+    decks = [curve_deck(setup, band, v) for v in CURVE_VOLTS] + [step_deck(setup, band)]
+    found = run_decks(setup, decks)
+    curve = [curve_frequency(rises) for rises in found[:-1]]
     params = fit_static(bank, band, CURVE_VOLTS, curve)
-    times, freqs = step_response(setup, band)
+    times, freqs = step_windows(found[-1])
     params = fit_gate(params, band, STEP_FROM, STEP_TO, times, freqs)
     return params, {"bank_hz": bank, "curve_band": band, "curve_volts": list(CURVE_VOLTS), "curve_hz": curve,
                     "step_s": times.tolist(), "step_hz": freqs.tolist()}
 
 
 def main(argv=None):
-    from pll.loopbench import Setup
+    from pll.decks import Setup
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default="build/oscfit")
     parser.add_argument("--band", type=int, help="band of the tuning curve; default nearest 10 GHz")
     args = parser.parse_args(argv)
-    setup = Setup(args.folder, [], args.corner)
+    setup = Setup(args.folder, args.corner)
     params, raw = measure(setup, band=args.band)
     (setup.folder / "oscfit.json").write_text(json.dumps({"params": params, "raw": raw}, indent=1))
     print(model_card(params))

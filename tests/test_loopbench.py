@@ -33,25 +33,75 @@ def test_settling_top_keeps_transistor_blocks_and_replaces_the_oscillator():
     assert ".subckt larkpll_settle" in text
 
 
-def test_place_step_puts_ref_ahead_of_the_second_div_fall():
-    t = np.linspace(0, 20e-9, 20001)
+def timed_record(div_edges, ref_fall=None, tank_hz=10e9, stop=20e-9):
+    t = np.arange(0, stop, 1e-12)
     period = 1 / loopbench.F_REF
     vdd = 1.2
-    ref_fall = 0.5e-9 + 40e-12
-    ref = np.where(((t - ref_fall) % period) < period / 2, 0.0, vdd)
-    ref[t < ref_fall] = vdd
-    div_edges = 6.4e-9 + np.array([0, 1.03, 2.03, 3.03]) * period
+    ref = np.full_like(t, vdd)
+    if ref_fall is not None:
+        ref[(t >= ref_fall) & (t < ref_fall + period / 2)] = 0.0
     div = np.full_like(t, vdd)
     for edge in div_edges:
         div[(t >= edge) & (t < edge + period / 2)] = 0.0
-    data = {"time": t, "v(ref)": ref, "v(xdut.div)": div}
-    placed, start = loopbench.place_step(data, vdd, 100e-12)
-    assert start == pytest.approx(div_edges[1] - 100e-12, abs=3e-12)
-    assert float(placed["ref_delay"]) + 40e-12 + period == pytest.approx(start, abs=3e-12)
-    assert float(placed["t_pump"]) == pytest.approx(start - period / 2, abs=3e-12)
-    early = dict(data, **{"v(xdut.div)": np.where(t < 6.5e-9, div, vdd)})
+    swing = 0.3 * np.sin(2 * np.pi * tank_hz * t)
+    return {"time": t, "v(ref)": ref, "v(xdut.div)": div, "v(xdut.p)": vdd + swing, "v(xdut.n)": vdd - swing}
+
+
+def test_place_step_lines_up_the_first_pair_and_steps_the_second():
+    period = 1 / loopbench.F_REF
+    driver = 40e-12
+    div_edges = np.array([7.1e-9, 7.1e-9 + 0.95 * period])
+    data = timed_record(div_edges, loopbench.T_REF_PROBE + driver)
+    placed, quiet, start = loopbench.place_step(data, 1.2, 100e-12, 0.97 * period)
+    assert quiet == pytest.approx(div_edges[0], abs=3e-12)
+    assert start == pytest.approx(div_edges[0] + 0.97 * period - 100e-12, abs=3e-12)
+    first = float(placed["ref_first"]) + driver
+    assert first == pytest.approx(div_edges[0], abs=3e-12)
+    assert first + period - float(placed["ref_step"]) == pytest.approx(start, abs=3e-12)
+    assert float(placed["ref_step"]) == pytest.approx(100e-12 + 0.03 * period, abs=3e-12)
+    assert placed["pump_on"] == 1 and placed["t_pump"] == "1p"
+
+    slow, _, _ = loopbench.place_step(data, 1.2, 100e-12, 1.03 * period)
+    assert float(slow["ref_step"]) == pytest.approx(100e-12 - 0.03 * period, abs=3e-12)
+    later, _, _ = loopbench.place_step(timed_record(div_edges + 50e-12, loopbench.T_REF_PROBE + driver), 1.2,
+                                       100e-12, 0.97 * period)
+    assert float(later["ref_first"]) == pytest.approx(float(placed["ref_first"]) + 50e-12, abs=3e-12)
+
+
+def test_place_step_fails_without_room():
+    period = 1 / loopbench.F_REF
+    div_edges = np.array([7.1e-9, 7.1e-9 + period])
     with pytest.raises(RuntimeError):
-        loopbench.place_step(early, vdd, 100e-12)
+        loopbench.place_step(timed_record(div_edges), 1.2, 100e-12, period)
+    with pytest.raises(RuntimeError):
+        loopbench.place_step(timed_record([], loopbench.T_REF_PROBE), 1.2, 100e-12, period)
+    with pytest.raises(RuntimeError):
+        loopbench.place_step(timed_record(div_edges, loopbench.T_REF_PROBE), 1.2, 100e-12, 0.6 * period)
+    late = timed_record(np.array([loopbench.T_REF_PROBE + 0.1e-9]), loopbench.T_REF_PROBE)
+    with pytest.raises(RuntimeError):
+        loopbench.place_step(late, 1.2, 100e-12, period)
+
+
+def test_place_step_takes_a_given_first_fall():
+    period = 1 / loopbench.F_REF
+    div_edges = np.array([7.1e-9, 7.1e-9 + 0.95 * period])
+    data = timed_record(div_edges, 7.1e-9 - 40e-12)
+    placed, quiet, start = loopbench.place_step(data, 1.2, 100e-12, div_edges[1] - div_edges[0],
+                                                driver=7.1e-9 - 40e-12)
+    assert float(placed["ref_first"]) == pytest.approx(7.1e-9 - 40e-12)
+    assert start == pytest.approx(div_edges[1] - 100e-12, abs=1e-12)
+    assert float(placed["ref_step"]) == pytest.approx(100e-12 + 0.05 * period, abs=1e-15)
+
+
+def test_quiet_error_is_div_minus_ref_at_the_first_pair():
+    period = 1 / loopbench.F_REF
+    div_edges = np.array([6.9e-9, 6.9e-9 + period])
+    late = timed_record(div_edges, ref_fall=6.9e-9 + 12e-12)
+    early = timed_record(div_edges, ref_fall=6.9e-9 - 12e-12)
+    assert loopbench.quiet_error(late, 1.2, div_edges[0]) == pytest.approx(-12e-12, abs=2e-12)
+    assert loopbench.quiet_error(early, 1.2, div_edges[0]) == pytest.approx(12e-12, abs=2e-12)
+    with pytest.raises(RuntimeError):
+        loopbench.quiet_error(late, 1.2, div_edges[0] + 0.4 * period)
 
 
 def test_model_spur_of_sinusoidal_ripple():

@@ -1,0 +1,72 @@
+"""Kit header, block netlist and run folder shared by the loop and model benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+BLOCKS = ["bias", "screfi", "follower", "pfd", "cp", "loop_filter", "coil", "vco", "iqdiv", "buf1",
+          "obuf", "half", "c2c", "tspc4", "calpump", "calfollower", "ccal", "wincmp"]
+CORNERS = {
+    "tt": ("tt", "typ", 27, 1.2),
+    "ss_lv_hot": ("ss", "wcs", 125, 1.14),
+    "ff_hv_cold": ("ff", "bcs", -40, 1.26),
+}
+
+# d_cosim reports a co-simulation that has fallen out of step, whose results are then wrong.
+FAILED = r"(?m)^\s*(Error|ERROR)\b|Timestep too small|aborted|behind vtime|impossible delay|event is in the past"
+
+
+def kit_header(corner):
+    """Models, temperature and supply for runs outside signoff, matching its three corners."""
+    if corner not in CORNERS:
+        raise ValueError(f"no corner named {corner}")
+    process, passive, temp, vdd = CORNERS[corner]
+    models = KIT / "models"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerRES.lib res_{passive}",
+             f".lib {models}/cornerCAP.lib cap_{passive}", f".lib {models}/cornerHBT.lib hbt_{passive}",
+             ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+class Setup:
+    """Header, block netlist and run folder of one corner, from signoff or made here.
+
+    extra_cells maps a block to the netlist text that stands in for ip/<block>.sp outside signoff.
+    """
+
+    def __init__(self, folder, corner="tt", extra_cells=None):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = corner
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+            self.netlist = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+            self.env = dict(os.environ)
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            return
+        extra_cells = extra_cells or {}
+        (self.folder / "header.spice").write_text(kit_header(corner))
+        cells = [extra_cells.get(block) or (ROOT / "ip" / f"{block}.sp").read_text() for block in BLOCKS]
+        (self.folder / "cells.spice").write_text("\n".join(cells))
+        self.header = f'.include "{self.folder / "header.spice"}"\n'
+        self.netlist = f'.include "{self.folder / "cells.spice"}"\n'
+        init = self.folder / "init"
+        init.mkdir(exist_ok=True)
+        (init / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "\nset num_threads=1\n")
+        self.env = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]))
+        self.vdd = CORNERS[corner][3]
+
+    def run(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{name}\n{self.header}{self.netlist}{body}\n.end\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env, stdout=stream,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or re.search(FAILED, text):
+            raise RuntimeError(f"ngspice failed on {deck}; see {log}")
+        return text

@@ -1,0 +1,28 @@
+import pytest
+
+from pll import decks
+
+
+def test_kit_header_follows_each_corner():
+    typical = decks.kit_header("tt")
+    assert "cornerMOSlv.lib mos_tt" in typical and "cornerRES.lib res_typ" in typical
+    assert ".temp 27" in typical and ".param vdd=1.2" in typical
+    slow = decks.kit_header("ss_lv_hot")
+    assert "mos_ss" in slow and "hbt_wcs" in slow and ".temp 125" in slow and ".param vdd=1.14" in slow
+    fast = decks.kit_header("ff_hv_cold")
+    assert "mos_ff" in fast and "cap_bcs" in fast and ".temp -40" in fast and ".param vdd=1.26" in fast
+
+
+def test_kit_header_rejects_an_unknown_corner():
+    with pytest.raises(ValueError):
+        decks.kit_header("nokit")
+
+
+def test_setup_takes_signoff_files_when_given(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    setup = decks.Setup(tmp_path / "run", "ss_lv_hot")
+    assert setup.vdd == pytest.approx(1.14)
+    assert str(tmp_path / "header.spice") in setup.header
+    assert not (tmp_path / "run" / "cells.spice").exists()
