@@ -8,29 +8,45 @@ Loop and benches
 ----------------
 
 Two runs a corner
-   The whole transistor deck (about 550 MOS, 2 ps steps) cost 33 to 50 ms a step on this machine, so settling
-   from a 300 ps step took about an hour a corner. The loop bench now makes the two runs that the
+   The whole transistor deck (about 550 MOS, 2 ps steps) cost 33 to 55 ms a step on this machine, so settling
+   from a 300 ps step took about an hour a corner. The loop bench makes the two runs that the
    specification allows when one run would take over 30 minutes.
 
    * Run 1 fits ``model/osc.va`` to the transistor oscillator at the corner, starts in the band whose
-     lock voltage lies nearest VPRESET with REF leading DIV by 300 ps, and runs until settled or
-     1000 ns after the step. The bias, phase detector, main pump, its dump follower and the loop filter
-     are transistors. The calibration detector, the preset follower and the logic clock divider sit
-     idle through this run, so they are replaced by their input loads (5 fF on each detector output,
-     6 fF on REF). It gives ``settle_ns`` and ``spur_dbc``.
-   * Run 2 takes the whole transistor deck from run 1's VCTRL and zero node with a 100 ps step, for ten
-     reference cycles. It gives ``count_errors``, ``sign_errors``, ``power_mw`` and the per-cycle phase
-     error, which is compared with ``pll.model.phase_step`` from the same start (``step_error_pct``).
+     lock voltage lies nearest VPRESET and runs until settled or 1000 ns after a 300 ps step. The bias,
+     phase detector, main pump, its dump follower and the loop filter are transistors. The calibration
+     detector, the preset follower and the logic clock divider sit idle through this run, so they are
+     replaced by their input loads (5 fF on each detector output, 6 fF on REF). It gives ``settle_ns``
+     and ``spur_dbc``.
+   * Run 2 takes the whole transistor deck from run 1's VCTRL and zero node for ten reference cycles
+     after a 100 ps step. It gives ``count_errors``, ``sign_errors``, ``power_mw`` and the per-cycle
+     phase error, which is compared with the behavioural loop from run 2's state at the step
+     (``step_error_pct``).
 
-   Run 1 stops early once the zero node has moved less than 0.3 mV over 64 ns, checked every 64 ns from
-   192 ns on. A moving zero node means the pump still delivers net charge, and 0.3 mV over 20 cycles is
-   under 1 ps of mean phase error. The whole-transistor settling run at typical stays ``make loop``.
+   Both runs step REF's phase from lock. PUMP_EN rises 1 ps into the transient, the first REF fall is
+   placed on the first DIV fall after the release (a quiet pair, ``quiet_error_ps``), and every later
+   REF fall comes early by the step against the running DIV falls. Timed runs that repeat the real run
+   up to the first and the second DIV fall give that placement (Phase step from a quiet pair). Run 1 stops early once the zero node has moved less than
+   0.3 mV over 64 ns, checked every 64 ns from 192 ns on. The whole-transistor settling run at typical
+   stays ``make loop``.
 
-   At ff_hv_cold, with the machine's load average near 10 on 8 cores, the fit took 5.3 minutes of wall
-   time and the settling run 6.0 (5.6 of ngspice analysis), so run 1 took 11.3 minutes against the aim
-   of 10. Run 2 took 5.1 minutes for its timed start and 16.1 for the ten cycles (50 ms a step), 21
-   minutes against 20. The model's comparison added 10 minutes, since ``pll.model`` measures its own
-   blocks again.
+   To hold the CI time, the runs that do not depend on each other go side by side, each on one ngspice
+   thread: the oscillator fit's bank (in four parts), seven curve points and step response; the bias
+   operating point for run 2's hints beside run 1; and the model's pump and filter measurements beside
+   run 2. Run 2's timed runs must start from run 1's lock point, so they follow run 1. The model takes run 1's
+   oscillator fit instead of fitting again. In the CI run of c0244ce a corner took 23 to 25 minutes of
+   wall time, of which run 2's ten cycles took 10 to 12 minutes of CPU (32 to 40 ms a step in the
+   timed runs) and run 1 3.6 to 4.9.
+
+Slower settling with the rebuilt pump drive
+   The make-before-break drive of the main pump (Charge pump, "Switch pairs off together in lock")
+   lowered the charge per cycle near lock from about 2.8 to about 1.75 times the DC current times the
+   offset. Run 1's phase detector and pump are transistors, so its loop gain fell by the same ratio,
+   and it settled from the 300 ps step in 118.4, 176.0 and 144.0 ns at tt, ss_lv_hot and ff_hv_cold
+   (CI run of c0244ce)
+   against 54.4, 89.6 and 60.8 ns before. The filter was designed for the DC current, so the faster
+   settling before came from the excess gain, and the tail now follows the loop's zero. The limit is
+   1000 ns.
 
 Loop overshoot and slow tail at ss_lv_hot (open)
    In the CI run at ss_lv_hot the loop overshot the 300 ps step to -132 ps (44 %, 24 % at typical),
@@ -112,7 +128,7 @@ Model and transistors disagree on the phase step (open)
    model's 100, 88, 72, 55, 40 and 26 ps. The bench still enables the pump at the step, so this is
    not yet its figure.
 
-Phase step from lock with the pump on (open)
+Phase step from lock with the pump on (second attempt)
    We tried a run 2 that holds the transistor loop in lock with the pump on before the step, and kept
    the bench as it was because the trial failed at ss_lv_hot and agreed worse elsewhere. In the trial,
    PUMP_EN was high from the operating point, REF was lined up with the running DIV falls from the
@@ -145,6 +161,54 @@ Phase step from lock with the pump on (open)
      91.2, 84.1 and 63.6 ps, with counts and signs clean, so a next trial should raise PUMP_EN there.
    * The first DIV fall lands 34, 81 and 16 ps late on the running chain at tt, ss_lv_hot and
      ff_hv_cold, so the first pair gives the loop a kick ahead of the quiet cycles.
+
+Phase step from a quiet pair (third attempt, open)
+   The third attempt moves run 2 and run 1 to a step from lock and starts the model from run 2's own
+   state. PUMP_EN rises 1 ps into the transient, REF's first fall lands on the first DIV fall after
+   the release (``quiet_error_ps``) and REF's later falls come early by the step. The model takes run
+   1's oscillator fit, measures its own pump and filter in the same run, starts from run 2's VCTRL and
+   zero node half a period before the step and takes run 2's first error as its step. At ss_lv_hot the
+   first placement, from a timed run that started at run 1's start point with the pump off, missed by
+   586 ps, because the first DIV period after the release held 29 oscillator cycles in one run and a
+   different count in the other. Taking the second fall from the first period's cycle count missed by
+   up to 28 ps, because the first fall lands up to 0.4 of a cycle off the running phase. Two timed
+   runs now repeat the real run, the first up to the first DIV fall and the second, with REF's first
+   fall placed on it and REF held high after, up to the second DIV fall.
+
+   ========== ====== ====================================== ====================================== =====
+   Corner     Quiet  Run 2 from the step, ps                Model from the step, ps                Error
+              ps                                                                                   %
+   ========== ====== ====================================== ====================================== =====
+   tt         0.000  100.0, 99.8, 92.9, 80.9, 65.3, 47.5    99.9, 88.3, 71.6, 53.7, 37.0, 22.5     28.3
+   ss_lv_hot  0.000  100.0, 96.6, 90.9, 81.2, 68.3, 53.2    100.0, 92.0, 80.4, 67.5, 54.4, 42.0    17.4
+   ff_hv_cold 0.001  100.0, 97.5, 89.4, 77.3, 62.5, 46.7    99.9, 88.5, 72.3, 55.3, 39.5, 25.8     23.1
+   ========== ====== ====================================== ====================================== =====
+
+   The table is the CI run of c0244ce, where counts and signs were clean and the step was 100.0 ps at
+   every corner. The transistors still take less off the error in the first cycles and more later.
+   Three things showed in scratch runs at typical on the pump before its switch drive was rebuilt
+   ("Switch pairs off together in lock"). With the rebuilt drive the pump bench measures 886 uA of
+   charge gain against 507 uA of DC current at tt, where the old drive gave 1405 uA.
+
+   * The main pump is not settled at the step. After PUMP_EN rises, its PMOS mirror gate falls from
+     743 to 658 mV over 25 ns and its NMOS gate rises from 363 to 381 mV, so the pump gains strength
+     through the ten cycles. With PUMP_EN high from the operating point the gates hold at 650 and
+     381 mV, but at ss_lv_hot the whole deck finds no operating point that way, even with nodesets
+     and initial conditions on the pump's nodes from an operating point of the bias and pump alone.
+   * A settled pump delivers more than its DC current gives. With the detector and pump in a steady
+     offset and VCTRL held through 100 ohm, the charge per cycle was -125, -72, -15, +39, +68, +103
+     and +143 fC at -100, -30, -10, +10, +30, +75 and +150 ps, against 0.51 mA times the offset
+     (51 fC at 100 ps). Near lock the slope is about 2.7 mA. With the oscillator fitted and the
+     detector and pump on transistors, and PUMP_EN high from the operating point, the first cycle took
+     30 ps off a 93 ps step where the DC-current model takes 13.
+   * A model pump built from that steady charge against offset took the error down too fast (103, 74,
+     35 and -3 ps against 103, 92, 71 and 43 ps for the fitted oscillator with the transistor
+     detector and pump). The first pulses after a quiet spell moved less charge than the steady
+     curve gives, which such a pump leaves out. It was not kept.
+
+   The model holds the pump's DC currents. The disagreement lies in the pump, whose enable settles
+   slowly and whose charge per cycle is not the DC current times the offset (``pump_charge_gain`` and
+   ``pump_enable`` in ``signoff/pending``).
 
 First DIV period after release
    In the CI run at ff_hv_cold the first DIV period after the divider's release held 33 oscillator
@@ -244,10 +308,47 @@ Band drift over temperature
    With every varactor gate at VBASE a fixed band drifted +0.80 % from -40 to 125 C, and with every
    gate at a VDD tap -0.63 %. Fix: half the varactors on each bias, about 0.1 % over the range.
 
+Band reach short at ss_lv_hot
+   With the wider coupling of the I/Q divider on the tank, band 0 reached 2.27 % below VPRESET but
+   only 1.42 % above it at ss_lv_hot, against the 1.44 % of the architecture. At 1.14 V and 125 C
+   both gate biases are low (VBASE 0.94 V, tap 0.97 V), so the C-V step sits below VPRESET. Fix: the
+   VDD tap moves from 1.025 to 1.05 V at 1.2 V. The least reach is then 1.51, 1.98 and 1.74 % at
+   ss_lv_hot, typical and ff_hv_cold, and Kvco at typical is 1210.7 MHz/V against 1211 before (osc
+   bench, signoff sim, schematic). Band 8 at VPRESET still moves 0.11 % from -40 to 125 C at typical
+   (one-band deck, outside CI). Row ``band_reach`` now holds the reach at every corner.
+
 Base-collector forward voltage at ff_hv_cold (open)
-   The tail reaches 4.75 mA at ff_hv_cold, where the coil's Q is highest, and the peak base-collector
-   forward voltage is 0.49 V against 0.4 V. Lowering the coupling ratio would stop start-up at
-   ss_lv_hot, so this is not fixed yet.
+   The peak base-collector forward voltage is 464.8 mV at ff_hv_cold against 400 mV (468 mV before
+   the tap change), worst in band 0 with VCTRL at 0.8 V, where the amplitude is highest. Two things
+   set ff_hv_cold apart. ITAIL follows 1/R of the rppd corner (112 uA against 101 uA at typical and
+   92 uA at ss_lv_hot), and the tail node sits at 0.27 V (0.23 V at typical, 0.18 V at ss_lv_hot),
+   so the tail carries 4.75 mA. At ss_lv_hot the tail device is at the edge of saturation, and
+   band 0 at VCTRL 0.35 V has a small-signal loop gain of 1.32 (AC of the tank with and without the
+   pair). Every change inside the oscillator moves both corners alike, which the attempts below
+   show. The first three use a deck of one band and one control voltage, 5 ns long, which reads
+   488 mV where the osc bench reads 468 mV.
+
+   * Coupling capacitor from 4.6 to 3.9 um: 392 mV against 488 mV in band 0 at 0.8 V at ff_hv_cold,
+     but band 0 at 0.35 V no longer starts at ss_lv_hot. The loop gain there is 1.18 at 4.3 um and
+     1.08 at 4.1 um.
+   * Base DC lowered by 60 mV through a 1 kohm and 20 kohm divider on the base feed: 417 mV, but the
+     tail at ss_lv_hot falls to 0.12 V, the loop gain to 1.20 and the amplitude of band 0 at 0.35 V
+     from 438 to 285 mV.
+   * Tail device twice as wide, for a lower knee, or bank switches 1.5 times as wide: each adds 2 to
+     2.5 % of loop gain at ss_lv_hot and about 1.5 % of amplitude at ff_hv_cold, so neither beats a
+     smaller coupling capacitor.
+   * Tail reference from the constant-gm core in place of the V/R branch, a change to ``bias`` run on
+     a copy of the project: ITAIL becomes 99.6, 102.4 and 116.6 uA at ff_hv_cold, typical and
+     ss_lv_hot. The osc bench then gives 393.7, 366.1 and 345.4 mV, amplitudes of 693, 670 and
+     655 mV, Kvco at typical 1197 MHz/V, and a loop gain of 1.45 at ss_lv_hot. Because Kvco follows
+     the swing, it falls from 1171 to 1003 MHz/V at ss_lv_hot and rises from 1187 to 1304 MHz/V at
+     ff_hv_cold, which the loop's margin must take. With the coupling capacitor at 4.4 um as well,
+     ff_hv_cold gives 373.7 mV and ss_lv_hot 313.7 mV with Kvco 1030 MHz/V, and the loop gain at
+     ss_lv_hot is 1.35. The crossings were not run. The core current goes as one over mobility and
+     R squared, so slow and cold is the case to check first.
+
+   The oscillator keeps 4.6 um until the tail reference changes, because 4.4 um on the present bias
+   leaves a loop gain of 1.23 at ss_lv_hot. Row ``osc_vbc_fwd`` holds the figure and stays open.
 
 Bias and follower
 -----------------
@@ -536,6 +637,93 @@ Dummy halver output open
    to under 0.4 degrees. Fix: a second dummy ``half`` (``xhalfq2``), as "Running Q dummy unloaded"
    describes.
 
+Output swing short of 400 mV (open)
+   The architecture gives each ``obuf`` 400 mV differential peak into 100 fF a side, and the outputs
+   reached 136 mV at ss_lv_hot and 245 mV at tt (nominal). We probed the I chain in nominal iq runs,
+   as built and with the best variant below (mV differential peak, 2 to 4.2 ns):
+
+   ============  ======  =========  ====  ============  ==========  =======
+   Corner        obuf    iqdiv tap  buf1  Preamplifier  obuf gates  Outputs
+   ============  ======  =========  ====  ============  ==========  =======
+   tt            before  215        280   373           297         245
+   tt            trial   215        276   408           342         344
+   ss_lv_hot     before  159        198   237           195         136
+   ss_lv_hot     trial   160        196   264           227         205
+   ff_hv_cold    before  244        331   456           348         308
+   ff_hv_cold    trial   244        325   488           394         410
+   ============  ======  =========  ====  ============  ==========  =======
+
+   Every stage is a linear amplifier at 5 GHz, and the largest loss was the ``obuf`` output stage,
+   with a gain of 0.70 at ss_lv_hot. Its L 0.26u pair has gm/ID near 6 at 50 uA/um, which gives a DC
+   gain of only about 1.2 into 134 ohm, and its 84 fF of gate loads the preamplifier. By the gm/ID
+   tables it needs about 0.45 V at its gates to switch fully.
+
+   ``buf1`` is limited by its load. A small-signal run at tt gave 80 fF on each output: 18 fF of its
+   own drains, 27 fF from the halver's clock coupling and 35 fF from the ``obuf`` preamplifier. Its
+   output common mode is also the preamplifier's input, whose tail already sits at 0.19 V at
+   ss_lv_hot, so the load resistance cannot grow. A wider pair loads the ``iqdiv`` tap instead.
+
+   The best variant, in ``obuf`` only and with no added current, was not adopted, because it left
+   the I/Q row with no margin at ff_hv_cold (results below):
+
+   - the output pair is at L 0.18u (three 10u instances a side), with gm/ID 6.7 and 63 fF of gate;
+   - the preamplifier load is 800 ohm instead of 600. It drives only the coupling capacitors, so its
+     common mode is free, and its drains sit 0.48 V above its tail at ss_lv_hot;
+   - the output load is six 1.07 kohm units a side (178 ohm), so I R is 0.53 V. The stage is not
+     fully switched at ss_lv_hot and tt, and the larger load raises its gain.
+
+   Also tried and dropped (nominal at ss_lv_hot unless ten seeds are named):
+
+   - ``buf1`` at 2 mA into 300 ohm with the 20u pair: 204 mV at its output against 198, because the
+     pair's gm/ID falls to about 7 and its tail node to 0.26 V;
+   - ``buf1`` at 2 mA with a 40u pair: the ``iqdiv`` tap fell from 159 to 108 mV;
+   - ``buf1`` with a 14u pair: the tap rose to 172 mV but ``buf1`` gave 193 mV;
+   - ``buf1`` at 1.5 mA into 400 ohm: 8 mV more at the outputs for 0.8 mA more, and a nominal
+     systematic error of -0.13 instead of -0.04 degrees;
+   - the output tail at 4 mA, with an L 0.13u pair: its tail node fell to 0.20 V, the current rose
+     by half of that, and the swing by 22 mV;
+   - the preamplifier at 2.2 mA into 545 ohm with a 26u pair: ``buf1`` fell to 173 mV and the swing
+     rose by 6 mV for 1.0 mA more;
+   - the output pair at L 0.13u as one 30u instance, loads unchanged: 192, 298 and 341 mV nominal,
+     but ``iq_error_3sigma`` 2.80 degrees at ss_lv_hot;
+   - the variant with an L 0.13u pair: 2.59 degrees at ff_hv_cold, and with a fourth 10u
+     instance a side 3.12 degrees;
+   - the variant with one L 0.26u instance a side and eight 1.42 kohm units, which keeps the
+     instance list as before: 148 to 172 mV at ss_lv_hot, and 2.60 degrees at ff_hv_cold against
+     2.09 before;
+   - the L 0.13u stage with 214 ohm loads: 226 to 258 mV, and 2.92 degrees at ss_lv_hot;
+   - the variant with 154 ohm loads, same instances: 171 to 198 mV at ss_lv_hot, and 2.54
+     degrees at ff_hv_cold;
+   - the variant with 134 ohm loads: 3.74 degrees at ff_hv_cold, and with the 600 ohm
+     preamplifier load one of ten seeds at ff_hv_cold failed its operating point.
+
+   An offset of 1 mV on one output pair moves the nominal I/Q error by 0.21 degrees at ss_lv_hot and
+   0.10 at ff_hv_cold with the L 0.26u pair, and by 0.15 and 0.08 with an L 0.13u pair. A 2 nm
+   longer L 0.13u instance moved it by 0.01 degrees at ff_hv_cold.
+
+   Results of the best variant (iq bench, ten seeds, schematic, on a copy of the tree):
+
+   ============  ==========  ===========  ===============  ===========  ============  ==========
+   Corner        Mean (deg)  Sigma (deg)  Mean -+ 3 sigma  Worst error  Duty (%)      Swing (mV)
+   ============  ==========  ===========  ===============  ===========  ============  ==========
+   tt            +0.46       0.56         -1.21, +2.12     1.60         49.44, 50.32  315 to 355
+   ss_lv_hot     +0.31       0.54         -1.32, +1.94     1.76         49.65, 50.35  184 to 212
+   ff_hv_cold    +0.53       0.65         -1.43, +2.49     1.53         49.34, 50.44  385 to 424
+   ============  ==========  ===========  ===============  ===========  ============  ==========
+
+   - The supply current of the whole iq bench falls by 0.18, 0.26 and 0.19 mA at tt, ss_lv_hot and
+     ff_hv_cold (nominal), because the lower output common mode leaves the output tails a little
+     less headroom.
+   - The worst error is above the 1.5 degree stretch goal at every corner (it was 1.47 at most).
+   - The ten-seed statistic moves by far more than the design changes that we compared. The built
+     variant with 134 ohm loads has the shorter output time constant, yet gave 3.74 degrees against
+     2.49 at ff_hv_cold. We put that down to the two added instances, which change the draws of
+     every later device. The row passes at ff_hv_cold by 0.01 degree, which is no margin, and the
+     same instances with 154 ohm loads miss it by 0.04.
+   - The swing at ss_lv_hot is still about half of 400 mV. More of it needs more gain-bandwidth
+     ahead of the output pair, which costs current in every stage, or a lighter halver load on
+     ``buf1``.
+
 Charge pump
 -----------
 
@@ -551,26 +739,42 @@ static copies, one with UP held and one with DN held, give the DC currents at th
 points and then slew at 15 mV/ns through the locked run (``icp_slew_pct``). Icp is 0.50 mA at tt
 because ICP arrives at about 48 uA, against the 50 uA that the ratio of 10.5 was set for.
 
-Figures from ``signoff sim signoff/larkpll.toml pump --corner X``, schematic, with ICP from the bias
-block's V/R branch and the trimmed detector (122 MOS):
+A fourth copy runs open. Its VCTRL is held at 0.575 V through the ammeter ``vout4``, and DIV steps
+through offsets of -100, -50, 0, +50 and +100 ps from REF, four reference cycles each. The last cycle
+of each step gives the charge per reference cycle. The slope of a straight-line fit of that charge
+against the offset is an effective current (``charge_gain_ua``), which the behavioural model takes to
+be the DC UP current (``icp_up_ua``). Fits against the UP less DN width at the detector outputs split
+it into the detector's own gain (``pfd_gain``) and the pump's (``width_gain_ua``). The same copy gives
+the source and sink drain extremes against their idle levels just before the first step.
 
-============================== =================== =================== ===================
-Figure                         tt                  ss_lv_hot           ff_hv_cold
-============================== =================== =================== ===================
-SPE at 0.35, 0.575, 0.80 V, ps 5.6, 5.4, 3.4       7.0, 7.0, 5.7       6.0, 5.7, 3.9
-UP at 0.35, 0.575, 0.80 V, uA  509, 507, 500       460, 458, 449       579, 578, 570
-DN at 0.35, 0.575, 0.80 V, uA  498, 503, 506       450, 459, 462       561, 566, 569
-Worst mismatch, %              2.1                 2.9                 3.1
-Icp under slew, %              4.4                 4.9                 4.2
-Source drain at 0.80 V, V      0.85 to 1.05        0.86 to 1.02        0.85 to 1.06
-Sink drain, lowest, V          0.053               0.043               0.062
-============================== =================== =================== ===================
+Figures from ``signoff sim signoff/larkpll.toml pump --corner X -j 1``, schematic, with ICP from the
+bias block's V/R branch, the trimmed detector (122 MOS) and the gated switch drive of 43 MOS:
+
+================================ =================== =================== ===================
+Figure                           tt                  ss_lv_hot           ff_hv_cold
+================================ =================== =================== ===================
+SPE at 0.35, 0.575, 0.80 V, ps   0.4, 2.5, 3.1       -1.7, 1.1, 2.1      1.2, 3.3, 3.0
+UP at 0.35, 0.575, 0.80 V, uA    509, 507, 500       460, 458, 449       579, 578, 570
+DN at 0.35, 0.575, 0.80 V, uA    498, 503, 506       450, 459, 462       561, 566, 569
+Worst mismatch, %                2.1                 2.9                 3.1
+Icp under slew, %                4.4                 4.9                 4.2
+Source drain at 0.80 V, V        0.80 to 0.87        0.82 to 0.87        0.79 to 0.87
+Sink drain, lowest, V            0.195               0.186               0.202
+Charge at -100, -50, 0 ps, fC    -86.8, -58.3, -4.0  -86.2, -54.1, -2.4  -86.2, -59.6, -5.8
+Charge at +50, +100 ps, fC       48.4, 81.2          49.1, 84.6          48.0, 80.5
+Charge gain, uA                  886                 889                 882
+Detector width gain              1.39                1.48                1.29
+Pump gain against width, uA      637                 603                 686
+Source drain rise, V             0.047               0.044               0.051
+Sink drain fall, V               0.016               0.024               0.014
+================================ =================== =================== ===================
 
 Open-loop pump bench
    The first bench stepped DIV 12 ps either side of REF with no loop and interpolated the charge to
    zero, and its calibration pumps integrated on their own CCAL beside the main pumps. It never showed
    where a loop settles. Fix: the closed copies above, with the calibration pumps disabled and their
-   followers and CCAL removed. The bench has 874 MOS and takes 7 to 10 minutes a corner on one thread.
+   followers and CCAL removed. The open copy that came back later reads the charge per cycle only,
+   with VCTRL held. The bench has 1159 MOS and took 11 to 14 minutes a corner on one thread.
 
 Icp followed the VCTRL slew
    A 225 mV step of the static copies' level in 1 ns left UP at 614 uA against 539 uA at DC 14 ns
@@ -604,77 +808,204 @@ Static phase error rose with the trimmed detector
    With the detector of 156 MOS the bench read 1.3, 4.8 and 2.8 ps at tt, ss_lv_hot and ff_hv_cold.
    With the trimmed detector, whose outputs are one stage shorter and weaker, it read 14.0, 19.8 and
    8.2 ps with DIV early at every voltage, so the source's switch turned off late against the sink's.
-   Fix: the pull-up on gpout went from 6u to 12u, which gives the figures in the table above.
+   Fix: the pull-up on gpout went from 6u to 12u, which gave 5.6, 7.0 and 6.0 ps. The switch drive
+   has been rebuilt since (next entry).
 
-Source and sink drains swing in the pulses (open)
-   With the trimmed detector the source drain at VCTRL 0.80 V rises to 1.02 to 1.06 V and the sink
-   drain falls to 0.043 to 0.062 V for part of each pulse, against 0.88 V and 0.139 V with the old
-   detector. That points to each pair of output switches being off together for part of an edge.
-   At ss_lv_hot the source then has about 0.1 V across it for that time. The static phase error is
-   within its limit, but the switch drive still has to be matched to the new detector outputs.
+Switch pairs off together in lock
+   In lock each detector output is a pulse of about 130 ps at tt, and UPB and DNB rise slowly through
+   the detector's transmission gates, so they fell only to about 0.25 V. The old drive took gpout
+   from UPB and gnout from DNB, and passed runt pulses: gpout fell only to 0.5 V and gnout rose only
+   to 0.7 V, while the dump switches, driven from UP and DN, turned fully off. Both switches of each
+   pair were then nearly off. The source drain rose to 1.05 V at VCTRL 0.80 V and the sink drain fell
+   to 0.043 V, and the charge stored on the drains went to OUT when the output switch closed. The
+   bench's open copy with the old drive (the same deck run by hand at tt) read -123.7, -91.0, -18.3,
+   +100.7 and +131.7 fC at offsets of -100, -50, 0, +50 and +100 ps. That is a charge gain of
+   1405 uA against 507 uA DC, 1089 uA against the width difference, a source drain rise of 0.31 V
+   and a sink drain fall of 0.18 V. A scratch run with finer steps gave about 4 mA between 0 and
+   +20 ps, so the loop near lock had several times the gain that the model gives it.
+
+   Fix: each switch pair is driven from the true detector output alone, and its dump switch is gated
+   by its output switch. gpout follows UP through three inverters, and gpdump is a NOR of ud1 and
+   gpout, so the source's dump switch opens only once gpout is low and closes from ud1 a stage
+   before gpout rises. For the sink, gnout follows DN through two inverters, and gndump is a NAND of
+   DN and gnout. UPB and DNB keep their inverter loads, and the UP and DN pins each carry 14 fF. In
+   the bench the source drain now rises 0.044 to 0.051 V and the sink drain falls 0.014 to 0.024 V
+   from idle, and at 0.80 V the source drain stays between 0.79 and 0.87 V.
+
+Switch drive attempts
+   Scratch runs at tt of one open copy with an ideal 48 uA reference, DUMP held at 0.575 V and nine
+   offsets from -100 to +100 ps. The slope is that of a fit over all nine, and the zero is the offset
+   of zero net charge, close to the bench's static phase error.
+
+   ============================================ ======== ======= ========== ==========
+   Drive                                        Slope    Zero    Source     Sink drain
+                                                                 drain max  min
+                                                uA       ps      V          V
+   ============================================ ======== ======= ========== ==========
+   Old, from UPB and DNB                        1526     -1.4    1.03       0.043
+   Inverter and skewed gate from one node       855      -23.0   0.85       0.123
+   Same, gpout pull-up 16u                      914      -14.5   0.87       0.125
+   Same, ratioed holds on gpdump and gnout      1098     0.7     0.86       0.135
+   Same, faster gpout, slower gate              1102     -4.0    0.85       0.166
+   Gated, as built                              934      5.1     0.75       0.214
+   Gated, wider stacks and 20 fF on UP          1241     4.7     0.75       0.212
+   Gated, wider stacks only                     1048     2.5     0.76       0.161
+   ============================================ ======== ======= ========== ==========
+
+   Five more trims of the transmission-gate drive moved the zero by 3 ps at most. The ungated drives
+   passed the short pulses but started to open the dump switch before the output switch closed, so
+   the source drain still rose about 0.13 V and its stored charge added about 20 fC to every UP
+   pulse. Holding gpdump low with a ratioed device cut the short UP pulses to a tenth of their
+   charge (6.5 fC for 109 ps). The gated drive holds both drains, and the built sizes gave the least
+   load on the detector.
+
+Charge per cycle above the DC current (open)
+   With the gated drive the bench reads 886, 889 and 882 uA of charge gain against 507, 458 and
+   578 uA DC at tt, ss_lv_hot and ff_hv_cold (the ``pump_charge_gain`` row), down from 1.40 mA at tt
+   with the old drive. Three things show.
+
+   * The detector's UP less DN width moves 1.29 to 1.48 times the offset over +-100 ps, and 1.6
+     times within +-20 ps (scratch runs). Once the edges are 60 ps or more apart, the output that
+     rose first falls about 25 ps after the other one, while with the edges together both fall at
+     once. The rising edges follow REF and DIV within 5 ps. Any pump sees this gain, and the
+     model's XSPICE detector does not have it.
+   * Against the width difference the pump gives 603 to 686 uA, 19 to 32 % above DC. The short
+     pulses of lock do not reach the full current. In a scratch run at tt the source gave 20 fC for
+     a 101 ps UP pulse and 112 fC for 239 ps, which is 671 uA of slope, and the sink 615 uA.
+   * The heavier load on UP and DN (14 fF against 8 fF) raised the detector's gain at tt from 1.30
+     with the old drive to 1.39.
+
+   The first two come from pulses that are short against the drive. In a scratch trial at tt with the
+   four NMOS of the detector's reset gate at 0.5u instead of 1.6u, the pulses in lock grew from
+   about 125 to 217 ps. The detector's gain then fell to 1.17 within +-20 ps and 1.0 at +-100 ps,
+   and the pump's charge against width became 523 uA (source 542, sink 501), with the zero at
+   -3.1 ps. The fit against offset was 574, 588 and 563 uA at tt, ss_lv_hot and ff_hv_cold, with a
+   fixed 48 uA reference, for about 0.50 mA DC. The drains held as with the built detector. That
+   change is the detector's, and its WIDE window, slip timing, noise and the static phase error
+   budget (a longer overlap with the same mismatch) would have to be checked with it, so it is not
+   built.
 
 Device count
-   The reference and the PMOS reference tap now share one enable replica, so ``cp`` has 37 MOS. The
-   other devices each set a bias, match one, or give each detector output the same load.
+   ``cp`` has 43 MOS. The gated drive added six to the 37 of the old drive. The other devices each
+   set a bias, match one, or give each detector output the same load.
 
 Calibration detector
 --------------------
 
+The calibration bench (``benches/detector.sp``) powers up the detector with the bias, the preset
+follower and the loop filter, holds REF low for the first 30 cycles and then runs ten measurements
+of 43 reference cycles with the real phase detector. Cases 1 to 8 put the first DIV edge 0.4 ns
+either side of REF at e = 0, +-0.6 % and +-0.9 %, and cases 9 and 10 slip at +-5 %. The window
+edges are where the least-squares line of the reading against the error meets the selected taps,
+and the decision margin is the least distance of a reading from the tap that it must not cross.
+
+The figures below come from ``signoff sim signoff/larkpll.toml calibration --corner X -j 1`` on the
+schematic, with ``calfollower`` on VC, 22 units in ``ccal`` and the committed ``calpump``. The first
+comparator sample comes at 0.37 us, before the sequencer's first, which waits 0.51 us to start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_lv_hot
+     - ff_hv_cold
+   * - Start-phase spread (mV)
+     - 5.69
+     - 9.49
+     - 2.01
+   * - Reading at zero error (mV)
+     - 2.07
+     - 4.42
+     - 1.69
+   * - Polarity mismatch (%)
+     - 1.28
+     - 5.16
+     - 1.14
+   * - Gain (mV per %)
+     - 135.1
+     - 127.4
+     - 142.2
+   * - Window edges, slow and fast (%)
+     - 0.745, 0.733
+     - 0.728, 0.776
+     - 0.739, 0.749
+   * - Wrong decisions
+     - 0
+     - 0
+     - 0
+   * - Decision margin (mV)
+     - 17.6
+     - 10.9
+     - 19.3
+   * - VCTRL and threshold error at the first sample (mV)
+     - 2.90, 0.63
+     - 6.35, 0.48
+     - 2.07, 0.14
+
+Reading gain low
+   The deck read 113.6 mV per percent at tt against Vref (Cs/CCAL) 256 = 133.6 mV, so the window
+   edges sat near 0.85 %. An AC run of each block on its own copy of VC at 0.6 V put 120 fF on the
+   dump follower's 40 um by 2 um input pair, 42 fF (80 fF at 0.45 V) on the comparators, 8 fF on the
+   idle pump and 16 fF on ``ccal``'s switch and wire. Fix: the calibration dump uses its own
+   ``calfollower``, whose input pair has a tenth of the gate area (24 fF with the pump), and ``ccal``
+   has 22 units instead of 23, which takes up the rest and Ical's 4 % excess. The window edges now
+   lie within 0.026 % of 0.75 % at the three corners.
+
+Dump follower offset
+   With the pump idle, DUMP sat 1.5 mV above VC at tt and 3.1 mV at ss_lv_hot on ``follower``, and
+   every pulse then shares that step on the source and sink drains with CCAL. ``calfollower`` has a
+   mirrored class-A sink sized for the pump's 16 uA and holds DUMP within 0.4 mV of VC from 0.45 to
+   0.75 V at the three corners. With it the reading at zero error fell from 3.3 to 2.1 mV at tt.
+
 Unequal polarities (open)
    The first calibration pump moved CCAL by +16.9 mV a cycle with POL low and -14.4 mV with POL high
-   for the same pulses (typical, ideal pulses), and the calibration deck read 25.3 mV of start-phase
-   spread, 42 mV at zero error and 8 wrong decisions at tt. The pump now has ``cp``'s topology at
-   16 uA, with a cascoded sink, switches on the output side and both idle currents steered into DUMP.
-   The source ratio is set from the charge that each polarity moves for the same pulses. In the
-   calibration deck the spread is 9.4 mV at tt and 6.3 mV at ff_hv_cold, the zero-error reading
-   3.3 and 5.7 mV, and the polarity mismatch 3.0 and 4.4 %, so the 1 % target is not met. The deck
-   did not finish at ss_lv_hot. In scratch runs of the e = 0 cases the current
-   mismatch moved by 2 to 3 % from ss_lv_hot to ff_hv_cold, and differed by about 1 % between VC
-   above and below VPRE.
+   for the same pulses (typical, ideal pulses). The pump now has ``cp``'s topology at 16 uA, with a
+   cascoded sink, switches on the output side and both idle currents steered into DUMP. The mismatch
+   is 1.28 % at tt and 1.14 % at ff_hv_cold, but 5.2 % at ss_lv_hot with DIV late (UP pulses), where
+   the sink moves more charge than the source. With ideal, isolated pulses the same pump is within
+   0.7 % at ss_lv_hot, so the difference comes with the detector's own pulses, where every cycle
+   also carries a reset-width pulse on the other output. The start-phase spread (9.49 mV) stays
+   under 10 mV because the reversal cancels most of that difference.
+
+Monitor current (open)
+   With MON high and a constant 0.4 ns phase the sink moved VC 9.6 mV in 16 cycles and the source
+   1.2 mV (tt). A charge-per-pulse run of ``calpump`` alone with ideal pulses and an ideal DUMP found
+   the sink at 0.80 uA plus 0.35 fC a pulse, against the source's 1.04 uA and almost no fixed charge.
+   The OUT cascode's source floats up between pulses and is recharged from OUT. A single cascode
+   under both sink switches, with 1 um switches and the source trimmed, gave 0.61 against 0.59 fC
+   per 0.55 ns pulse at every corner with MON high and within 1.4 % at full current. In the
+   calibration bench, however, the reading at zero error rose to 10.1 mV at tt and 21.1 mV at
+   ss_lv_hot, so the short reset-width pulses that come every cycle from the real detector are not
+   served alike. That version is not built, and the monitor balance is still open.
+
+Calibration deck CPU time (open)
+   Each Newton iteration on the deck's 330 MOS costs about 4 ms, and the deck needs trtol = 1, because
+   the tolerance on CCAL's own charge is far coarser than the pump's packets. With trtol = 2 a reading
+   moved 1.1 mV and with trtol = 7 by 6 mV, while abstol and vntol ten times looser moved none by more
+   than 0.05 mV and saved no time. The bench now holds REF low while the bias starts, replaces the
+   driver inverters by 300 ohm and 1 kohm source impedances and runs ten cases instead of 17, which
+   took about 17 minutes of CPU a corner on a loaded machine, against 36 to 40 before and about 4 wanted.
+
+First sample after power-up (open)
+   VCTRL is 6.35 mV from VPRESET at the first comparator sample at ss_lv_hot, against 5 mV. Holding
+   REF low for 100 cycles instead of 30 moved that sample to 0.59 us and gave 2.06 mV, but the first
+   case then read 9.2 mV at zero error instead of 1.5 mV, while the other nine cases moved by less
+   than 0.1 mV. screfi has only 51 REF cycles before the first release in this bench, and its Ical
+   is not settled by then at ss_lv_hot. On the chip REF runs from power-on, so the bench, not the
+   design, is short here. The fix is a longer REF run before the first release, which costs about
+   1 s of CPU a cycle and has not been run at the three corners.
+
+Slip flags cleared before they were read
+   The deck read SLIP_UP and SLIP_DN 1.5 cycles after the window, when the divider reset had already
+   cleared them, so both 5 % cases counted as wrong. Fix: the flags are read 0.1 ns before the divider
+   reset rises. Both slip cases now decide correctly at the three corners.
 
 PMOS fingers carried more current
    Splitting the source into 0.66 um fingers for the monitor cut raised its current by about 25 %
    against a reference of 5 um fingers, and the reading at e = 0 rose to 28 mV (scratch deck, tt).
    Fix: the PMOS reference uses fingers of nearly the source's width, and the NMOS reference and the
    sink share one 0.32 um finger.
-
-Charge lost per source pulse (open)
-   At e = 0 and zero start phase the reading is negative, because the source moves less charge per
-   pulse than its current and pulse width give. Before the last trim this term was about -5 mV at tt,
-   -2 mV at ss_lv_hot and -9 mV at ff_hv_cold (scratch runs). A weaker pull-up on the source's output
-   switch gate (0.4 um instead of 0.6 um) turns the switch off later and moved the reading by +1.9 mV
-   at tt. A timing trim cannot follow a term that grows toward the fast corner. The source node is
-   shared between OUT and DUMP, so the dump follower's offset is the first suspect, not yet checked.
-
-Reading gain low (open)
-   The calibration deck reads 113.6 mV per percent at tt and 121.0 at ff_hv_cold against
-   Vref (Cs/CCAL) 256 = 133.6 mV, so the 100 mV thresholds sit near 0.85 % instead of 0.75 %, and
-   most cases at 0.9 % read inside the window. Ical is 16.9 uA, 3.8 % above Cs Vref fref, so the loss
-   is on VC. A scratch run at tt with 18 units in ``ccal`` instead of 23 moved VC 107.7 mV instead of
-   89.2 mV for the same 16 pulses, which puts about 0.26 pF of devices and wiring on VC beside the
-   1.0 pF. The dump follower's 40 um by 2 um input pair is likely the largest part, though it was not
-   measured alone. That load does not track Cs, so taking units out of ``ccal`` is only a partial fix
-   and is not built yet.
-
-Slip flags cleared before they were read
-   The deck read SLIP_UP and SLIP_DN 1.5 cycles after the window, when the divider reset had already
-   cleared them, so both 5 % cases counted as wrong. Fix: the flags are read 0.1 ns before the divider
-   reset rises. The deck has not been rerun since.
-
-Monitor current (open)
-   MON must cut the pump to a sixteenth without a second set of switches. The source and the sink are
-   each one fine finger and 15 coarse fingers on a shared drain, and MON opens the enable switches of
-   the coarse fingers. The fine finger keeps the same output switches, DUMP path and follower. In a
-   scratch run at tt with MON high and a constant 0.4 ns phase, the sink moved VC about 8 mV in 16
-   cycles and the source only about 1 mV, against about 5.6 mV each expected. The switches' charge
-   per pulse, which is a small term at 16 uA, dominates at 1 uA, so the monitor's reversal would not
-   cancel the start phase yet.
-
-Calibration deck CPU time (open)
-   The deck runs 17 measurements of 43 reference cycles after a 307 ns power-up, on about 330 MOS,
-   and needs trtol = 1 for charge packets of a few fC. It took 36 to 40 minutes of CPU at tt and
-   ff_hv_cold on a loaded machine, against about 4 minutes wanted for each corner and seed. Its first
-   runs stopped at signoff's 30-minute limit, so the bench has ``minutes = 60``.
 
 Control logic
 -------------

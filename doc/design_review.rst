@@ -35,11 +35,14 @@ First review
      - blocks calibration
      - The calibration pump's polarity is reversed for the first 16 of 32 cycles. The halvers and both
        ``tspc4`` are reset and released on a reference edge, and a slip flag overrides the reading.
-     - calibration bench (benches/detector.sp), ``r2_spread_mv`` (at most 10 mV) over release instants
-       at e = 0, +-0.6 % and +-0.9 %: 9.35 mV at tt and 6.29 mV at ff_hv_cold with ``calpump``
-       rebuilt on ``cp``'s topology (signoff sim, outside CI), but 7 and 6 wrong decisions and
-       ss_lv_hot not run, so still open and listed; the model bench searches from the worst preset
-       band at every corner (``lock_time_us``), and the logic bench from every preset to every band
+     - calibration bench (benches/detector.sp), rows ``cal_start_phase_spread``, ``cal_zero_reading``
+       and ``cal_wrong_decisions`` over release instants 0.8 ns apart at e = 0, +-0.6 %, +-0.9 % and
+       slips at +-5 %: spread 5.69, 9.49 and 2.01 mV, zero-error reading 2.07, 4.42 and 1.69 mV and
+       no wrong decision at tt, ss_lv_hot and ff_hv_cold (signoff sim, schematic, no mismatch), with
+       ``calfollower`` on VC and ``calpump`` on ``cp``'s topology. The ten seeds are not run and one
+       seed at tt missed (``calibration_seeds`` in ``signoff/pending``). The model bench searches
+       from the worst preset band at every corner (``lock_time_us``), and the logic bench from every
+       preset to every band
    * - R3
      - WIDE sampled only after REF, so DIV leading was never seen as wide.
      - blocks lock detection
@@ -54,9 +57,11 @@ First review
      - blocks monitor and calibration
      - ``screfi`` draws Ical = Cs Vref fref from a capacitor matched to CCAL, and the thresholds are
        taps of the same Vref.
-     - calibration bench, ``gain_mv_per_pct``: 113.6 mV a percent at tt against 133.6, because about
-       0.26 pF of parasitic capacitance on VC is not matched by ``screfi``; open and listed
-       (``calibration_gain``)
+     - calibration bench, row ``cal_window_error`` (window edges within 0.05 % of 0.75 %): 0.017,
+       0.026 and 0.012 % at tt, ss_lv_hot and ff_hv_cold, after the VC load was cut from about
+       0.26 pF (``calfollower``) and ``ccal`` trimmed to 22 units; ``gain_mv_per_pct`` 135.1, 127.4
+       and 142.2 against 133.3 (signoff sim, schematic); the crossings and the 305 and 320 MHz
+       references are not run
    * - R5
      - A single-polarity monitor reading depends on the start phase, so about 90 % of windows trip
        at 0.4 %.
@@ -79,8 +84,9 @@ First review
      - degrades margins
      - 4 mA tail from a temperature-stable bandgap current, base bias Vbe plus 0.15 V, base coupling
        ratio at most 0.5.
-     - osc bench, ``amp_mv`` and ``vbc_fwd_mv``: 378 mV at tt and 243 mV at ss_lv_hot, but 488 mV at
-       ff_hv_cold, so the ff corner is still open
+     - osc bench, row ``osc_vbc_fwd`` (at most 400 mV): 358 mV at tt and 227 mV at ss_lv_hot, but
+       465 mV at ff_hv_cold (signoff sim, schematic), so the ff corner is still open and listed in
+       ``signoff/pending``
    * - R8
      - An idle dummy halver on Q leaves the I node with more Miller charge, about 2 degrees.
      - degrades I/Q error
@@ -92,8 +98,10 @@ First review
      - VPRESET from a ladder tap charges C1 slowly, so the first measurement sees VCTRL 95 mV low.
      - degrades calibration
      - VPRESET has its own ``follower`` and PRESET is closed from power-on.
-     - calibration bench, ``r9_vctrl_err_mv`` and ``r9_thr_err_mv``: 2.27 and 0.33 mV at tt, 1.71
-       and 0.21 mV at ff_hv_cold (signoff sim, outside CI); ss_lv_hot not run
+     - calibration bench, row ``r9_threshold_error`` (at most 2 mV): 0.63, 0.48 and 0.14 mV at tt,
+       ss_lv_hot and ff_hv_cold; ``r9_vctrl_err_mv`` 2.90, 6.35 and 2.07 mV, over 5 mV at ss_lv_hot
+       because the deck starts ``screfi`` only 51 cycles before the first release (listed as
+       ``r9_first_sample``)
    * - R10
      - The transistor loop costs about 35 minutes a corner, and the fallback form gives no
        transistor phase-step response.
@@ -137,7 +145,8 @@ Second review
      - The logic integrates the last 128 of 160 cycles, reversed for the first 64, with MON high, and
        ``calpump`` gives one sixteenth of its current with MON.
      - logic bench (sequence and counts); on transistors the monitor rows are listed in
-       ``signoff/pending``
+       ``signoff/pending``, and with MON high the pump's sink still moves VC about eight times what
+       its source does (``monitor_pump_balance``)
    * - R14
      - The monitor must count two slips, but the slip flags had no defined hold or clear.
      - blocks the monitor
@@ -173,10 +182,11 @@ Review of the first loop
      - The loop bench runs in two parts a corner. Run 1 settles with ``model/osc.va`` fitted to the
        transistor oscillator at that corner and everything else on transistors. Run 2 runs the whole
        transistor deck for ten reference cycles from run 1's lock point. The whole-transistor
-       settling at typical stays ``make loop``.
-     - loop bench, ``run1_cpu_min`` 4.5 to 5.9 and ``run2_cpu_min`` 10.9 to 12.9 minutes a corner
-       in the CI run; ``.ci/run`` prints its wall time, which is still over its aim (``ci_time`` in
-       ``signoff/pending``)
+       settling at typical stays ``make loop``. Runs that do not depend on each other go side by side,
+       one ngspice thread each (the oscillator fit's runs, the model's block measurements beside run
+       2), and the model takes run 1's oscillator fit.
+     - loop bench, ``run1_cpu_min`` and ``run2_cpu_min``; ``.ci/run`` prints its wall time
+       (2416 s in the CI run of c0244ce, under the 45-minute limit, over the 30-minute aim)
    * - L2
      - At ss_lv_hot the loop overshot the 300 ps step to -132 ps and its tail decayed with about
        90 ns, with VCTRL at 0.865 V in the first correction. The pump reference rose 12 % and rppd
@@ -185,16 +195,20 @@ Review of the first loop
      - blocks settling at ss_lv_hot
      - The main pump's reference comes from the bias block's V/R branch, which holds Icp R within
        3 % over the corners. The phase margin is 55 to 62 degrees at every corner (design notes).
-     - loop bench run 1, ``settle_ns`` 54.4, 89.6 and 60.8 ns and ``vctrl_max_v`` 0.736, 0.791 and
-       0.747 V at tt, ss_lv_hot and ff_hv_cold (CI run, behavioural oscillator and dividers)
+     - loop bench run 1, ``settle_ns`` 118.4, 176.0 and 144.0 ns and ``vctrl_max_v`` 0.729, 0.762
+       and 0.744 V at tt, ss_lv_hot and ff_hv_cold (CI run of c0244ce, behavioural oscillator and
+       dividers, with the rebuilt pump drive of L12)
    * - L3
      - The first DIV period after release held 33 oscillator cycles at ff_hv_cold. The halvers are
        reset with both outputs high, a state the running divider never passes through, so the first
        DIV fall lands up to 0.4 tank cycles off the running phase.
      - degrades the count check
-     - Run 2 counts from the second DIV fall. The calibration integrates with the reversal, which
-       cancels a fixed start offset.
-     - loop bench run 2, ``count_errors`` 0 and ``first_period_cycles`` at every corner
+     - Run 2 places REF's first fall on the first DIV fall (a quiet pair), steps on the second and
+       counts from there, and takes the second fall from the first period's cycle count in a timed
+       run that is the real run up to the first fall. The calibration integrates with the reversal,
+       which cancels a fixed start offset.
+     - loop bench run 2, ``count_errors`` 0, ``first_period_cycles`` and ``quiet_error_ps`` at every
+       corner
    * - L4
      - The running Q halver's outputs were open while the I halver drives the second halver, which
        gave -0.71 degrees of systematic I/Q error at tt and -0.92 at ss_lv_hot.
@@ -239,14 +253,17 @@ Review of the first loop
        SLIP2 arm reads each flag through a transmission gate.
      - row ``pfd_slow_slip_errors``: 0 at the three corners
    * - L10
-     - The behavioural model and the transistor deck disagree on the phase step by 21 to 39 % of the
-       step, against 20 %. Run 2 enabled the pump at the step, and the model's pump, built from DC
-       currents, lacks the charge per pulse that the transistor pump delivers.
+     - The behavioural model and the transistor deck disagree on the phase step by more than 20 % of
+       the step. The main pump's mirrors take over 25 ns to settle after PUMP_EN, and a settled pump
+       delivers a charge per cycle well above its DC current times the offset, which the model's
+       pump, built from DC currents, lacks.
      - blocks model agreement
-     - None adopted yet. A run 2 held in lock with the pump on gave 49 and 35 % at tt and ff_hv_cold
-       and found no operating point at ss_lv_hot, so it was not kept (design notes).
-     - loop bench, ``step_error_pct`` (row ``model_agreement``): 24.5, 39.3 and 21.2 % at tt,
-       ss_lv_hot and ff_hv_cold in the CI run, listed in ``signoff/pending``
+     - Run 2 and the model start from a quiet pair with the pump on, and the model takes run 2's
+       state and run 1's fit. The pump's switch drive is rebuilt (L12). A model pump built from the
+       steady charge against offset over-corrected and was not kept (design notes, three attempts).
+     - loop bench, ``step_error_pct`` (row ``model_agreement``): 28.3, 17.4 and 23.1 % at tt, ss_lv_hot and
+       ff_hv_cold (CI run of c0244ce), listed in
+       ``signoff/pending`` with ``pump_charge_gain`` and ``pump_enable``
    * - L11
      - The cut phase detector moved the static phase error of the first pump revision to 14.0, 19.8
        and 8.2 ps at tt, ss_lv_hot and ff_hv_cold, 0.2 ps from the limit at ss_lv_hot, and the long
@@ -254,3 +271,22 @@ Review of the first loop
      - blocks static phase error
      - Cascodes of L 0.26u and a stronger pull-up on the UP switch gate.
      - pump bench, rows ``static_phase_error`` and ``pump_mismatch``, and ``icp_slew_pct`` (under 5 %)
+   * - L12
+     - In lock the detector's UPB and DNB pulses never fell below about 0.25 V, so the pump's OUT
+       switches got half-height gates while the dump switches turned off, and both switches of a pair
+       were nearly off at once. The source drain rose to about 1.05 V and the sink drain fell to about
+       0.05 V in each pulse, and the charge per cycle rose 2.8 times faster with offset than the DC
+       current.
+     - degrades loop gain and static phase error
+     - Each switch pair is driven from UP or DN alone, with the dump switch gated to open only after
+       the OUT switch has closed (make before break).
+     - pump bench, rows ``pump_source_drain_swing`` and ``pump_sink_drain_swing`` (under 0.15 V:
+       0.047, 0.044 and 0.051 V and 0.016, 0.024 and 0.014 V at tt, ss_lv_hot and ff_hv_cold) and
+       ``static_phase_error``; ``pump_charge_gain`` is still 53 to 94 % over (signoff sim)
+   * - L13
+     - The wider I/Q divider coupling loaded the tank, and band 0 reached only 1.42 % above VPRESET at
+       ss_lv_hot, where both varactor gate biases are low.
+     - blocks lock over temperature
+     - The varactors' VDD tap sits at 1.05 V instead of 1.025 V.
+     - osc bench, row ``band_reach`` (at least 1.44 %): 1.98, 1.51 and 1.74 % at tt, ss_lv_hot and
+       ff_hv_cold (signoff sim, schematic)
