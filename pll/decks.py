@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,3 +71,10 @@ class Setup:
         if done.returncode != 0 or re.search(FAILED, text):
             raise RuntimeError(f"ngspice failed on {deck}; see {log}")
         return text
+
+
+def side_by_side(tasks):
+    """Call each of a dict of functions on a thread of its own; each runs its own ngspice on one thread."""
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        return {name: future.result() for name, future in futures.items()}

@@ -282,7 +282,7 @@ def place_step(data, vdd, error, period, driver=None):
     return placed, div[0], div[0] + period - error
 
 
-def transistor_placement(setup, vdd, settings, initial, hints, probes, error):
+def transistor_placement(setup, name, vdd, settings, initial, hints, probes, error):
     """Quiet pair and step for a run of the whole transistor deck, from two timed runs.
 
     The first is the real run up to the first DIV fall. The second adds REF's first fall on it and holds
@@ -290,11 +290,11 @@ def transistor_placement(setup, vdd, settings, initial, hints, probes, error):
     first DIV period after the release holds 28 to 33 oscillator cycles and its first fall lands up to
     0.4 of a cycle off the running phase, so neither run can stand in for the other.
     """
-    data, seconds, points = simulate(setup, f"{setup.timed_name}_1", loop_body(timed_settings(settings), T_TIMED, 0,
+    data, seconds, points = simulate(setup, f"{name}_1", loop_body(timed_settings(settings), T_TIMED, 0,
                                                                                probes, initial=initial, hints=hints))
     (placed, quiet, _), ms_per_step = place_step(data, vdd, error, 1 / F_REF), 1e3 * seconds / points
     held = {**settings, **placed, "ref_step": "-1"}
-    data, _, _ = simulate(setup, f"{setup.timed_name}_2", loop_body(held, quiet + 1.15 / F_REF, 0, probes,
+    data, _, _ = simulate(setup, f"{name}_2", loop_body(held, quiet + 1.15 / F_REF, 0, probes,
                                                                     initial=initial, hints=hints))
     div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
     if div.size < 2 or abs(div[0] - quiet) > 2e-12:
@@ -478,9 +478,8 @@ def transistor_timing(setup, vdd, band, end, hints):
     settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, **band_bits(band)}
     initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
                "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}", "xdut.vc": "{vdd / 2}"}
-    setup.timed_name = "run2_timed"
-    placed, quiet, start, ms_per_step = transistor_placement(setup, vdd, settings, initial, hints, TRANSISTOR_PROBES,
-                                                             TRANSISTOR_STEP)
+    placed, quiet, start, ms_per_step = transistor_placement(setup, "run2_timed", vdd, settings, initial, hints,
+                                                             TRANSISTOR_PROBES, TRANSISTOR_STEP)
     return (placed, quiet, start), ms_per_step
 
 
@@ -508,8 +507,8 @@ def whole_run(setup, vdd, settle_ns):
     probes = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd)"
     settings = {"vstart": f"{vstart:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
     hints = operating_hints(setup)
-    setup.timed_name = "loop_timed"
-    placed, _, start, ms_per_step = transistor_placement(setup, vdd, settings, None, hints, probes, PHASE_STEP)
+    placed, _, start, ms_per_step = transistor_placement(setup, "loop_timed", vdd, settings, None, hints, probes,
+                                                         PHASE_STEP)
     print(f"timed_ms_per_step = {ms_per_step:.3f}")
     settings.update(placed)
     stop = start + settle_ns * 1e-9 + 0.5 / F_REF

@@ -4,13 +4,12 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from pll import edges, oscfit, wave
-from pll.decks import Setup
+from pll.decks import Setup, side_by_side
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -625,9 +624,7 @@ def measure_blocks(setup):
              "filter": lambda: measure_filter(setup), "divider": lambda: measure_divider(setup),
              "detector": lambda: measure_detector(setup), "osdi": lambda: build_oscillator(setup),
              "library": lambda: build_logic(setup)}
-    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
-        blocks = {name: future.result() for name, future in futures.items()}
+    blocks = side_by_side(tasks)
     blocks["oscillator"], raw = blocks["oscillator"]
     blocks["bank_hz"] = raw["bank_hz"]
     return blocks
@@ -655,9 +652,7 @@ def measure_step_blocks(setup):
     """Pump, filter and the compiled oscillator for phase_step_errors, measured side by side."""
     tasks = {"pump": lambda: measure_pump(setup), "filter": lambda: measure_filter(setup),
              "osdi": lambda: build_oscillator(setup)}
-    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
-        return {name: future.result() for name, future in futures.items()}
+    return side_by_side(tasks)
 
 
 def phase_step_errors(setup, blocks, band, vstart, step, cycles, oscillator, zero_node=None):

@@ -26,3 +26,16 @@ def test_setup_takes_signoff_files_when_given(tmp_path, monkeypatch):
     assert setup.vdd == pytest.approx(1.14)
     assert str(tmp_path / "header.spice") in setup.header
     assert not (tmp_path / "run" / "cells.spice").exists()
+
+
+def test_side_by_side_keeps_each_result_under_its_name():
+    found = decks.side_by_side({"first": lambda: 1, "second": lambda: "two"})
+    assert found == {"first": 1, "second": "two"}
+
+
+def test_side_by_side_passes_a_failure_on():
+    def broken():
+        raise RuntimeError("ngspice failed")
+
+    with pytest.raises(RuntimeError):
+        decks.side_by_side({"good": lambda: 1, "bad": broken})
