@@ -125,7 +125,7 @@ moves the small-signal crossover to about 12 MHz.
 
 Icp is now about 0.51 mA at tt (pump bench, CI run of c0244ce), 3 % under the design value. Near lock the
 charge per reference cycle rises faster with the phase offset than the DC current gives, by 75, 94 and
-53 % at tt, ss_lv_hot and ff_hv_cold (pump bench, ``charge_gain_ua``, signoff sim). About half of that
+53 % at tt, ss_lv_hot and ff_hv_cold (pump bench, ``charge_gain_ua``, schematic, CI run of c0244ce). About half of that
 is the phase detector's width gain and the rest is the pump's switching, so the loop crosses over
 higher than designed. This is open (``pump_charge_gain`` in ``signoff/pending``). The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
 corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis

@@ -254,6 +254,14 @@ Whole deck failed its operating point at ss_lv_hot
    have no driver. Node sets from an operating point of the bias alone did not cure it. Fix: the bench's
    REF starts high, which drives every TSPC node, and the node sets stay as a help.
 
+VC floating at the operating point
+   With ``calfollower`` on VC the whole deck found no operating point at ff_hv_cold (the transient
+   start stopped at the bias block's ``xq1`` again). PRECHARGE is low through the loop runs, so CCAL
+   floats, and the old follower's 40 um by 2 um input pair had hidden that. A deck with the old
+   follower on VC found its operating point, and so did one with VC given an initial condition.
+   Fix: the loop bench starts VC at VDD/2, the window's centre, which is where CCAL sits after a
+   precharge.
+
 Stand-in flip-flops divided by 42
    The behavioural stand-ins of the dividers toggled once every 2.2 ns at a 10 GHz clock. XSPICE's
    d_dff has rise and fall delays of its own that default to 1 ns. Fix: every digital delay in
@@ -480,6 +488,13 @@ Late release at ss_lv_hot (open)
    The halver's reset pulls both outputs to VDD, so after release ``c2c`` sees a weak first
    half-wave, and one release in seven at ss_lv_hot came a whole c2c period late. The fix belongs in
    ``half``, keeping the master clamp and dropping the slave-tail dump, and is not built yet.
+
+   The model bench's divider deck shows it too, once it carries the Q halver's second dummy as the top
+   level does. Then ``xhalf2`` shares ICML_H3 at half current, and at ss_lv_hot one release in five
+   gave no DIV fall within a reference period (CI run of 5cc8cf3, where it stopped the model bench).
+   The model's deck keeps ``xhalf2`` alone on ICML_H3, since the model needs only the divider's delay,
+   and the top level's shared current is listed (``divider_release_ss``). Either the fix in ``half``
+   above or full current for ``xhalf2`` from a fourth halver output on the bias block would cure it.
 
 I/Q spread left to chance
    Over the ten seeds of the iq bench the mean I-to-Q lag of each seed had a sigma of 1.01 degrees
