@@ -186,7 +186,7 @@ Review of the first loop
        one ngspice thread each (the oscillator fit's runs, the model's block measurements beside run
        2), and the model takes run 1's oscillator fit.
      - loop bench, ``run1_cpu_min`` and ``run2_cpu_min``; ``.ci/run`` prints its wall time
-       (2416 s in the CI run of c0244ce, under the 45-minute limit, over the 30-minute aim)
+       (2416 s on c0244ce and 2619 s on f186ba3, under the 45-minute limit, over the 30-minute aim)
    * - L2
      - At ss_lv_hot the loop overshot the 300 ps step to -132 ps and its tail decayed with about
        90 ns, with VCTRL at 0.865 V in the first correction. The pump reference rose 12 % and rppd

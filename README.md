@@ -30,7 +30,8 @@ Figures come from schematic netlists (the kit's junction areas and estimated wir
 behavioural model, as the Run column says; none is from an extracted layout, which is not drawn yet.
 "CI run" is `signoff run signoff/larkpll.toml` through `.ci/run` on a clean clone of commit
 c0244ce (2416 s of wall time on 8 cores, SIGNOFF OPEN with every failed row listed and both planted
-faults caught); the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with the ten fixed
+faults caught), and a second run on f186ba3, after a refactor of the bench scripts, printed the same
+figures in 2619 s; the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with the ten fixed
 mismatch seeds a corner where the row asks for them. The loop bench runs in two parts a corner: run 1
 settles from a 300 ps step with the oscillator and dividers behavioural (`model/osc.va` fitted to the
 transistor oscillator at that corner) and every other block on transistors, and run 2 runs the whole
