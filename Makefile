@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/larkpll.toml
 export MPLCONFIGDIR ?= /tmp/larkpll-matplotlib
 
-.PHONY: all deps tables test loop plots swaps logic signoff sim-% clean
+.PHONY: all deps tables test loop plots swaps logic signoff sim-% calibration-seeds clean
 
 all: loop
 
@@ -22,6 +22,14 @@ loop:
 	$(PYTHON) -m pll.plots --tuning build/signoff/larkpll.sim.osc/spec/osc/tt/osc_table.csv --out doc/plots
 	$(PYTHON) -m pll.loopbench --whole --folder build/loop
 	$(PYTHON) -m pll.plots --loop build/loop --out doc/plots
+
+# CALIBRATION DETECTOR OVER THE TEN MISMATCH SEEDS, OUTSIDE CI
+# About 15 CPU minutes a seed and corner; SEED_CORNERS picks the corners.
+SEED_CORNERS ?= tt,ss_lv_hot,ff_hv_cold
+JOBS ?= 8
+
+calibration-seeds:
+	$(SIGNOFF) sim $(CONFIG) calibration --corner $(SEED_CORNERS) --samples 10 -j $(JOBS) --out build/calibration-seeds
 
 # BEHAVIOURAL STAND-INS SWAPPED FOR TRANSISTORS ONE GROUP AT A TIME
 swaps:

@@ -45,7 +45,7 @@ xlh1 lh1 lh1 0 0 sg13_lv_nmos w=10u l=1u ng=2
 vmh2 cml_h2 lh2 0
 xlh2 lh2 lh2 0 0 sg13_lv_nmos w=10u l=1u ng=2
 vmh3 cml_h3 lh3 0
-xlh3 lh3 lh3 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xlh3 lh3 lh3 0 0 sg13_lv_nmos w=20u l=1u ng=4 $ two halver references share ICML_H3
 vmc2c cml_c2c lc2c 0
 xlc2c lc2c lc2c 0 0 sg13_lv_nmos w=10u l=1u ng=2
 vmcp cp lcp 0
@@ -185,7 +185,7 @@ let icml[3] = oi_a
 let icml[4] = oq_a
 let icml[5] = h1_a
 let icml[6] = h2_a
-let icml[7] = h3_a
+let icml[7] = h3_a/2
 let icml[8] = c2c_a
 let outsum = itail_a + iq_a + bi_a + bq_a + oi_a + oq_a + h1_a + h2_a + h3_a + c2c_a + cp_a + fcp_a + fcal_a + fpre_a + win_a
 let itail_ua = itail_a * 1e6

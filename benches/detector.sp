@@ -3,8 +3,7 @@ detector bench: calibration reading against frequency error and divider release 
 .param tref = {1 / 312.5e6}
 .param tedge = 50p
 .param tctl = 100p
-.param ton = {30 * tref}
-.param tstart = {ton + 42 * tref}
+.param tstart = {100 * tref}
 .param tmeas = {43 * tref}
 .param trel = {tstart + 9 * tref + 0.5n}
 .param tstop = {tstart + 10 * tmeas}
@@ -12,13 +11,13 @@ detector bench: calibration reading against frequency error and divider release 
 .param d1 = -0.4n d2 = 0.4n d3 = -0.4n d4 = 0.4n d5 = -0.4n d6 = 0.4n d7 = -0.4n d8 = 0.4n d9 = 0n d10 = 0n
 
 * SUPPLY
-* REF stays low for the first 30 cycles while the bias and the preset path start, which costs
-* little time, and screfi then settles for 51 cycles before the first release.
+* REF runs from power-on as on the chip, so screfi and the preset path have 109 cycles before the
+* first release. The first reading then comes at 0.46 us, ahead of the sequencer's first.
 vdd vdd 0 pwl(0 0 50n {vdd})
 
 * REFERENCE
-* The source rises at ton + 0.5 ns, so every REF falling edge sits half a period after a rising one.
-vrefsrc refsrc 0 pulse(0 {vdd} {ton + 0.5n} {tedge} {tedge} {tref / 2 - tedge} {tref})
+* The source rises at 0.5 ns, so every REF falling edge sits half a period after a rising one.
+vrefsrc refsrc 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {tref / 2 - tedge} {tref})
 rref refsrc ref 300
 
 * DIVIDER OUTPUT
@@ -99,17 +98,46 @@ cvar vctrl 0 0.6p
 .csparam trel = {trel}
 .csparam vsup = {vdd}
 .csparam tend = {tstop - 1n}
+.csparam trtol_fine = 1
+.csparam trtol_coarse = 7
 
 .control
+* CASES
+compose level values 0 0 0.6 (-0.6) 0.9 0.9 (-0.9) (-0.9) 5 (-5)
+compose phase values (-0.4) 0.4 (-0.4) 0.4 (-0.4) 0.4 (-0.4) 0.4 0 0
+let ncase = length(level)
+
+* TOLERANCE SCHEDULE
+* Each case runs at trtol = 1 from half a cycle before the precharge switch opens until just after
+* the reading, and power-up and the precharge run at the default of 7, as no charge is measured there.
+* stop and resume carry the new trtol into the running transient. The change moved no reading by
+* more than 0.12 mV at tt, while the integration windows at trtol = 3 moved readings by up to 2.9 mV.
+* Every stop must fall before tstop. A resume after the transient has ended starts a new run.
+let k = 0
+let fine_start = tstart + 7.5 * tref
+option trtol=$&trtol_coarse
+stop when time > $&fine_start
 run
+while k lt ncase
+  delete all
+  option trtol=$&trtol_fine
+  let fine_end = tstart + k * tmeas + 42.6 * tref + 0.5e-9
+  stop when time > $&fine_end
+  resume
+  delete all
+  option trtol=$&trtol_coarse
+  let k = k + 1
+  if k lt ncase
+    let fine_start = tstart + k * tmeas + 7.5 * tref
+    stop when time > $&fine_start
+  end
+  resume
+end
 
 * READINGS
 * The reading is VC against VPRE 1.5 cycles after the pump stops, just before the next precharge.
 * VC is also taken at the release and at the polarity change, 0.2 ns before each REF falling edge.
 * The slip flags are read 0.1 ns before the divider reset rises again and clears them.
-compose level values 0 0 0.6 (-0.6) 0.9 0.9 (-0.9) (-0.9) 5 (-5)
-compose phase values (-0.4) 0.4 (-0.4) 0.4 (-0.4) 0.4 (-0.4) 0.4 0 0
-let ncase = length(level)
 let reading = vector(ncase)
 let middle = vector(ncase)
 let start = vector(ncase)

@@ -19,6 +19,8 @@ vdd vdd 0 {vdd}
 * REF starts high and first falls at ref_first. Every later fall comes ref_step early, which is
 * the phase step: the second source adds the moved train. With REF low at the operating point the
 * logic clock divider's dynamic nodes float, and the whole deck found no operating point at ss_lv_hot.
+* Run 2 sets both sources by alter once its timed runs have found the DIV falls, so their names and
+* pulse fields must match quiet_alter and step_alter in pll/loopbench.py.
 vrefa refsrc refstep pulse({vdd} 0 {ref_first} 50p 50p {tref / 2 - 50p} 1)
 vrefb refstep 0 pulse(0 {-vdd} {ref_first + tref - ref_step} 50p 50p {tref / 2 - 50p} {tref})
 xrefp1 refb refsrc vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -28,8 +30,7 @@ xrefn2 ref refb 0 0 sg13_lv_nmos w=4u l=0.13u
 
 * CONTROLS
 * Band, enables and the divider reset are what the logic would hold during this run. PUMP_EN
-* rises at t_pump, just after the operating point, because with it high the whole deck found no
-* operating point at ss_lv_hot.
+* rises at t_pump, just after the operating point, and the pump is ready within a nanosecond.
 ven en 0 {vdd}
 vb3 b3 0 {b3 * vdd}
 vb2 b2 0 {b2 * vdd}

@@ -27,7 +27,7 @@ xlioi icml_oi icml_oi 0 0 sg13_lv_nmos w=4u l=0.5u
 xlioq icml_oq icml_oq 0 0 sg13_lv_nmos w=4u l=0.5u
 xlih1 icml_h1 icml_h1 0 0 sg13_lv_nmos w=4u l=0.5u
 xlih2 icml_h2 icml_h2 0 0 sg13_lv_nmos w=4u l=0.5u
-xlih3 icml_h3 icml_h3 0 0 sg13_lv_nmos w=4u l=0.5u
+xlih3 icml_h3 icml_h3 0 0 sg13_lv_nmos w=8u l=0.5u
 xlic2c icml_c2c icml_c2c 0 0 sg13_lv_nmos w=4u l=0.5u
 xlicp icp icp 0 0 sg13_lv_nmos w=2u l=0.5u
 xlifcp ifol_cp ifol_cp 0 0 sg13_lv_nmos w=1u l=0.5u

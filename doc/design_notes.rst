@@ -26,17 +26,70 @@ Two runs a corner
    Both runs step REF's phase from lock. PUMP_EN rises 1 ps into the transient, the first REF fall is
    placed on the first DIV fall after the release (a quiet pair, ``quiet_error_ps``), and every later
    REF fall comes early by the step against the running DIV falls. Timed runs that repeat the real run
-   up to the first and the second DIV fall give that placement (Phase step from a quiet pair). Run 1 stops early once the zero node has moved less than
-   0.3 mV over 64 ns, checked every 64 ns from 192 ns on. The whole-transistor settling run at typical
-   stays ``make loop``.
+   up to the first and the second DIV fall give that placement (Phase step from a quiet pair). Run 1
+   stops early once the zero node has moved less than 0.3 mV over 64 ns, checked every 64 ns from
+   192 ns on. The whole-transistor settling run at typical stays ``make loop``.
+
+   Run 1's timed run costs seconds, so it comes first. In run 2 and in ``make loop`` the real run
+   starts beside its two timed runs, with REF held high and ngspice in pipe mode (``Setup.start``). It
+   stops 0.3 ns after the release, before REF's first fall is due, and takes that fall by ``alter``
+   once the first timed run has found the first DIV fall. The second timed run takes the same fall,
+   so it stays the real run up to the second DIV fall. The real run stops again 0.7 of a period after
+   REF's first fall and takes the step once the second timed run has found that fall. Every timed run
+   stops and resumes where the real run does, because a stop just after the release moved the first
+   DIV fall by 1.5 ps at ss_lv_hot, where a first version without that stop in its first timed run
+   read a quiet pair of 1.48 ps and a step of 101.5 ps. Run 2 ends a tenth of a period after its last REF fall, which leaves every
+   figure as it was over the CI records of f186ba3.
+
+   An altered source gets no breakpoint at its corners, so REF's falls land slightly off the times
+   asked for. The quiet pair read -0.025, -0.025 and -0.018 ps at tt, ss_lv_hot and ff_hv_cold against
+   at most 0.0006 ps with the times known from the start, and no per-cycle error moved by more than
+   0.1 ps.
 
    To hold the CI time, the runs that do not depend on each other go side by side, each on one ngspice
    thread: the oscillator fit's bank (in four parts), seven curve points and step response; the bias
-   operating point for run 2's hints beside run 1; and the model's pump and filter measurements beside
-   run 2. Run 2's timed runs must start from run 1's lock point, so they follow run 1. The model takes run 1's
-   oscillator fit instead of fitting again. In the CI run of c0244ce a corner took 23 to 25 minutes of
-   wall time, of which run 2's ten cycles took 10 to 12 minutes of CPU (32 to 40 ms a step in the
-   timed runs) and run 1 3.6 to 4.9.
+   operating point for run 2's hints beside run 1; run 2's timed runs and the model's pump and filter
+   measurements beside run 2. The model takes run 1's oscillator fit instead of fitting again. The
+   bench prints its own wall time (``loop_wall_min``).
+
+Loop bench wall time (open)
+   The loop bench decides CI's wall time, because its three corners are CI's longest single jobs. In the
+   clean-clone CI run of f186ba3 a corner took about 28 minutes, all in series: the oscillator fit 4.6,
+   run 1 5.7, run 2's two timed runs 3 each and run 2 itself 12 (711 s of analysis at tt). With the
+   timed runs beside the real run, ``signoff sim`` gave these wall times on a machine shared with other
+   work, tt alone and then ss_lv_hot and ff_hv_cold together. A step of the timed run cost 1.3 times
+   what it did in CI at tt and 2.5 times at the other two.
+
+   ========== ===== ===== ===== ===== ======== ==========
+   Corner     Fit   Run 1 Run 2 Total Timed    Run 2 decks
+              min   min   min   min   ms/step  in series, min
+   ========== ===== ===== ===== ===== ======== ==========
+   tt         2.8   4.6   13.6  21.0  53       20.4
+   ss_lv_hot  4.1   4.6   16.4  25.1  101      30.1
+   ff_hv_cold 4.5   4.1   18.0  26.6  108      32.8
+   ========== ===== ===== ===== ===== ======== ==========
+
+   The last column adds the analysis times of run 2's three decks, about what the old order would take
+   at the same cost a step. Run 1's figures are those of the CI run. Run 2's differ only in the quiet
+   pair and per-cycle moves above and in ``step_error_pct`` (28.32, 17.27 and 23.13 % against 28.26,
+   17.36 and 23.09 %). The CPU is about what it was, less the shorter tail. A clean-clone CI run with
+   the change has not been made, so ``ci_time`` stays open.
+
+   What remains is a chain that cannot overlap: the fit gives run 1's model card, and run 1's lock
+   point is run 2's start. These were tried and not kept.
+
+   * KLU for the whole deck. Over 2 ns at typical it gave the same time points and waveforms in 8 %
+     less time, but at ff_hv_cold the deck found no operating point with it (NaN at the transient start,
+     then a time step too small at the dump follower's npn).
+   * Run 1 without the model's 5 GHz output (``ampi`` 0). It took 11872 time points against 20676 and
+     about half the time, but ``settle_ns`` moved from 118.4 to 144.0 ns and ``overshoot_ps`` from 43.8
+     to 48.5 ps at typical. With that output on its 100 fF load, run 1's median step is 25 ps, and
+     run 1's figures move with the step, so run 1 keeps the output.
+
+   Two more were not tried. The gate step response cannot start with the bank, because its band is the
+   one the bank picks (8, 10 and 5 at tt, ss_lv_hot and ff_hv_cold in CI). A shorter release would put
+   the step nearer PUMP_EN, while the main pump's mirrors are still settling (``pump_enable``), and so
+   change run 2's response.
 
 Slower settling with the rebuilt pump drive
    The make-before-break drive of the main pump (Charge pump, "Switch pairs off together in lock")
@@ -387,6 +440,27 @@ Follower weak at the ends of the window
    The pull-up was too weak at ss and 125 C (-11.6 mV), and the L 0.13u sink mirror could not sink
    0.53 mA at 0.35 V in the ss, -40 C crossing. Fix: a 200u pull-up and an L 0.26u mirror.
 
+ICML_H3 shared at half current
+   The top level has four halvers and the bias block three halver outputs, so ``xhalf2`` and the
+   Q side's second dummy shared ICML_H3 at 50 uA each. Fix: ICML_H3 is ten branch units (200 uA)
+   and feeds the two reference diodes in parallel, so each halver runs at 1.2 mA. The port list is
+   unchanged. The other outputs keep their five units, and vpb carries one more 40u gate. The bias
+   bench loads ICML_H3 with a diode of twice the width and counts half of it in ``icml_min_ua`` and
+   ``icml_max_ua``.
+
+   ============  ==========  ============  ===========  ==========  =========  ========
+   Corner        CML (uA)    ICML_H3 (uA)  Icp (uA)     VBASE (V)   Settle     IDD (mA)
+   ============  ==========  ============  ===========  ==========  =========  ========
+   tt            100.1       200.3         49.6         1.026       78.5 ns    1.36
+   ss_lv_hot     91.0        182.1         45.1         0.946       95.1 ns    1.27
+   ff_hv_cold    111.4       222.9         55.1         1.081       63.9 ns    1.49
+   ============  ==========  ============  ===========  ==========  =========  ========
+
+   The figures are from ``signoff sim signoff/larkpll.toml bias --corner X -j 1`` (schematic). In
+   the iq bench the whole chain draws 1.09 mA more at tt than with the shared output (19.14
+   against 18.05 mA, nominal, run by hand on both netlists), which moves the whole-loop power of
+   28.1 mW to about 29.4 mW. The loop bench, which gives the power row, was not rerun.
+
 Phase detector
 --------------
 
@@ -473,6 +547,38 @@ Detector cut from 156 to 122 devices
    The flag delay is the worst over the slow-slip runs, from the REF or DIV pin to the flag. The
    156-device detector gave reset pulses of 133, 186 and 101 ps and 131, 122 and 142 uA.
 
+Reset too short for the pump
+   The pulses in lock (145 ps at tt) were short against the output chain and the main pump's switch
+   drive, so the charge per reference cycle grew 1.5 to 1.9 times as fast as the offset, and the
+   width difference 1.37 times as fast within 10 ps. Fix: the reset gate reads upq and dnq through
+   small inverters of its own into a NOR, whose pull-up is two PMOS stacks of opposite order, and one
+   inverter drives rstb. The pulses in lock are 269, 380 and 195 ps at tt, ss_lv_hot and ff_hv_cold,
+   and the gain within 10 ps is 1.04 to 1.05. The attempts are under the charge pump.
+
+   The WIDE RC has to grow with the reset, because WIDE sets when the leading output has been high
+   for the RC's delay, and that time is the offset plus the reset pulse. The rppd went from 14 to
+   24 um (7.3 to 12.5 kohm), and the time from UP to WIDE from 335, 454 and 246 ps to 463, 607 and
+   348 ps. The offset where WIDE sets, taken as that delay less the reset pulse, moved from 190, 252
+   and 139 ps to 194, 226 and 153 ps at tt, ss_lv_hot and ff_hv_cold, so 100 ps still leaves it clear
+   and 250 ps sets it at every corner. The slip logic has no threshold of its own. Its set stacks
+   read refpre and divpre, which stay high through the longer reset, so an edge lost in the reset is
+   still flagged. In the lost-edge case 25, 19 and 22 of the 25 offsets lose the REF edge (20, 25 and
+   15 before), and every one sets SLIP_UP.
+
+   ========== ===== ===== ====== ======== ========= ========= =====
+   Corner     Reset Skew  Offset Gain at  UP to     Lost edge IDD
+                                 10 ps    WIDE      to flag
+              ps    ps    ps              ps        ps        uA
+   ========== ===== ===== ====== ======== ========= ========= =====
+   tt         269   1.1   0.3    1.04     463       623       129
+   ss_lv_hot  380   2.5   0.4    1.05     607       429       121
+   ff_hv_cold 195   1.3   0.3    1.05     348       485       138
+   ========== ===== ===== ====== ======== ========= ========= =====
+
+   The detector has 128 MOS, and every error count of the pfd bench is 0 at the three corners. The
+   pump's noise now reaches VCTRL for about 8 % of each period at tt instead of 4.5 %, which the noise
+   budget has to count when it is built.
+
 Divider and CML-to-CMOS
 -----------------------
 
@@ -485,16 +591,51 @@ c2c over budget and duty high
    Fix: a half-width PMOS and a 1:2 NMOS mirror on one side (268 uA) and Wp 1.3u (50.4 %).
 
 Late release at ss_lv_hot (open)
-   The halver's reset pulls both outputs to VDD, so after release ``c2c`` sees a weak first
-   half-wave, and one release in seven at ss_lv_hot came a whole c2c period late. The fix belongs in
-   ``half``, keeping the master clamp and dropping the slave-tail dump, and is not built yet.
+   The second halver and the Q side's second dummy shared ICML_H3 at half current, and at ss_lv_hot
+   the model bench's divider deck then gave no DIV fall within a reference period after one release
+   in five (CI run of 5cc8cf3). Both halvers now run at full current from a doubled ICML_H3 (see
+   "ICML_H3 shared at half current" under bias), and the model's deck carries both halvers with the
+   nets of the top level. At ss_lv_hot that deck gave a DIV fall 0.89 to 1.17 ns after each of its
+   five releases (``measure_divider`` run by hand, schematic), but with the reset buffer tried
+   below, and it was not rerun with the built ``half``.
 
-   The model bench's divider deck shows it too, once it carries the Q halver's second dummy as the top
-   level does. Then ``xhalf2`` shares ICML_H3 at half current, and at ss_lv_hot one release in five
-   gave no DIV fall within a reference period (CI run of 5cc8cf3, where it stopped the model bench).
-   The model's deck keeps ``xhalf2`` alone on ICML_H3, since the model needs only the divider's delay,
-   and the top level's shared current is listed (``divider_release_ss``). Either the fix in ``half``
-   above or full current for ``xhalf2`` from a fourth halver output on the bias block would cure it.
+   The divider bench now runs the feedback chain as the top level has it, from a tank-like source
+   through ``iqdiv``, both ``buf1`` and ``obuf`` with their loads and all four halvers, on the bias
+   block. The tank runs at 9.88 GHz, so the eight releases, three reference cycles apart, fall on
+   the eight eighths of a tank period and on both halves of the 5 GHz cycle. The bench counts the
+   releases that miss or add a DIV fall (``release_errors``, row ``divider_release_errors``) and
+   prints the first DIV period in tank cycles.
+
+   The reset left both outputs at VDD, so ``c2c`` rested on its own offset in reset and had to
+   switch on the first, often short, half-wave after release. Reset now leaves OUTP about 0.15 V
+   under OUTN, the state that the slave takes first, so ``c2c`` holds a defined low output. A full
+   swing was not used because it recharges the next halver's coupling capacitors.
+
+   The bench drives DIV_RESET through a two-inverter driver, as a logic output would, into four
+   halvers with 27 um of reset gates each, and at ss_lv_hot the release edge takes 0.7 ns. In the
+   late releases a halver half out of reset toggled early, and ``c2c`` did not pass the 190 ps
+   first half-wave that followed. We tried a two-inverter reset buffer in each halver. It gave one
+   late release in eight at tt and at ss_lv_hot and none at ff_hv_cold, but seed 10 of the iq bench
+   at ss_lv_hot then found no operating point, so the buffer was dropped. The fan-out of DIV_RESET
+   still needs a buffer of its own.
+
+   Results with the built ``half`` (divider bench, ``signoff sim signoff/larkpll.toml divider
+   --corner X -j 1``, nominal, schematic). The divider bench was not run at ff_hv_cold with it.
+
+   ==========  ==============  ==================  =========  ================  ===========  =============
+   Corner      Release errors  First period (cyc)  Lag (cyc)  Start phase (ps)  Two halvers  c2c and tspc4
+   ==========  ==============  ==================  =========  ================  ===========  =============
+   tt          0               30.18 to 32.08      3.74       261               2.44 mA      245 uA
+   ss_lv_hot   2               30.03 to 32.27      7.71       632               2.03 mA      221 uA
+   ==========  ==============  ==================  =========  ================  ===========  =============
+
+   - The lag is the spread of the second falls over the eight releases. A lag near 7.7 cycles is a
+     release a whole ``c2c`` period late. Without a late release it is 3.7 to 4.2 cycles.
+   - Two releases in eight came a ``c2c`` period late at ss_lv_hot, so ``divider_release_errors``
+     stays open.
+   - The first DIV period is 30.0 to 32.3 tank cycles, because the first fall lags the running grid
+     by up to two cycles.
+   - The free-running count, the ``c2c`` duty (50.7 and 50.9 %) and the logic clock gave no error.
 
 I/Q spread left to chance
    Over the ten seeds of the iq bench the mean I-to-Q lag of each seed had a sigma of 1.01 degrees
@@ -600,9 +741,10 @@ Running Q dummy unloaded
    The iq bench now repeats every instance from ``iqdiv`` to DIV with the nets of the top level, and
    ``tests/test_iq_bench.py`` compares the two.
 
-   The bias block has no spare CML output, so xhalf2 and the second dummy share ICML_H3 and each
-   runs at half current. We also tried the two dummies on ICML_H2, which keeps the feedback divider
-   as it was, but the first dummy then stopped dividing at ss_lv_hot in most seeds, and a second
+   The bias block had no spare CML output, so xhalf2 and the second dummy first shared ICML_H3 at
+   half current each, and the rest of this paragraph is about that arrangement. Both now run at
+   full current (see "Late release at ss_lv_hot" above). We also tried the two dummies on ICML_H2,
+   which keeps the feedback divider as it was, but the first dummy then stopped dividing at ss_lv_hot in most seeds, and a second
    dummy with no tail current left -0.42 degrees at tt. With the shared ICML_H3 the divider bench
    gives no count or release error at the three corners (nominal), and xhalf2 divided in every seed
    of the iq bench at ss_lv_hot. The systematic error is then -0.17 degrees at tt and 0.00 at
@@ -749,7 +891,7 @@ behavioural oscillator and divider in the bench, whose DIV lag integrates the VC
 stays on the detector outputs as their load, disabled as in lock. We take the static phase error as
 the DIV lag at the detector pins over the last two of 30 reference cycles, less their net charge
 over the UP current, which is the lag where the net charge per cycle is zero. The oscillator gain
-sets only how fast a copy settles, and that correction (``spe_res_ps``) stayed under 1 ps. Two
+sets only how fast a copy settles, and that correction (``spe_res_ps``) stayed under 1.5 ps. Two
 static copies, one with UP held and one with DN held, give the DC currents at their own operating
 points and then slew at 15 mV/ns through the locked run (``icp_slew_pct``). Icp is 0.50 mA at tt
 because ICP arrives at about 48 uA, against the 50 uA that the ratio of 10.5 was set for.
@@ -762,34 +904,50 @@ be the DC UP current (``icp_up_ua``). Fits against the UP less DN width at the d
 it into the detector's own gain (``pfd_gain``) and the pump's (``width_gain_ua``). The same copy gives
 the source and sink drain extremes against their idle levels just before the first step.
 
+Three more copies check the enable at 0.575 V. EN rises at 26.6 ns, in the high half of REF after
+eight reference cycles. One copy has a detector of its own with DIV 100 ps late, so both outputs pulse
+while EN is low, and ``disabled_charge_fc`` is the largest charge that reaches OUT over those eight
+cycles in any of the three copies. The other two hold UP or DN high. ``enable_settle_ns`` is the time
+from EN until the mean of each held current over every 0.4 ns window stays within 1 % of its mean
+over the last 8 ns of the run. Window means are used because the static copies' ramp gives a
+one-sample spike in these currents at its breakpoints.
+
 Figures from ``signoff sim signoff/larkpll.toml pump --corner X -j 1``, schematic, with ICP from the
-bias block's V/R branch, the trimmed detector (122 MOS) and the gated switch drive of 43 MOS:
+bias block's V/R branch, the detector with the NOR reset (128 MOS) and the pump of 45 MOS:
 
 ================================ =================== =================== ===================
 Figure                           tt                  ss_lv_hot           ff_hv_cold
 ================================ =================== =================== ===================
-SPE at 0.35, 0.575, 0.80 V, ps   0.4, 2.5, 3.1       -1.7, 1.1, 2.1      1.2, 3.3, 3.0
+SPE at 0.35, 0.575, 0.80 V, ps   -3.9, 0.3, 5.0      -11.1, -1.1, 6.5    -2.4, 1.4, 3.6
 UP at 0.35, 0.575, 0.80 V, uA    509, 507, 500       460, 458, 449       579, 578, 570
 DN at 0.35, 0.575, 0.80 V, uA    498, 503, 506       450, 459, 462       561, 566, 569
 Worst mismatch, %                2.1                 2.9                 3.1
 Icp under slew, %                4.4                 4.9                 4.2
 Source drain at 0.80 V, V        0.80 to 0.87        0.82 to 0.87        0.79 to 0.87
-Sink drain, lowest, V            0.195               0.186               0.202
-Charge at -100, -50, 0 ps, fC    -86.8, -58.3, -4.0  -86.2, -54.1, -2.4  -86.2, -59.6, -5.8
-Charge at +50, +100 ps, fC       48.4, 81.2          49.1, 84.6          48.0, 80.5
-Charge gain, uA                  886                 889                 882
-Detector width gain              1.39                1.48                1.29
-Pump gain against width, uA      637                 603                 686
-Source drain rise, V             0.047               0.044               0.051
-Sink drain fall, V               0.016               0.024               0.014
+Sink drain, lowest, V            0.192               0.174               0.209
+Charge at -100, -50, 0 ps, fC    -48.0, -25.8, -1.0  -43.4, -23.0, -0.5  -54.2, -29.3, -1.4
+Charge at +50, +100 ps, fC       25.3, 50.8          23.2, 46.6          28.4, 57.3
+Charge gain, uA                  497                 452                 562
+Charge gain against DC UP, %     2.0                 1.2                 2.8
+Detector width gain              1.01                1.02                1.01
+Pump gain against width, uA      493                 444                 558
+Source drain rise, V             0.027               0.023               0.033
+Sink drain fall, V               0.014               0.022               0.004
+Enable settling, ns              0.4                 0.8                 0.4
+Charge while disabled, fC        0.004               0.048               0.002
 ================================ =================== =================== ===================
+
+The correction ``spe_res_ps`` was 1.1, 1.4 and 0.8 ps. With the detector's former 125 ps pulses the
+same bench read a charge gain of 886, 889 and 882 uA, 75, 94 and 53 % above DC, and a static phase
+error of 0.4 to 3.3 ps.
 
 Open-loop pump bench
    The first bench stepped DIV 12 ps either side of REF with no loop and interpolated the charge to
    zero, and its calibration pumps integrated on their own CCAL beside the main pumps. It never showed
    where a loop settles. Fix: the closed copies above, with the calibration pumps disabled and their
    followers and CCAL removed. The open copy that came back later reads the charge per cycle only,
-   with VCTRL held. The bench has 1159 MOS and took 11 to 14 minutes a corner on one thread.
+   with VCTRL held. The bench had 1159 MOS and took 11 to 14 minutes a corner on one thread. With the
+   enable copies it has 1550 MOS and took 12 to 17 minutes.
 
 Icp followed the VCTRL slew
    A 225 mV step of the static copies' level in 1 ns left UP at 614 uA against 539 uA at DC 14 ns
@@ -818,6 +976,22 @@ Operating point at the crossings (open)
    The operating point fails at the slow, cold crossing (ss, 1.14 V, -40 C), also with the RST fix.
    At the fast, hot crossing (ff, 1.14 V, 125 C) it failed before the RST fix, and the bench has not
    been run there since, so it has no figure at either crossing.
+
+Pump slow to start after EN
+   EN opened switches in series with the source and sink mirrors (xpse, xnse), so the mirrors stopped
+   while the pump was disabled. After EN rose their gates took over 25 ns to settle (PMOS gate 743 to
+   658 mV at tt, scratch run), while the loop bench's run 2 steps REF about 10 ns after PUMP_EN, and
+   the whole transistor deck found no operating point at ss_lv_hot with PUMP_EN high from the start.
+   Fix: the series switches are always on, matching their replicas in the references, and EN gates
+   the first stage of each drive (a NAND with UP and with DN). With EN low both switch pairs rest on
+   DUMP, so the mirrors keep their current and the dump follower takes only the difference of the two.
+   In the pump bench the held currents stay within 1 % from 0.4, 0.8 and 0.4 ns after EN at tt,
+   ss_lv_hot and ff_hv_cold, and at most 0.05 fC reaches OUT over eight disabled cycles (rows
+   ``pump_enable_settle`` and ``pump_disabled_charge``). The limit of 1 fC is the charge of 2 ps of
+   Icp, a tenth of the static phase error limit. The bench's operating point converged at every
+   corner with EN high from the start on the locked, open and static copies. A hand ngspice run of
+   the loop bench's whole transistor deck at ss_lv_hot with PUMP_EN held high from the start also
+   found its operating point. The loop bench itself has not been run again with this pump.
 
 Static phase error rose with the trimmed detector
    With the detector of 156 MOS the bench read 1.3, 4.8 and 2.8 ps at tt, ss_lv_hot and ff_hv_cold.
@@ -874,7 +1048,7 @@ Switch drive attempts
    charge (6.5 fC for 109 ps). The gated drive holds both drains, and the built sizes gave the least
    load on the detector.
 
-Charge per cycle above the DC current (open)
+Charge per cycle above the DC current
    With the gated drive the bench reads 886, 889 and 882 uA of charge gain against 507, 458 and
    578 uA DC at tt, ss_lv_hot and ff_hv_cold (the ``pump_charge_gain`` row), down from 1.40 mA at tt
    with the old drive. Three things show.
@@ -895,14 +1069,55 @@ Charge per cycle above the DC current (open)
    about 125 to 217 ps. The detector's gain then fell to 1.17 within +-20 ps and 1.0 at +-100 ps,
    and the pump's charge against width became 523 uA (source 542, sink 501), with the zero at
    -3.1 ps. The fit against offset was 574, 588 and 563 uA at tt, ss_lv_hot and ff_hv_cold, with a
-   fixed 48 uA reference, for about 0.50 mA DC. The drains held as with the built detector. That
-   change is the detector's, and its WIDE window, slip timing, noise and the static phase error
-   budget (a longer overlap with the same mismatch) would have to be checked with it, so it is not
-   built.
+   fixed 48 uA reference, for about 0.50 mA DC. The drains held as with the built detector.
+
+   The longer pulses alone left the detector's gain above 1 near zero offset. With the edges 25 ps
+   or more apart, the later output rose 6 to 12 ps late against the earlier one, because the reset
+   gate's output fell while its later input was still rising and coupled back into it. Scratch runs
+   at tt and ss_lv_hot of one open copy with a fixed 48 uA reference and nine offsets, fitted over
+   the five offsets of the bench, gave these errors against the DC UP current:
+
+   ============================================== ======== ======= =========
+   Reset path                                     Pulse in Error   Error
+                                                  lock, tt tt      ss_lv_hot
+                                                  ps       %       %
+   ============================================== ======== ======= =========
+   NAND on upq and dnq, NMOS 0.5u                 205      +8.5
+   NAND, two inverters after it, L 0.13u          225      +9.3
+   NAND, two inverters after it, first at L 0.3u  310      +3.0    +5.8
+   Own inverters, NOR, three inverters            335      -3.6    -2.7
+   Own inverters, NOR, one inverter               265      -2.3
+   ============================================== ======== ======= =========
+
+   The third row in the pump bench read +3.4 % at tt, but its static phase error was -12.3 ps at
+   0.35 V, against +0.1 ps with the 125 ps pulses. Fix: the last row. The detector reads upq and dnq
+   through small inverters of its own into a NOR, so the reset gate's swing no longer reaches the
+   output path, and its pulses in lock are 269, 380 and 195 ps at tt, ss_lv_hot and ff_hv_cold (pfd
+   bench). The phase detector's entries give its other figures.
+
+Static phase error with the longer pulses
+   With the NOR detector the pump bench read -21.7, -11.2 and -4.6 ps at 0.35, 0.575 and 0.80 V at
+   ss_lv_hot. Scratch runs of the pump alone at ss_lv_hot, with UP or DN pulses on their own, gave
+   192.0 fC for a 370 ps UP pulse against 185.7 fC for DN, and from 170 to 370 ps the source's charge
+   rose at 586 uA against 535 uA for the sink, for 510 uA DC. The source's current overshoots to about
+   585 uA just after its switch closes and takes some 200 ps to settle, so equal long pulses favour UP.
+   Four times the decoupling on pgate moved the 370 ps charge by under 0.1 fC, so the overshoot does
+   not come from the mirror gate. The net charge of equal pulses of 370, 270 and 200 ps (about the
+   pulses of lock at ss_lv_hot, tt and ff_hv_cold) was +6.3, +4.0 and +1.9 fC. Fix: the pull-up of gpout went from 8u to 12u, so the source's switch opens
+   earlier, and the same runs gave +0.9, +0.2 and -0.8 fC. The bench then read -11.1, -1.1 and
+   +6.5 ps at ss_lv_hot. The remaining spread is the DC mismatch over the longer overlap. The
+   overshoot itself is not mended, and the charge per cycle holds because it is the same on every
+   pulse of the fit.
+
+   With 380 ps of overlap at ss_lv_hot, each 1 % of UP to DN mismatch costs about 3.8 ps of static
+   phase error, against 1.2 ps for the 120 ps overlap of the architecture's budget, so 5 % of
+   mismatch would no longer fit under 20 ps. The corners hold with their own mismatch of 2.1 to
+   3.1 %, but the pump bench has not been run over the mismatch seeds.
 
 Device count
-   ``cp`` has 43 MOS. The gated drive added six to the 37 of the old drive. The other devices each
-   set a bias, match one, or give each detector output the same load.
+   ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
+   stages four more in place of the two of the EN inverter. The other devices each set a bias, match
+   one, or give each detector output the same load.
 
 Calibration detector
 --------------------
@@ -974,42 +1189,174 @@ Dump follower offset
    0.75 V at the three corners. With it the reading at zero error fell from 3.3 to 2.1 mV at tt.
 
 Unequal polarities (open)
-   The first calibration pump moved CCAL by +16.9 mV a cycle with POL low and -14.4 mV with POL high
-   for the same pulses (typical, ideal pulses). The pump now has ``cp``'s topology at 16 uA, with a
-   cascoded sink, switches on the output side and both idle currents steered into DUMP. The mismatch
-   is 1.28 % at tt and 1.14 % at ff_hv_cold, but 5.2 % at ss_lv_hot with DIV late (UP pulses), where
-   the sink moves more charge than the source. With ideal, isolated pulses the same pump is within
-   0.7 % at ss_lv_hot, so the difference comes with the detector's own pulses, where every cycle
-   also carries a reset-width pulse on the other output. The start-phase spread (9.49 mV) stays
-   under 10 mV because the reversal cancels most of that difference.
+   At e = 0 the detector gives a long pulse on one output and a reset-width pulse on the other every
+   cycle, and the reversal at cycle 16 swaps the two between source and sink. The reading is then
+   the source's charge for both pulses less the sink's, so a fixed charge per pulse counts twice and a
+   DC mismatch about 1.75 times (0.55 ns and 0.15 ns pulses against their 0.4 ns difference). Ideal,
+   isolated pulses have neither amplification, which fits the 0.7 % that they showed at ss_lv_hot.
+
+   We measured the pump in two scratch decks under ``build/cal`` (schematic, ideal 16.3 uA into
+   IREF). The first runs the real ``pfd``, ``calpump``, ``calfollower`` and ``ccal`` through the
+   bench's sequence with DIV 0.4 ns late and early at e = 0. The second holds OUT at VPRE and 0.1 V
+   either side and integrates the charge per cycle of each polarity. Three causes showed:
+
+   * The balance moved 2.6 to 3.1 % over the 0.2 V that VC covers, at every corner, with the source
+     ahead at low VC. An L 2u source took more than half of that away.
+   * In charge over DC current, the source's pulses were 17 ps longer than the sink's at ss_lv_hot
+     and 3 to 10 ps at tt. The 0.4u pull-up on gpout was part of that, and it acted most at ss_lv_hot.
+   * EN switched the mirrors on one reference cycle before release, and the first pulses of a
+     measurement came out short. With an L 2u source they lost up to a third of their charge at
+     ss_lv_hot, which gave -6.2 % in the case that starts on the source.
+
+   The trial that met the balance in the bench changed five things. The source and its reference
+   are L 2u. The mirrors run into DUMP all the time, and EN only enables the polarity muxes, whose
+   nodes are held so that the output switches stay off and the dump switches on while EN is low. The
+   gpout pull-up is 2u, the sink switches and their replicas are 1u, the gate that passes gnout is
+   0.25u and 0.5u, and the coarse source fingers are 1.335u against the reference's 1.34u. The
+   scratch deck gives the following, with the source ahead positive. A star marks a case that
+   opened its run. Its first pulse came out short in every version we ran, so those figures lean
+   toward the side that works in the second half.
+
+   ================================ ========= ========== ==========
+   Scratch deck, e = 0, %           tt        ss_lv_hot  ff_hv_cold
+   ================================ ========= ========== ==========
+   Committed pump, DIV late         +0.39     +4.58      +2.43*
+   Committed pump, DIV early        -1.00*    +1.52*     not run
+   Trial pump, DIV late             -1.02     +0.73*     +1.17*
+   Trial pump, DIV early            -0.13     -0.05      +0.13
+   ================================ ========= ========== ==========
+
+   The calibration bench (``signoff sim signoff/larkpll.toml calibration --corner X -j 1 --samples 0``,
+   schematic) then gave these figures with the trial pump:
+
+   ================================ ========= ========== ==========
+   Figure                           tt        ss_lv_hot  ff_hv_cold
+   ================================ ========= ========== ==========
+   Polarity mismatch, %             0.60      0.37       0.42
+   Start-phase spread, mV           12.18     19.18      7.27
+   Reading at zero error, mV        1.35      1.02       1.42
+   Window error, %                  0.026     0.020      0.012
+   Wrong decisions                  0         0          0
+   Decision margin, mV              18.1      12.9       18.0
+   Threshold error at R9, mV        0.43      0.38       0.08
+   ================================ ========= ========== ==========
+
+   The spread broke its 10 mV limit at tt and ss_lv_hot, so the trial is not built and the committed
+   pump stands. The spread comes from the +-0.9 % pairs, whose phase passes through zero during the
+   measurement. The scratch deck shows it too. At ss_lv_hot and +0.9 % the two release phases read
+   -105.6 and -123.7 mV with the trial pump against about -106.0 and -113.5 mV with the committed
+   one. In the same deck the L 2u source with the 2u pull-up, with the mirrors
+   still switched by EN, read -112.9 and -123.8 mV, and the L 1u source with the 2u pull-up and 1u sink
+   switches read -108.8 and -119.1 mV. A 0.5u or 0.3u gate on gnout gave 18.3 and 16.9 mV of spread.
+   Each change widens the spread and running the mirrors into DUMP widens it most, which we have not
+   traced yet.
+
+   Other attempts, none built:
+
+   * gpout pull-up 1u alone: +1.9, +0.6 and -0.9 % at ss_lv_hot with OUT held at 0.47, 0.57 and
+     0.67 V.
+   * Source at L 2u and 1u sink switches with the 1u pull-up: the slope over VC fell to 1.3 %, but
+     the source led by 2.3, 0.8 and 2.3 % at ss_lv_hot, tt and ff_hv_cold (OUT held at VPRE).
+   * The sink's output switch driven from DN through two inverters, like the source's: -2.6 % at tt
+     and +4.9 % at ss_lv_hot.
+   * A PMOS cascode under OUT and DUMP, with the source switches at the mirror drain: the source led
+     by 11 to 12 % at tt and ss_lv_hot. The cascode source fell 0.2 V between pulses and the mirror
+     drain moved 80 mV, so each reset-width pulse gained about 0.6 fC.
+   * EN gated into the first buffer stage (NOR and NAND): the source led by 5.3 to 8.0 % at
+     ss_lv_hot. The mux selects carry EN instead.
+   * The gate that passes gnout at 0.5u and 1u, with 1.32u coarse source fingers: 0.5u gave -1.22 and
+     -0.86 % at tt and +0.84 and +0.05 % at ss_lv_hot (late and early), 1u gave +5.0 % at tt and +13
+     to +15 % at ss_lv_hot, and 0.3u gave -2.0 and -1.4 % at tt and -0.7 and -1.5 % at ss_lv_hot.
 
 Monitor current (open)
-   With MON high and a constant 0.4 ns phase the sink moved VC 9.6 mV in 16 cycles and the source
-   1.2 mV (tt). A charge-per-pulse run of ``calpump`` alone with ideal pulses and an ideal DUMP found
-   the sink at 0.80 uA plus 0.35 fC a pulse, against the source's 1.04 uA and almost no fixed charge.
-   The OUT cascode's source floats up between pulses and is recharged from OUT. A single cascode
-   under both sink switches, with 1 um switches and the source trimmed, gave 0.61 against 0.59 fC
-   per 0.55 ns pulse at every corner with MON high and within 1.4 % at full current. In the
-   calibration bench, however, the reading at zero error rose to 10.1 mV at tt and 21.1 mV at
-   ss_lv_hot, so the short reset-width pulses that come every cycle from the real detector are not
-   served alike. That version is not built, and the monitor balance is still open.
+   With MON high only the fine fingers carry current, 1 uA each way. In the first scratch deck at
+   tt, run for 128 cycles with the reversal after 64, the trial pump above moved VC by -0.74 mV a cycle
+   while the sink took the long pulses and by -0.08 to -0.10 mV while the source took them, and a
+   measurement at e = 0 ended 52 to 53 mV below VPRE in both cases. The source's long pulse thus
+   gives little more than the sink's reset-width pulse takes, the same picture as with the committed
+   pump, which is still built (sink 9.6 mV and source 1.2 mV in 16 cycles at tt).
+
+   An earlier trial put a single cascode under both sink switches, with 1u switches and the source
+   trimmed. With ideal pulses it gave 0.61 against 0.59 fC per 0.55 ns pulse at every corner with MON
+   high, but in the calibration bench the reading at zero error rose to 10.1 mV at tt and 21.1 mV at
+   ss_lv_hot, so it was not built. The source's loss at 1 uA has not been traced, and no fix for the
+   monitor was tried in this round.
 
 Calibration deck CPU time (open)
-   Each Newton iteration on the deck's 330 MOS costs about 4 ms, and the deck needs trtol = 1, because
-   the tolerance on CCAL's own charge is far coarser than the pump's packets. With trtol = 2 a reading
-   moved 1.1 mV and with trtol = 7 by 6 mV, while abstol and vntol ten times looser moved none by more
-   than 0.05 mV and saved no time. The bench now holds REF low while the bias starts, replaces the
-   driver inverters by 300 ohm and 1 kohm source impedances and runs ten cases instead of 17, which
-   took about 17 minutes of CPU a corner on a loaded machine, against 36 to 40 before and about 4 wanted.
+   We counted accepted and rejected time points and Newton iterations in each phase of the deck
+   with ``rusage`` at ``stop`` points (tt, trtol = 1 throughout, 1028 s of analysis time on a loaded
+   machine). Matrix load, that is the PSP evaluations, took 88 % of it, and factor and solve 7 %.
 
-First sample after power-up (open)
-   VCTRL is 6.35 mV from VPRESET at the first comparator sample at ss_lv_hot, against 5 mV. Holding
-   REF low for 100 cycles instead of 30 moved that sample to 0.59 us and gave 2.06 mV, but the first
-   case then read 9.2 mV at zero error instead of 1.5 mV, while the other nine cases moved by less
-   than 0.1 mV. screfi has only 51 REF cycles before the first release in this bench, and its Ical
-   is not settled by then at ss_lv_hot. On the chip REF runs from power-on, so the bench, not the
-   design, is short here. The fix is a longer REF run before the first release, which costs about
-   1 s of CPU a cycle and has not been run at the three corners.
+   .. list-table::
+      :header-rows: 1
+
+      * - Phase
+        - Points per cycle
+        - Rejected
+        - Iterations
+        - CPU (s)
+      * - Power-up, REF low for 30 cycles and then 51 running
+        - 13, then 72 to 76
+        - 1010
+        - 17,284
+        - 70
+      * - Precharge and comparator cycles, ten cases
+        - 75 to 83
+        - 2041
+        - 33,645
+        - 146
+      * - Integration windows, ten of 32 cycles
+        - 123 to 128
+        - 10,872
+        - 190,441
+        - 813
+
+   Inside a window the steps are 14 to 27 ps (quartiles) over the whole reference cycle, not only
+   at the edges, and the rejections are on truncation error (itl4 = 40 left the 822 rejections of
+   the power-up unchanged). The deck now runs at trtol = 1 only from half a cycle before the
+   precharge switch opens until just after the reading, and at the default of 7 through power-up
+   and each precharge. The control section changes trtol between ``stop`` and ``resume``, which
+   ngspice 45 carries into the running transient. No reading moved by more than 0.12 mV at any
+   corner, apart from the first case at ss_lv_hot (next entry). Within the same two hours on the
+   same loaded machine the old deck took 1010, 913 and 1038 s of CPU at tt, ss_lv_hot and
+   ff_hv_cold, and the new one 958, 843 and 953 s. The final ``signoff sim`` runs took 940, 760 and
+   819 s.
+   The longer REF run of the next entry costs about as much at trtol = 7 as the old power-up did at
+   trtol = 1 (18,027 against 17,284 iterations up to the first release).
+
+   The integration windows still take about 85 % of the CPU, and these attempts on them failed:
+
+   - trtol = 3 in the windows: 741 s at tt, but the readings moved by up to 2.9 mV (+0.9 % at
+     +0.4 ns) and by 1.2 mV at zero error.
+   - trtol = 7 with chgtol = 1.43e-15, which leaves the tolerance on every charge under 10 fC
+     where trtol = 1 put it: 1340 points over 12 integration cycles against 1503. The step is set
+     mostly by those small charges in the detector, the pump and screfi's logic, not by CCAL or
+     the other large capacitors.
+   - REF and DIV as tanh edges of the same 40 ps without breakpoints: 52 points per cycle with REF
+     alone instead of 72, but twice the rejections and 7.4 iterations a point, because the step
+     then runs into each edge at full length. Each cycle took 23 % more iterations.
+   - ``.options klu``: the same 18,027 iterations up to the first release, and factor and solve
+     took 4.4 s against 4.5 s.
+
+   About 13 to 16 CPU minutes a corner is therefore the floor of this deck at the accuracy that its
+   rows need. At about 2.6 s a fine cycle, ten seeds take about 2.5 hours a corner, and a 160-cycle
+   monitor watch on the same blocks would cost about 7 minutes a case at the same step.
+
+First sample after power-up
+   VCTRL was 6.35 mV from VPRESET at the first comparator sample at ss_lv_hot, against 5 mV,
+   because REF was held low for 30 cycles and the first sample came at 0.37 us. Holding REF low for
+   100 cycles gave 2.06 mV but moved the first case from 1.5 to 9.2 mV at zero error, as screfi
+   still had only 51 cycles before the first release. Fix: REF runs from power-on as on the chip,
+   and the first precharge starts after 100 cycles, so screfi has 109 cycles before the first
+   release and the first sample comes at 0.46 us, still ahead of the sequencer's first. In a
+   power-up run at ss_lv_hot (trtol = 7) the gate of screfi's output source and the IREF node of
+   the pump were within 0.5 mV of their final levels by 0.25 us. VCTRL is now 2.09, 3.62 and
+   1.95 mV from VPRESET at tt, ss_lv_hot and ff_hv_cold (row ``r9_vctrl_error``).
+
+   Against the previous deck every reading moved by at most 0.12 mV at tt and 0.09 mV at
+   ff_hv_cold. At ss_lv_hot the first case moved from 1.53 to 1.03 mV and the other nine by at most
+   0.06 mV. A two-case run at ss_lv_hot that started the first precharge after 150 cycles read
+   0.99 mV there, so the 0.5 mV was the old deck's unsettled start and not the schedule.
 
 Slip flags cleared before they were read
    The deck read SLIP_UP and SLIP_DN 1.5 cycles after the window, when the divider reset had already
@@ -1052,8 +1399,9 @@ behavioural loop from power-up. We take the bank from ``pll/oscfit.py``, the mai
 currents from rail to rail and the capacitance that the pump, dump follower and varactors add on
 VCTRL, R, C1 and C2 of the loop filter with its PRESET switch, VPRESET and its follower's output
 resistance, the release delay of the feedback divider from a tank-like source,
-the REF to CLK_LOGIC delay, and the calibration pump's slope on CCAL in each polarity with the window
-thresholds of ``wincmp``. The PFD and the logic-clock divider are XSPICE, the oscillator is
+the REF to CLK_LOGIC delay, the phase detector's reset pulse and UP to WIDE delay, and the
+calibration pump's slope on CCAL in each polarity with the window thresholds of ``wincmp``. The PFD
+and the logic-clock divider are XSPICE, the oscillator is
 ``model/osc.va`` and the logic runs in d_cosim through Verilator. The worst preset band is the one
 whose search takes the most readings at that corner, found from the fitted bank. The lock run stops
 when the logic's locked flag rises, and a second run with a reference 5 % above the top of the bank
@@ -1101,6 +1449,14 @@ The band that the logic chose matched the band that the search predicts from the
 every corner. Of the lock time, 0.51 us is the sequencer's wait for the bias and VPRESET, and 0.82 us
 is the 64 quiet logic cycles of the lock detector, which leaves 0.7 to 0.9 us for the search and
 the acquisition.
+
+Fixed detector timing in the model
+   The XSPICE detector had a fixed reset pulse of about 130 ps and WIDE at 300 ps after UP. Once
+   ``pfd``'s reset was lengthened for the pump (269, 380 and 195 ps at tt, ss_lv_hot and
+   ff_hv_cold in the pfd bench), the model's WIDE would have set on every lock pulse at ss_lv_hot.
+   Fix: the model bench and the loop bench's model step measure both on ``pfd`` at their corner
+   (``pfd_reset_pulse_ps`` and ``pfd_wide_delay_ps``, 269 and 451 ps at tt), and
+   ``model/digital.sp`` takes its reset and WIDE delays from them.
 
 d_cosim outputs a nanosecond late
    The first d_cosim test moved every output 1 ns after its clock edge, which is d_cosim's default

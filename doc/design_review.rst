@@ -98,10 +98,10 @@ First review
      - VPRESET from a ladder tap charges C1 slowly, so the first measurement sees VCTRL 95 mV low.
      - degrades calibration
      - VPRESET has its own ``follower`` and PRESET is closed from power-on.
-     - calibration bench, row ``r9_threshold_error`` (at most 2 mV): 0.63, 0.48 and 0.14 mV at tt,
-       ss_lv_hot and ff_hv_cold; ``r9_vctrl_err_mv`` 2.90, 6.35 and 2.07 mV, over 5 mV at ss_lv_hot
-       because the deck starts ``screfi`` only 51 cycles before the first release (listed as
-       ``r9_first_sample``)
+     - calibration bench, rows ``r9_threshold_error`` (at most 2 mV) and ``r9_vctrl_error`` (at most
+       5 mV), with REF running from power-on as on the chip: 0.63, 0.48 and 0.14 mV and 2.09, 3.62
+       and 1.95 mV at tt, ss_lv_hot and ff_hv_cold (signoff sim, schematic, before the detector's
+       reset was lengthened)
    * - R10
      - The transistor loop costs about 35 minutes a corner, and the fallback form gives no
        transistor phase-step response.

@@ -49,7 +49,8 @@ xblb vpb dba VDD VDD sg13_lv_pmos w=2u l=0.5u
 xboff vpb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * TAIL AND CML OUTPUTS
-* Five branch units each. The low density keeps vpb high enough over the OTA tail node for the
+* Five branch units each, and ten on ICML_H3, which feeds the second halver and the Q side's second
+* dummy at full current through their reference diodes in parallel. The low density keeps vpb high enough over the OTA tail node for the
 * output side of the pair to stay out of triode. L 0.5u keeps the gate load on vpb small, and
 * each output falls 4 to 4.5 % as its load moves from 0.35 to 0.75 V.
 xoitail ITAIL vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ 100 uA
@@ -60,7 +61,7 @@ xooi ICML_OI vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 xooq ICML_OQ vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 xoh1 ICML_H1 vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 xoh2 ICML_H2 vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
-xoh3 ICML_H3 vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
+xoh3 ICML_H3 vpb VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10 $ 200 uA, two halver references in parallel
 xoc2c ICML_C2C vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
 
 * MAIN PUMP REFERENCE
@@ -104,7 +105,7 @@ cwoi ICML_OI VSS 20f
 cwoq ICML_OQ VSS 20f
 cwh1 ICML_H1 VSS 20f
 cwh2 ICML_H2 VSS 20f
-cwh3 ICML_H3 VSS 20f
+cwh3 ICML_H3 VSS 40f $ runs to two halvers
 cwc2c ICML_C2C VSS 20f
 
 .ends bias

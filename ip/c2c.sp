@@ -8,7 +8,7 @@ xntail tail IBIAS VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 $ 1:1, 100 uA, saturated
 * With the input common mode 0.15 V under VDD, the pair's drains sit only about 0.1 V above
 * its tail. The pair only has to steer the tail, so running it near triode is accepted.
 * With INP equal to INN the output is set by the offset (21 mV sigma at tt), so a halver held
-* in reset must keep its outputs a full swing apart.
+* in reset keeps its outputs about 0.15 V apart.
 xninp dp INP tail VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ tables: gm/ID 12 at 12.5 uA/um, small input load
 xninn dn INN tail VSS sg13_lv_nmos w=4u l=0.13u ng=4
 xpldp dp dp VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 $ wide for a low Vsg, which is the pair's headroom

@@ -1,9 +1,5 @@
 .subckt cp VDD VSS UP UPB DN DNB EN IREF OUT DUMP
 
-* ENABLE
-xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
 * DETECTOR LOADS
 * UPB and DNB only load the detector, so its outputs and the calibration pump keep their timing.
 * They rise slowly and stay above 0.25 V through the pulses of lock, so they drive nothing here.
@@ -15,11 +11,15 @@ xdo1n do1 DNB VSS VSS sg13_lv_nmos w=2u l=0.13u
 * UP DRIVE
 * The dump switch turns off only once gpout is low, and turns on from ud1 a stage before
 * gpout rises, so one switch of the pair always conducts and the source drain stays near VCTRL.
+* EN gates the first stage. With EN low both pairs rest on DUMP, so the mirrors run on and the
+* pump gives its full current on the first pulse after EN rises.
 xud1p ud1 UP VDD VDD sg13_lv_pmos w=7u l=0.13u $ 14 fF on UP, equal to the DN pin's load
-xud1n ud1 UP VSS VSS sg13_lv_nmos w=3.5u l=0.13u
+xud1n ud1 UP ud1e VSS sg13_lv_nmos w=3.5u l=0.13u
+xud1e ud1e EN VSS VSS sg13_lv_nmos w=10u l=0.13u $ wide, so the stack falls nearly as fast as xud1n alone
+xud1h ud1 EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xud2p ud2 ud1 VDD VDD sg13_lv_pmos w=8u l=0.13u
 xud2n ud2 ud1 VSS VSS sg13_lv_nmos w=4u l=0.13u
-xgop gpout ud2 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xgop gpout ud2 VDD VDD sg13_lv_pmos w=12u l=0.13u $ opens the switch early enough that equal UP and DN pulses cancel
 xgon gpout ud2 VSS VSS sg13_lv_nmos w=12u l=0.13u $ fast fall into the 40u switch gate
 xgdu gpdump ud1 VSS VSS sg13_lv_nmos w=6u l=0.13u $ dump back on a stage before gpout rises
 xgdo gpdump gpout VSS VSS sg13_lv_nmos w=4u l=0.13u $ holds gpdump low until gpout falls
@@ -29,7 +29,9 @@ xgdpo gpdump gpout gdm VDD sg13_lv_pmos w=8u l=0.13u
 * DN DRIVE
 * The mirror image for the sink: gndump falls only once gnout is high, and rises straight from DN.
 xdd1p dd1 DN VDD VDD sg13_lv_pmos w=3u l=0.13u
-xdd1n dd1 DN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xdd1n dd1 DN dd1e VSS sg13_lv_nmos w=1.5u l=0.13u
+xdd1e dd1e EN VSS VSS sg13_lv_nmos w=4.5u l=0.13u
+xdd1h dd1 EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xgnp gnout dd1 VDD VDD sg13_lv_pmos w=6u l=0.13u $ 10u switch gate and the NAND, about 25 fF
 xgnn gnout dd1 VSS VSS sg13_lv_nmos w=3u l=0.13u
 xgndn gndump DN VDD VDD sg13_lv_pmos w=3u l=0.13u
@@ -62,7 +64,7 @@ xcdp VDD pgate cap_cmim w=20u l=20u
 * SINK
 * The pair steers at the mirror drain, near 0.2 V, where full-swing gates cross inside its
 * conducting range. The cascodes keep OUT and DUMP off that node.
-xnse nse EN VSS VSS sg13_lv_nmos w=42u l=0.13u ng=8 $ 11 mV at 525 uA, ss_lv_hot
+xnse nse VDD VSS VSS sg13_lv_nmos w=42u l=0.13u ng=8 $ always on, matches xnre, 11 mV at 525 uA, ss_lv_hot
 xns xn ngate nse VSS sg13_lv_nmos w=168u l=1u ng=42 $ 10.5 x xnr
 xswno yno gnout xn VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xswnd ynd gndump xn VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -75,7 +77,7 @@ xncd DUMP IREF ynd VSS sg13_lv_nmos w=84u l=0.26u ng=12
 * tables: PMOS gds/ID 0.07 /V at L 1u, so the source needs no cascode and its drain can
 * follow OUT. Its ratio is 85/8 against 84/8 for the sink, which centres the DC mismatch over
 * the corners (+3.1 % at 0.35 V, ff_hv_cold, and -2.9 % at 0.80 V, ss_lv_hot).
-xpse pse enb VDD VDD sg13_lv_pmos w=84u l=0.13u ng=16 $ 18 mV at 525 uA, ss_lv_hot
+xpse pse VSS VDD VDD sg13_lv_pmos w=84u l=0.13u ng=16 $ always on, matches xpre, 18 mV at 525 uA, ss_lv_hot
 xps xp pgate pse VDD sg13_lv_pmos w=340u l=1u ng=85
 xswpo OUT gpout xp VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ 70 mV at VCTRL 0.8 V, ss_lv_hot
 xswpd DUMP gpdump xp VDD sg13_lv_pmos w=40u l=0.13u ng=8

@@ -39,6 +39,13 @@ xrsn VDD OUTN VSS rppd w=1u l=3.62u b=0
 * RESET
 xrstm mp RST VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ forces the master low
 xrstmd mn VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ matches the load of xrstm
-xdump VDD RST tails VSS sg13_lv_nmos w=24u l=0.13u ng=4 $ carries the 0.6 mA tail with the clock devices cut off
+
+* Reset leaves OUTP about 0.15 V under OUTN, the state that the slave takes first after release. A
+* c2c behind the halver then holds a defined low output in reset instead of resting on its offset,
+* and its first rising edge after release is a full half-wave. The step is small against the swing,
+* so the coupling capacitors of a halver behind it stay near their running charge.
+xdump VDD RST tails VSS sg13_lv_nmos w=18u l=0.13u ng=3 $ carries most of the slave tail with the clock devices cut off
+xdumpp OUTP RST tails VSS sg13_lv_nmos w=6u l=0.13u ng=1 $ a quarter of the tail, about 0.15 V on OUTP
+xdumpn OUTN VSS tails VSS sg13_lv_nmos w=6u l=0.13u ng=1 $ matches the load of xdumpp
 
 .ends half

@@ -18,8 +18,9 @@ xobufq VDD VSS bqp bqn OUT_QP OUT_QN icml_oq obuf
 
 * FEEDBACK DIVIDER
 * The Q halver runs as a dummy so both quadrature nodes carry the same switching load, and a
-* second dummy loads it as xhalf2 loads the I halver. The bias block has no spare CML output, so
-* xhalf2 and the second dummy share ICML_H3 and both run at half current.
+* second dummy loads it as xhalf2 loads the I halver. ICML_H3 carries twice the halver current,
+* and the reference diodes of xhalf2 and the second dummy share it in parallel, so both run at
+* full current.
 xhalfi VDD VSS bip bin DIV_RESET h1p h1n icml_h1 half
 xhalfq VDD VSS bqp bqn DIV_RESET h2p h2n icml_h2 half
 xhalfq2 VDD VSS h2p h2n DIV_RESET h4p h4n icml_h3 half

@@ -52,14 +52,26 @@ xdivkn1 divpre dnq divkn VSS sg13_lv_nmos w=0.6u l=0.13u
 xdivkn2 divkn rstb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * RESET
-* The pull-down is split into two stacks of opposite order. One stack put the later input at
-* a different place each way and gave 3.7 ps of static offset at ss_lv_hot.
-xrstp1 rstb upq VDD VDD sg13_lv_pmos w=1u l=0.13u
-xrstp2 rstb dnq VDD VDD sg13_lv_pmos w=1u l=0.13u
-xrstn1 rstb upq rstn1 VSS sg13_lv_nmos w=1.6u l=0.13u $ sets the reset pulse, 145 ps at tt
-xrstn2 rstn1 dnq VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-xrstn3 rstb dnq rstn2 VSS sg13_lv_nmos w=1.6u l=0.13u
-xrstn4 rstn2 upq VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+* The gate reads upq and dnq through inverters of its own. Fed straight from them, its falling
+* output coupled back into the later input while that was still rising, so the later output rose
+* up to 12 ps late and the width difference grew faster than the offset. The NOR's pull-up is two
+* stacks of opposite order, because one stack put the later input at a different place each way
+* and gave 3.7 ps of static offset at ss_lv_hot.
+xrsup upr upq VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small, the only load of the reset on upq
+xrsun upr upq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrsdp dnr dnq VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xrsdn dnr dnq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrsp1 rsta upr rsp1 VDD sg13_lv_pmos w=1.2u l=0.13u
+xrsp2 rsp1 dnr VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xrsp3 rsta dnr rsp2 VDD sg13_lv_pmos w=1.2u l=0.13u
+xrsp4 rsp2 upr VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xrsn1 rsta upr VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xrsn2 rsta dnr VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* With the inverters on both sides of the NOR the pulses of lock are about 270 ps at tt. Pulses of
+* 125 ps were short against the output chain and the pump's switch drive, and the charge per cycle
+* grew 1.8 times as fast as the offset.
+xrsbp rstb rsta VDD VDD sg13_lv_pmos w=2u l=0.13u $ both precharge PMOS, stacks and keepers
+xrsbn rstb rsta VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * UP OUTPUTS
 * UP is inverted from upa and UPB passes a transmission gate from the same node, sized so the
@@ -81,13 +93,14 @@ xdntn DNB VDD dna VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * WIDE
 * widerc rises while UP or DN is high, so the delay runs from the leading output's own edge and
-* the reset pulse adds to the width. The NAND is 1.2 um so its own resistance stays well under
-* the rppd's (7.3 kohm into 24 fF).
+* the reset pulse adds to the width. The RC follows the reset pulse, so their difference stays near
+* 190 ps at tt. The NAND is 1.2 um so its own resistance stays well under the rppd's (12.5 kohm
+* into 24 fF).
 xwnp1 widerc upa VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xwnp2 widerc dna VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xwnn1 widerc upa wn1 VSS sg13_lv_nmos w=1.2u l=0.13u
 xwnn2 wn1 dna VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-xwr widerc widercv VSS rppd w=0.5u l=14u b=0 $ WIDE 335 ps after a long UP rises (tt)
+xwr widerc widercv VSS rppd w=0.5u l=24u b=0 $ WIDE 463 ps after a long UP rises (tt)
 xwc widercv VSS cap_cmim w=4u l=4u
 xwdp wideset widercv VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small, slow input ramp
 xwdn wideset widercv VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -1,10 +1,11 @@
 * DELAYS
 * Every gate and flop has its delay set here, because XSPICE falls back to 1 ns. The deck that
-* includes this file sets t_logic, the REF to CLK_LOGIC delay measured at the corner.
+* includes this file sets t_logic, the REF to CLK_LOGIC delay, t_pulse, the phase detector's reset
+* pulse, and t_wide_delay, its UP to WIDE delay, all measured at the corner.
 .param t_glue = 1p
 .param t_clk_q = 30p
-.param t_reset = 100p $ with t_clk_q and t_glue, a reset pulse of about 130 ps
-.param t_wide = 300p
+.param t_reset = {t_pulse - t_clk_q - t_glue}
+.param t_wide = {t_wide_delay - t_clk_q - 2 * t_glue}
 
 * MODELS
 .model pfd_one d_pullup(load=0)

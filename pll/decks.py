@@ -67,10 +67,57 @@ class Setup:
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(FAILED, text):
-            raise RuntimeError(f"ngspice failed on {deck}; see {log}")
-        return text
+        return checked(deck, log, done.returncode)
+
+    def start(self, name, body):
+        """Start a deck in pipe mode. Its control block ends at a stop, and later commands go to Session.send."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{name}\n{self.header}{self.netlist}{body}\n.end\n")
+        return Session(deck, self.folder / f"{name}.log", self.env)
+
+
+def checked(deck, log, returncode):
+    text = log.read_text(errors="replace")
+    if returncode != 0 or re.search(FAILED, text):
+        raise RuntimeError(f"ngspice failed on {deck}; see {log}")
+    return text
+
+
+class Session:
+    """One ngspice process in pipe mode, which reads each command from stdin once its last run has stopped."""
+
+    def __init__(self, deck, log, env):
+        self.deck, self.log = deck, log
+        with open(log, "w") as stream:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=env, stdout=stream,
+                                            stderr=subprocess.STDOUT, stdin=subprocess.PIPE, text=True)
+
+    def send(self, *commands):
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands))
+            self.process.stdin.flush()
+        except (OSError, ValueError):
+            self.process.wait()
+            checked(self.deck, self.log, self.process.returncode or 1)
+
+    def finish(self, *commands):
+        """Send the last commands and quit, then wait for the process and check its log."""
+        self.send(*commands, "quit")
+        try:
+            self.process.stdin.close()
+        except OSError:
+            pass
+        return checked(self.deck, self.log, self.process.wait())
+
+    def stop(self):
+        """End the process if it is still running, as after a failure elsewhere."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        try:
+            self.process.stdin.close()
+        except OSError:
+            pass
 
 
 def side_by_side(tasks):

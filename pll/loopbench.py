@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,6 +38,8 @@ SIGN_DEADBAND = 20e-12
 T_RELEASE = 6e-9
 T_TIMED = T_RELEASE + 2.4e-9       # the first timed run's stop; the first DIV fall comes before it
 T_REF_PROBE = T_TIMED - 0.3e-9      # REF's only fall in that run, which gives the driver's delay
+FIRST_PAUSE = T_RELEASE + 0.3e-9    # REF's first fall came 0.70 to 1.36 ns after the release
+SECOND_PAUSE = 0.7                  # periods after REF's first fall; place_step holds the step's fall beyond 0.75
 T_SETTLE = 230e-9             # whole transistor settling, outside CI
 T_LIMIT = 1000e-9             # the rows' settling limit
 T_MODEL_STEP = 100e-12
@@ -44,6 +47,7 @@ FIRST_CHECK = 192e-9
 FLAT_WINDOW = 64e-9
 FLAT_VOLTS = 0.3e-3
 TRANSISTOR_CYCLES = 10
+RUN2_TAIL = 0.1               # periods after the last REF fall, enough for its DIV fall and every run 2 figure
 SPUR_CYCLES = 16
 STAND_IN_CENTRE = 10.0e9
 STAND_IN_GAIN = 0.9e9
@@ -160,12 +164,14 @@ echo hint vbase $&v(vbase)
 
 # DECKS
 
-def loop_body(params, tstop, tsave, probes, tstep=2e-12, top=None, initial=None, early=False, hints=""):
+def loop_body(params, tstop, tsave, probes, tstep=2e-12, top=None, initial=None, early=False, hints="", pause=None):
     """benches/loop.sp with parameter overrides, its own control block and, for run 1, the model's top level.
 
     With early set, the run stops once the filter's zero node has moved less than FLAT_VOLTS over the last
     FLAT_WINDOW, checked every FLAT_WINDOW from FIRST_CHECK on. A moving zero node means the pump still delivers
     net charge, so the loop is not settled.
+
+    With pause set, the control block ends once the run has stopped there, and the deck is for Setup.start.
     """
     deck = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT/ip/larkpll.sp", str(TOP_COPY))
     deck = deck.replace("$ROOT", str(ROOT))
@@ -202,8 +208,11 @@ while 1
   stop when time > $&tnext
   resume
 end"""
+    elif pause is not None:
+        run = f"stop when time > {pause:.6e}\nrun"
     else:
         run = "run"
+    record = "" if pause is not None else "\n".join(recording("loop", probes))
     control = f"""
 {overrides}
 .param tstop = {tstop}
@@ -212,13 +221,14 @@ end"""
 {osdi}
 save {probes}
 {run}
-rusage time
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat {probes}
+{record}
 .endc
 """
     return "\n".join(lines) + control
+
+
+def recording(name, probes):
+    return ["rusage time", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {probes}"]
 
 
 def timepoints(path):
@@ -227,7 +237,7 @@ def timepoints(path):
 
 
 def analysis_seconds(text):
-    found = re.findall(r"(?im)^\s*(?:Total analysis time|Total elapsed time)\s*\(seconds\)\s*=\s*(\S+)", text)
+    found = re.findall(r"(?im)(?:^|-> )\s*(?:Total analysis time|Total elapsed time)\s*\(seconds\)\s*=\s*(\S+)", text)
     if not found:
         raise RuntimeError("ngspice printed no analysis time")
     return float(found[0])
@@ -282,25 +292,80 @@ def place_step(data, vdd, error, period, driver=None):
     return placed, div[0], div[0] + period - error
 
 
-def transistor_placement(setup, name, vdd, settings, initial, hints, probes, error):
-    """Quiet pair and step for a run of the whole transistor deck, from two timed runs.
+def quiet_alter(vdd, first):
+    """alter command that gives REF's first source in benches/loop.sp its fall at `first`."""
+    width = 0.5 / F_REF - 50e-12
+    return f"alter @vrefa[pulse] = [ {vdd:.6g} 0 {float(f'{first:.6e}'):.6e} 50p 50p {width:.9e} 1 ]"
 
-    The first is the real run up to the first DIV fall. The second adds REF's first fall on it and holds
-    REF high after, so it is the real run up to the second DIV fall, and gives that fall exactly. The
-    first DIV period after the release holds 28 to 33 oscillator cycles and its first fall lands up to
-    0.4 of a cycle off the running phase, so neither run can stand in for the other.
+
+def step_alter(vdd, first, step):
+    """alter command that makes REF's second source move every fall after the first by `step` early."""
+    period = 1 / F_REF
+    later = float(f"{first:.6e}") + period - float(f"{step:.6e}")
+    return f"alter @vrefb[pulse] = [ 0 {-vdd:.6g} {later:.12e} 50p 50p {period / 2 - 50e-12:.9e} {period:.9e} ]"
+
+
+def stepped_run(setup, name, vdd, settings, initial, hints, probes, error, length, tsave=T_RELEASE):
+    """The whole deck through a quiet pair and a step of `error`, for `length` after the step.
+
+    The real run starts with REF held high and gets REF's falls by alter at two stops, from two timed runs
+    beside it. The first timed run is the real run up to the first DIV fall. The second takes the same
+    first REF fall and holds REF high after, so it is the real run up to the second DIV fall and gives that
+    fall exactly. The first DIV period after the release holds 27 to 33 oscillator cycles and its first
+    fall lands up to 0.4 of a cycle off the running phase, so neither timed run can stand in for the other.
+
+    Every run stops where the real run does. A stop and resume just after the release moved the first DIV
+    fall by 1.5 ps at ss_lv_hot, so a timed run without that stop is not the real run.
+
+    Returns the real run's record and analysis seconds, the quiet pair's DIV fall, the step's REF fall and
+    the first timed run's milliseconds a step.
     """
-    data, seconds, points = simulate(setup, f"{name}_1", loop_body(timed_settings(settings), T_TIMED, 0,
-                                                                               probes, initial=initial, hints=hints))
-    (placed, quiet, _), ms_per_step = place_step(data, vdd, error, 1 / F_REF), 1e3 * seconds / points
-    held = {**settings, **placed, "ref_step": "-1"}
-    data, _, _ = simulate(setup, f"{name}_2", loop_body(held, quiet + 1.15 / F_REF, 0, probes,
-                                                                    initial=initial, hints=hints))
-    div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
-    if div.size < 2 or abs(div[0] - quiet) > 2e-12:
-        raise RuntimeError("the second timed run did not repeat the first DIV fall and give the second")
-    placed, quiet, start = place_step(data, vdd, error, div[1] - div[0], driver=float(placed["ref_first"]))
-    return placed, quiet, start, ms_per_step
+    held = {**settings, "pump_on": 1, "t_pump": "1p", "ref_first": "1", "ref_step": "0"}
+    bound = T_RELEASE + 3 / F_REF + length
+    sessions = []
+    try:
+        real = setup.start(name, loop_body(held, bound, tsave, probes, initial=initial, hints=hints,
+                                           pause=FIRST_PAUSE))
+        sessions.append(real)
+        second = setup.start(f"{name}_timed_2", loop_body(held, bound, 0, probes, initial=initial, hints=hints,
+                                                          pause=FIRST_PAUSE))
+        sessions.append(second)
+        first_run = setup.start(f"{name}_timed_1", loop_body(timed_settings(settings), T_TIMED, 0, probes,
+                                                             initial=initial, hints=hints, pause=FIRST_PAUSE))
+        sessions.append(first_run)
+
+        # FIRST DIV FALL
+        text = first_run.finish("delete all", "resume", *recording(f"{name}_timed_1", probes))
+        path = setup.folder / f"{name}_timed_1.dat"
+        data, seconds, points = wave.read_wrdata(path), analysis_seconds(text), timepoints(path)
+        placed, quiet, _ = place_step(data, vdd, error, 1 / F_REF)
+        first = float(placed["ref_first"])
+        if first < FIRST_PAUSE + 20e-12:
+            raise RuntimeError("REF's first fall is due before the real run's first stop")
+        quiet_pair = ["delete all", quiet_alter(vdd, first),
+                      f"stop when time > {first + SECOND_PAUSE / F_REF:.6e}", "resume", "delete all"]
+        real.send(*quiet_pair)
+
+        # SECOND DIV FALL
+        second.finish(*quiet_pair, f"stop when time > {quiet + 1.15 / F_REF:.6e}", "resume",
+                      *recording(f"{name}_timed_2", probes))
+        data = wave.read_wrdata(setup.folder / f"{name}_timed_2.dat")
+        div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
+        if div.size < 2 or abs(div[0] - quiet) > 2e-12:
+            raise RuntimeError("the second timed run did not repeat the first DIV fall and give the second")
+        placed, quiet, start = place_step(data, vdd, error, div[1] - div[0], driver=first)
+
+        # STEP
+        stop = start + length
+        if stop > bound:
+            raise RuntimeError("the step came later than the real run's length allows")
+        text = real.finish(step_alter(vdd, first, float(placed["ref_step"])), f"stop when time > {stop:.6e}",
+                           "resume", *recording(name, probes))
+    finally:
+        for session in sessions:
+            session.stop()
+    data = wave.read_wrdata(setup.folder / f"{name}.dat")
+    return data, analysis_seconds(text), quiet, start, 1e3 * seconds / points
 
 
 # MEASUREMENTS
@@ -473,30 +538,19 @@ TRANSISTOR_PROBES = ("v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) 
                      "v(xdut.divck) v(xdut.h3p) v(xdut.h3n) v(xdut.h1p) v(xdut.h1n)")
 
 
-def transistor_timing(setup, vdd, band, end, hints):
-    """Run 2's timed runs, which place the quiet pair and the step, from run 1's lock point."""
+def transistor_run(setup, vdd, band, end, hints):
+    """Run 2: the whole transistor deck from run 1's lock point, a quiet pair, then a 100 ps step."""
     settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, **band_bits(band)}
     initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
                "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}", "xdut.vc": "{vdd / 2}"}
-    placed, quiet, start, ms_per_step = transistor_placement(setup, "run2_timed", vdd, settings, initial, hints,
-                                                             TRANSISTOR_PROBES, TRANSISTOR_STEP)
-    return (placed, quiet, start), ms_per_step
-
-
-def transistor_run(setup, vdd, band, end, timing, hints):
-    """Run 2: the whole transistor deck from run 1's lock point, a quiet pair, then a 100 ps step."""
-    placed, quiet, start = timing
-    settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, **band_bits(band), **placed}
-    initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
-               "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}", "xdut.vc": "{vdd / 2}"}
-    stop = start + (TRANSISTOR_CYCLES + 0.5) / F_REF
-    data, seconds, _ = simulate(setup, "run2_transistors", loop_body(settings, stop, T_RELEASE, TRANSISTOR_PROBES,
-                                                                    initial=initial, hints=hints))
+    data, seconds, quiet, start, ms_per_step = stepped_run(setup, "run2_transistors", vdd, settings, initial, hints,
+                                                           TRANSISTOR_PROBES, TRANSISTOR_STEP,
+                                                           (TRANSISTOR_CYCLES + RUN2_TAIL) / F_REF)
     figures, times, errors = measure_transistors(data, vdd, start)
     figures["quiet_error_ps"] = quiet_error(data, vdd, quiet) * 1e12
     state = {name: float(np.interp(start - 0.5 / F_REF, data["time"], data[f"v(xdut.{node})"]))
              for name, node in (("vctrl", "vctrl"), ("nz", "xlf.nz"))}
-    return figures, errors, seconds, state
+    return figures, errors, seconds, state, ms_per_step
 
 
 def whole_run(setup, vdd, settle_ns):
@@ -507,12 +561,9 @@ def whole_run(setup, vdd, settle_ns):
     probes = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd)"
     settings = {"vstart": f"{vstart:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
     hints = operating_hints(setup)
-    placed, _, start, ms_per_step = transistor_placement(setup, "loop_timed", vdd, settings, None, hints, probes,
-                                                         PHASE_STEP)
+    data, seconds, _, start, ms_per_step = stepped_run(setup, "loop_settle", vdd, settings, None, hints, probes,
+                                                       PHASE_STEP, settle_ns * 1e-9 + 0.5 / F_REF)
     print(f"timed_ms_per_step = {ms_per_step:.3f}")
-    settings.update(placed)
-    stop = start + settle_ns * 1e-9 + 0.5 / F_REF
-    data, seconds, _ = simulate(setup, "loop_settle", loop_body(settings, stop, T_RELEASE, probes, hints=hints))
     shutil.copy(setup.folder / "loop_settle.dat", setup.folder / "loop.dat")
     (setup.folder / "step_time.txt").write_text(f"{start:.6e}\n")
     figures = measure_whole(data, vdd, start)
@@ -541,6 +592,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--settle-ns", type=float, default=T_SETTLE * 1e9)
     args = parser.parse_args(argv)
+    began = time.monotonic()
     stand_ins = [name for name in args.stand_in.split(",") if name]
     unknown = set(stand_ins) - set(BLOCKS)
     if unknown:
@@ -554,6 +606,7 @@ def main(argv=None):
         print("# whole transistor deck, 300 ps step")
         for name, value in whole_run(setup, vdd, args.settle_ns).items():
             print(f"{name} = {value:.6g}")
+        print(f"loop_wall_min = {(time.monotonic() - began) / 60:.3g}")
         return 0
 
     # RUN 1
@@ -572,10 +625,9 @@ def main(argv=None):
     model_setup = Setup(setup.folder / "model", setup.corner)
     with ThreadPoolExecutor(max_workers=1) as pool:
         measured = pool.submit(model.measure_step_blocks, model_setup)
-        timing, ms_per_step = transistor_timing(setup, vdd, band, end, hints)
-        print(f"run2_timed_ms_per_step = {ms_per_step:.3f}")
-        figures, errors, seconds, state = transistor_run(setup, vdd, band, end, timing, hints)
+        figures, errors, seconds, state, ms_per_step = transistor_run(setup, vdd, band, end, hints)
         blocks = measured.result()
+    print(f"run2_timed_ms_per_step = {ms_per_step:.3f}")
     print(f"# run 2 (whole transistor deck, {TRANSISTOR_CYCLES} reference cycles from run 1's lock point, 100 ps step)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -587,6 +639,7 @@ def main(argv=None):
     print("# model from run 2's state at the step (behavioural loop, run 1's oscillator fit), against run 2")
     print("# model per-cycle phase error, ps: " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
     print(f"step_error_pct = {step_error_pct(model_errors, errors, TRANSISTOR_STEP):.4g}")
+    print(f"loop_wall_min = {(time.monotonic() - began) / 60:.3g}")
     return 0
 
 

@@ -31,7 +31,7 @@ xlioi icml_oi icml_oi 0 0 sg13_lv_nmos w=4u l=0.5u
 xlioq icml_oq icml_oq 0 0 sg13_lv_nmos w=4u l=0.5u
 xlih1 icml_h1 icml_h1 0 0 sg13_lv_nmos w=4u l=0.5u
 xlih2 icml_h2 icml_h2 0 0 sg13_lv_nmos w=4u l=0.5u
-xlih3 icml_h3 icml_h3 0 0 sg13_lv_nmos w=4u l=0.5u
+xlih3 icml_h3 icml_h3 0 0 sg13_lv_nmos w=8u l=0.5u
 xliiq icml_iq icml_iq 0 0 sg13_lv_nmos w=4u l=0.5u
 xlic2c icml_c2c icml_c2c 0 0 sg13_lv_nmos w=4u l=0.5u
 """
@@ -283,6 +283,68 @@ echo "lo_v = $&lo_v"
 
 # DIVIDER
 
+def measure_phase_detector(setup):
+    """Reset pulse of the phase detector with REF and DIV together, and the delay from UP's rise to
+    WIDE's with DIV a nanosecond late, each on its own copy through inverter drivers."""
+    tref = 1 / F_REF
+    first = 2e-9
+    late = 1e-9
+    cycles = 4
+    stop = first + cycles * tref
+
+    def copy(name, lag):
+        return f"""
+vrefs{name} refs{name} 0 pulse({{vdd}} 0 {first:.4e} 50p 50p {tref / 2 - 50e-12:.5e} {tref:.5e})
+vdivs{name} divs{name} 0 pulse({{vdd}} 0 {first + lag:.4e} 50p 50p {tref / 2 - 50e-12:.5e} {tref:.5e})
+xrefp{name} refb{name} refs{name} vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrefn{name} refb{name} refs{name} 0 0 sg13_lv_nmos w=2u l=0.13u
+xrefp2{name} ref{name} refb{name} vdd vdd sg13_lv_pmos w=8u l=0.13u
+xrefn2{name} ref{name} refb{name} 0 0 sg13_lv_nmos w=4u l=0.13u
+xdivp{name} divb{name} divs{name} vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdivn{name} divb{name} divs{name} 0 0 sg13_lv_nmos w=2u l=0.13u
+xdivp2{name} div{name} divb{name} vdd vdd sg13_lv_pmos w=8u l=0.13u
+xdivn2{name} div{name} divb{name} 0 0 sg13_lv_nmos w=4u l=0.13u
+xpfd{name} vdd 0 ref{name} div{name} rst clr 0 up{name} upb{name} dn{name} dnb{name} wide{name} slu{name} sld{name} sl2{name} pfd
+cup{name} up{name} 0 20f
+cdn{name} dn{name} 0 20f
+cupb{name} upb{name} 0 6f
+cdnb{name} dnb{name} 0 6f
+cwide{name} wide{name} 0 5f
+"""
+
+    # The reset pulse is read in the last cycle, once the drivers have settled. WIDE can come out of
+    # the operating point high, so CLR is pulsed after the reset, as the logic does.
+    body = f"""
+vdd vdd 0 {{vdd}}
+vrst rst 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
+vclr clr 0 pwl(0 0 0.8n 0 0.85n {{vdd}} 1.5n {{vdd}} 1.55n 0)
+{copy("t", 0)}{copy("w", late)}
+.tran 2p {stop:.4e}
+.control
+run
+let half = {setup.vdd / 2}
+meas tran up_rise when v(upt)=half rise={cycles}
+meas tran up_fall when v(upt)=half fall={cycles}
+meas tran dn_rise when v(dnt)=half rise={cycles}
+meas tran dn_fall when v(dnt)=half fall={cycles}
+meas tran wide_up when v(upw)=half rise=1
+meas tran wide_set when v(widew)=half rise=1
+let reset_pulse_s = up_fall - up_rise
+let dn_pulse_s = dn_fall - dn_rise
+let wide_delay_s = wide_set - wide_up
+echo "reset_pulse_s = $&reset_pulse_s"
+echo "dn_pulse_s = $&dn_pulse_s"
+echo "wide_delay_s = $&wide_delay_s"
+.endc
+"""
+    found = figures(setup.run("phase_detector", body), ["reset_pulse_s", "dn_pulse_s", "wide_delay_s"])
+    pulse = (found["reset_pulse_s"] + found["dn_pulse_s"]) / 2
+    # digital.sp takes its own flop and gate delays off both.
+    if not (50e-12 < pulse < tref / 4 and 50e-12 < found["wide_delay_s"] < late):
+        raise RuntimeError(f"phase detector pulse {pulse:.3e} s or WIDE delay {found['wide_delay_s']:.3e} s is out of range")
+    return {"reset_pulse": pulse, "wide_delay": found["wide_delay_s"]}
+
+
 def measure_divider(setup, releases=5):
     """Release to first DIV fall through the feedback divider, driven from a tank-like source, and REF
     rise to CLK_LOGIC rise through the logic-clock tspc4."""
@@ -336,8 +398,7 @@ cloadqp oqp 0 100f
 cloadqn oqn 0 100f
 xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
 xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
-* The Q halver's second dummy is left out. With it xhalf2 shares ICML_H3 at half current, as at the
-* top level, and at ss_lv_hot one release in five then gave no DIV fall within a period.
+xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
 xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
 xc2c vdd 0 h3p h3n divck icml_c2c c2c
 xdiv vdd 0 divck div_resetb div tspc4
@@ -505,10 +566,13 @@ blow below 0 v = (1 - v(mon_a)) * {low:.5f} + v(mon_a) * {low_mon:.5f} - v(vc)
 """
 
 
-def digital_parts(logic_delay, reset="ddivrst"):
+def digital_parts(logic_delay, detector, reset="ddivrst"):
+    """XSPICE phase detector and bridges, with the reset pulse and WIDE delay measured on pfd."""
     return f"""
-.include "{ROOT / 'model' / 'digital.sp'}"
 .param t_logic = {logic_delay:.4e}
+.param t_pulse = {detector["reset_pulse"]:.4e}
+.param t_wide_delay = {detector["wide_delay"]:.4e}
+.include "{ROOT / 'model' / 'digital.sp'}"
 .model to_digital adc_bridge(in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=1p fall_delay=1p)
 .model to_digital_zero adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model to_rail dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} input_load=0 t_rise=30p t_fall=30p)
@@ -531,7 +595,7 @@ vref ref 0 pulse(0 {vdd} {tref / 4:.5e} 50p 50p {tref / 2 - 50e-12:.5e} {tref:.5
 * POWER-ON RESET AND PRESET BAND
 vrstn rstn 0 pwl(0 0 {T_POWER_UP:.4e} 0 {T_POWER_UP + 50e-12:.4e} {vdd})
 {bits}
-{digital_parts(blocks["divider"]["logic_delay"], "ddivhold")}
+{digital_parts(blocks["divider"]["logic_delay"], blocks["phase_detector"], "ddivhold")}
 ain [rstn above below pb3 pb2 pb1 pb0] [drstn dabove dbelow dpb3 dpb2 dpb1 dpb0] to_digital
 * The comparator inputs are differences, so they switch at zero.
 acmp [above below] [dcmphi dcmplo] to_digital_zero
@@ -622,7 +686,8 @@ def measure_blocks(setup):
     """Every block figure that the behavioural loop takes, simulated at the setup's corner side by side."""
     tasks = {"oscillator": lambda: oscfit.measure(setup, target=RATIO * F_REF), "pump": lambda: measure_pump(setup),
              "filter": lambda: measure_filter(setup), "divider": lambda: measure_divider(setup),
-             "detector": lambda: measure_detector(setup), "osdi": lambda: build_oscillator(setup),
+             "detector": lambda: measure_detector(setup), "phase_detector": lambda: measure_phase_detector(setup),
+             "osdi": lambda: build_oscillator(setup),
              "library": lambda: build_logic(setup)}
     blocks = side_by_side(tasks)
     blocks["oscillator"], raw = blocks["oscillator"]
@@ -649,9 +714,9 @@ def cycle_errors(ref, div, cycles, tref):
 
 
 def measure_step_blocks(setup):
-    """Pump, filter and the compiled oscillator for phase_step_errors, measured side by side."""
+    """Pump, filter, phase detector and the compiled oscillator for phase_step_errors, measured side by side."""
     tasks = {"pump": lambda: measure_pump(setup), "filter": lambda: measure_filter(setup),
-             "osdi": lambda: build_oscillator(setup)}
+             "phase_detector": lambda: measure_phase_detector(setup), "osdi": lambda: build_oscillator(setup)}
     return side_by_side(tasks)
 
 
@@ -684,7 +749,7 @@ vdivrst div_reset 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 30e-12:.4e} 0)
 vpreset preset_a 0 0
 ven en_a 0 1
 vpump pump_a 0 1
-{digital_parts(IDLE_LOGIC_DELAY)}
+{digital_parts(IDLE_LOGIC_DELAY, blocks["phase_detector"])}
 adivrst [div_reset] [ddivrst] to_digital
 aquiet dclr low_level
 asquiet dsclr low_level
@@ -743,6 +808,8 @@ def main(argv=None):
     print(f"release_delay_ps = {1e12 * divider['release_delay']:.4g}")
     print(f"release_spread_ps = {1e12 * divider['release_spread']:.4g}")
     print(f"logic_clock_delay_ps = {1e12 * divider['logic_delay']:.4g}")
+    print(f"pfd_reset_pulse_ps = {1e12 * blocks['phase_detector']['reset_pulse']:.4g}")
+    print(f"pfd_wide_delay_ps = {1e12 * blocks['phase_detector']['wide_delay']:.4g}")
     print(f"cal_window_pct = {100 * window:.4g}")
     print(f"cal_slope_mismatch_pct = {100 * (abs(detector['up'][0]) / abs(detector['up'][1]) - 1):.4g}")
     print(f"band0_vpreset_ghz = {bank[0] / 1e9:.5g}")

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from pll import decks
@@ -39,3 +41,47 @@ def test_side_by_side_passes_a_failure_on():
 
     with pytest.raises(RuntimeError):
         decks.side_by_side({"good": lambda: 1, "bad": broken})
+
+
+def fake_ngspice(folder, monkeypatch, failing=""):
+    """An ngspice stand-in on PATH that echoes each command from stdin, until quit."""
+    tools = folder / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"""#!/bin/sh
+while read -r line; do
+  echo "ngspice -> $line"
+  case "$line" in {failing or "never-matched"}) echo "Error: $line";; quit) exit 0;; esac
+done
+exit 3
+""")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_session_sends_commands_in_order_and_quits(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    setup = decks.Setup(tmp_path / "run", "tt")
+    session = setup.start("paused", "* body")
+    session.send("delete all", "resume")
+    text = session.finish("wrdata paused.dat v(ref)")
+    lines = [line for line in text.splitlines() if line.startswith("ngspice ->")]
+    assert lines == ["ngspice -> delete all", "ngspice -> resume", "ngspice -> wrdata paused.dat v(ref)",
+                     "ngspice -> quit"]
+    assert (tmp_path / "run" / "paused.sp").read_text().startswith("paused\n")
+
+
+def test_session_fails_on_an_error_or_an_early_end(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, failing="resume")
+    setup = decks.Setup(tmp_path / "run", "tt")
+    session = setup.start("broken", "* body")
+    with pytest.raises(RuntimeError):
+        session.finish("resume")
+    session.stop()
+
+    ended = setup.start("ended", "* body")
+    ended.process.stdin.close()
+    ended.process.wait()
+    with pytest.raises(RuntimeError):
+        ended.send("resume")
+    ended.stop()

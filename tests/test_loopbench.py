@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -119,3 +121,52 @@ def test_model_spur_of_sinusoidal_ripple():
     assert found == pytest.approx(expected, abs=0.3)
     quieter = loopbench.model_spur({"time": t, "v(xdut.vctrl)": centre + 0.5 * (vctrl - centre)}, params, band)
     assert quieter == pytest.approx(found - 6.02, abs=0.3)
+
+
+def deck_pulses(values):
+    """REF's two pulse sources in benches/loop.sp, evaluated with the given parameters."""
+    text = (loopbench.ROOT / "benches" / "loop.sp").read_text()
+    found = {}
+    for name in ("vrefa", "vrefb"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        fields = re.findall(r"\{[^}]*\}|\S+", line.split("pulse(", 1)[1].rsplit(")", 1)[0])
+        numbers = []
+        for field in fields:
+            expression = re.sub(r"(\d)p\b", r"\1e-12", field.strip("{}"))
+            numbers.append(float(eval(expression, {}, dict(values))))
+        found[name] = numbers
+    return found
+
+
+def alter_vectors(commands):
+    found = {}
+    for command in commands:
+        match = re.match(r"alter @(\w+)\[pulse\] = \[ (.*) \]$", command)
+        assert match, command
+        found[match.group(1)] = [float(field.replace("p", "e-12")) for field in match.group(2).split()]
+    return found
+
+
+def test_alters_give_the_deck_sources():
+    values = {"vdd": 1.14, "tref": 1 / loopbench.F_REF, "ref_first": 6.8207e-09, "ref_step": 1.276743e-10}
+    expected = deck_pulses(values)
+    found = alter_vectors([loopbench.quiet_alter(1.14, 6.8207e-09),
+                           loopbench.step_alter(1.14, 6.8207e-09, 1.276743e-10)])
+    assert found.keys() == expected.keys()
+    for name in expected:
+        assert found[name] == pytest.approx(expected[name], rel=1e-9, abs=1e-18)
+    later = found["vrefb"][2]
+    assert later == pytest.approx(6.8207e-09 + 1 / loopbench.F_REF - 1.276743e-10, abs=1e-18)
+    assert later < 6.8207e-09 + 1 / loopbench.F_REF
+
+    quiet = alter_vectors([loopbench.quiet_alter(1.2, 7.1e-09)])
+    assert quiet["vrefa"][:3] == pytest.approx([1.2, 0.0, 7.1e-09])
+
+
+def test_paused_deck_leaves_recording_to_the_session():
+    paused = loopbench.loop_body({"pump_on": 1}, 50e-9, 6e-9, "v(ref)", pause=6.3e-9)
+    control = paused.split(".control", 1)[1]
+    assert "stop when time > 6.300000e-09\nrun" in control
+    assert "wrdata" not in control and "rusage" not in control
+    whole = loopbench.loop_body({"pump_on": 1}, 50e-9, 6e-9, "v(ref)")
+    assert "wrdata loop.dat v(ref)" in whole and "stop when" not in whole

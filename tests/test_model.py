@@ -213,6 +213,7 @@ def fake_blocks(tmp_path):
         "divider": {"release_delay": 0.92e-9, "release_spread": 0.1e-9, "logic_delay": 0.325e-9},
         "detector": {"vpre": 0.6, "up": (14.3e6, -13.7e6), "dn": (-13.7e6, 14.3e6),
                      "window": (0.5, 0.7), "monitor_window": (0.467, 0.733)},
+        "phase_detector": {"reset_pulse": 270e-12, "wide_delay": 463e-12},
         "osdi": tmp_path / "osc.osdi", "library": tmp_path / "larkpll_cosim.so",
     }
 
@@ -234,6 +235,13 @@ def test_every_digital_delay_is_set(tmp_path):
             assert re.search(rf"\b{key}\s*=", line), f"{key} missing in {line}"
             checked += 1
     assert checked > 30
+
+
+def test_deck_carries_the_detector_timing(tmp_path):
+    blocks = fake_blocks(tmp_path)
+    text = model.model_deck(blocks, 1.2, blocks["library"], 5, model.F_REF, 1e-6, "locked_a")
+    assert ".param t_pulse = 2.7000e-10" in text and ".param t_wide_delay = 4.6300e-10" in text
+    assert text.index(".param t_pulse") < text.index("digital.sp")
 
 
 def test_deck_carries_the_preset_and_tables(tmp_path):

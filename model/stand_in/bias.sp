@@ -9,7 +9,7 @@ ioi VDD ICML_OI 100u
 ioq VDD ICML_OQ 100u
 ih1 VDD ICML_H1 100u
 ih2 VDD ICML_H2 100u
-ih3 VDD ICML_H3 100u
+ih3 VDD ICML_H3 200u
 ic2c VDD ICML_C2C 100u
 icp VDD ICP 50u
 ifcp VDD IFOL_CP 20u
