@@ -86,32 +86,32 @@ of the README, taken from the CI run of this commit. Figures that no row holds:
    * - Kvco at VPRESET, bands 0, 8 and 15
      - 0.94, 1.20 and 1.54 GHz/V before the wider ``iqdiv`` coupling; 1.21, 1.17 and 1.19 GHz/V in
        band 8 at tt, ss_lv_hot and ff_hv_cold now
-     - osc bench at tt, schematic (signoff sim, outside CI, for the three bands); CI run of c0244ce for
+     - osc bench at tt, schematic (signoff sim, outside CI, for the three bands); CI run of ec1fd80 for
        band 8
    * - Tank amplitude, band 8 at VPRESET
      - 659, 504 and 789 mV differential peak at tt, ss_lv_hot and ff_hv_cold
-     - osc bench, schematic, CI run of c0244ce
+     - osc bench, schematic, CI run of ec1fd80
    * - Peak base-collector forward voltage
      - 358, 227 and 465 mV at tt, ss_lv_hot and ff_hv_cold (row ``osc_vbc_fwd``, open at ff_hv_cold)
-     - osc bench, schematic, CI run of c0244ce
+     - osc bench, schematic, CI run of ec1fd80
    * - Least reach of a band either side of VPRESET
      - 1.98, 1.51 and 1.74 % (row ``band_reach``)
-     - osc bench, schematic, CI run of c0244ce
+     - osc bench, schematic, CI run of ec1fd80
    * - Reset pulse of the phase detector
-     - 145, 202 and 107 ps at tt, ss_lv_hot and ff_hv_cold
-     - pfd bench, schematic, CI run of c0244ce
+     - 269, 380 and 195 ps at tt, ss_lv_hot and ff_hv_cold
+     - pfd bench, schematic, CI run of ec1fd80
    * - Phase detector supply current
-     - 121 uA at tt
-     - pfd bench, schematic, CI run of c0244ce
+     - 129 uA at tt
+     - pfd bench, schematic, CI run of ec1fd80
    * - Main pump UP and DN current at VPRESET
      - 507 and 503 uA at tt, 458 and 459 uA at ss_lv_hot, 578 and 566 uA at ff_hv_cold
-     - pump bench, schematic, CI run of c0244ce
+     - pump bench, schematic, CI run of ec1fd80
    * - Main pump charge per cycle against offset, -100 to +100 ps
-     - 886, 889 and 882 uA at tt, ss_lv_hot and ff_hv_cold, against the DC currents above
-     - pump bench, schematic, CI run of c0244ce
+     - 497, 452 and 562 uA at tt, ss_lv_hot and ff_hv_cold, against the DC currents above
+     - pump bench, schematic, CI run of ec1fd80
    * - Lock time from power-up, worst preset band
-     - 2.21, 2.25 and 2.25 us at tt, ss_lv_hot and ff_hv_cold
-     - model bench, behavioural model fitted to schematic block runs, CI run of c0244ce
+     - 2.25, 2.22 and 2.26 us at tt, ss_lv_hot and ff_hv_cold
+     - model bench, behavioural model fitted to schematic block runs, CI run of ec1fd80
 
 Loop design
 -----------
@@ -120,14 +120,13 @@ The loop is designed from the oscillator gain that the osc bench measures at typ
 band 8 at VPRESET, with Icp 0.525 mA and N 32 (``python3 -m pll.loopdesign``). For a 10 MHz
 crossover with the zero at a quarter and the pole at four times, C1 is 18.6 pF, C2 1.24 pF in all and
 R 3.42 kohm. C2 is 0.83 pF drawn, and the varactors add 0.35 pF at VPRESET. The filter alone gives
-62 degrees of phase margin. The phase detector's gain near zero error is about 1.25 (pfd bench), which
-moves the small-signal crossover to about 12 MHz.
+62 degrees of phase margin. The phase detector's gain near zero error is 1.04 to 1.05 (pfd bench).
 
-Icp is now about 0.51 mA at tt (pump bench, CI run of c0244ce), 3 % under the design value. Near lock the
-charge per reference cycle rises faster with the phase offset than the DC current gives, by 75, 94 and
-53 % at tt, ss_lv_hot and ff_hv_cold (pump bench, ``charge_gain_ua``, schematic, CI run of c0244ce). About half of that
-is the phase detector's width gain and the rest is the pump's switching, so the loop crosses over
-higher than designed. This is open (``pump_charge_gain`` in ``signoff/pending``). The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
+Icp is now about 0.51 mA at tt (pump bench, CI run of ec1fd80), 3 % under the design value. Near
+lock the charge per reference cycle follows the DC current within 2.0, 1.2 and 2.8 % at tt,
+ss_lv_hot and ff_hv_cold (pump bench, row ``pump_charge_gain``, schematic, CI run of ec1fd80),
+because the phase detector's reset pulse of 195 to 380 ps lets the pump's switches reach full
+current, so the loop crosses over where it was designed. The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
 corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis
 decks outside signoff). The phase margin is 55 to 62 degrees at every corner, as tabulated in the
 design notes.

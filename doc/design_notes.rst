@@ -72,8 +72,11 @@ Loop bench wall time (open)
    The last column adds the analysis times of run 2's three decks, about what the old order would take
    at the same cost a step. Run 1's figures are those of the CI run. Run 2's differ only in the quiet
    pair and per-cycle moves above and in ``step_error_pct`` (28.32, 17.27 and 23.13 % against 28.26,
-   17.36 and 23.09 %). The CPU is about what it was, less the shorter tail. A clean-clone CI run with
-   the change has not been made, so ``ci_time`` stays open.
+   17.36 and 23.09 %). The CPU is about what it was, less the shorter tail. In the clean-clone CI run
+   of ec1fd80 the loop corners took 23.3, 22.4 and 21.1 minutes and ended 33 minutes into the spec
+   check. That run took 3100 s in all, over the 45-minute limit, because the pump bench (its enable
+   copies) and the new divider bench added about 3500 s of CPU behind the loop, so ``ci_time`` stays
+   open.
 
    What remains is a chain that cannot overlap: the fit gives run 1's model card, and run 1's lock
    point is run 2's start. These were tried and not kept.
@@ -87,9 +90,10 @@ Loop bench wall time (open)
      run 1's figures move with the step, so run 1 keeps the output.
 
    Two more were not tried. The gate step response cannot start with the bank, because its band is the
-   one the bank picks (8, 10 and 5 at tt, ss_lv_hot and ff_hv_cold in CI). A shorter release would put
-   the step nearer PUMP_EN, while the main pump's mirrors are still settling (``pump_enable``), and so
-   change run 2's response.
+   one the bank picks (8, 10 and 5 at tt, ss_lv_hot and ff_hv_cold in CI). A shorter release was held
+   back while the main pump's mirrors took 25 ns to settle after PUMP_EN. The pump is now ready within
+   a nanosecond (Charge pump, "Pump slow to start after EN"), so the 6 ns before the release could be
+   cut once the tank's amplitude is shown settled earlier.
 
 Slower settling with the rebuilt pump drive
    The make-before-break drive of the main pump (Charge pump, "Switch pairs off together in lock")
@@ -100,6 +104,13 @@ Slower settling with the rebuilt pump drive
    against 54.4, 89.6 and 60.8 ns before. The filter was designed for the DC current, so the faster
    settling before came from the excess gain, and the tail now follows the loop's zero. The limit is
    1000 ns.
+
+   With the pump's enable and the detector's reset mended (Charge pump, "Charge per cycle above the
+   DC current"), the charge per cycle follows the DC current within 3 %, so run 1 now sees the loop
+   gain that the filter was designed for. It settled in 172.8, 208.0 and 166.4 ns with overshoots of
+   60.4, 70.3 and 61.5 ps and VCTRL at most 0.737, 0.755 and 0.756 V at tt, ss_lv_hot and
+   ff_hv_cold (CI run of ec1fd80), and run 2 agreed with the model within 13.8, 8.2 and 16.7 % of
+   the step.
 
 Loop overshoot and slow tail at ss_lv_hot (open)
    In the CI run at ss_lv_hot the loop overshot the 300 ps step to -132 ps (44 %, 24 % at typical),
@@ -164,7 +175,7 @@ Loop overshoot and slow tail at ss_lv_hot (open)
    tail came from something that the model leaves out, which is not found yet. The whole transistor
    settling at ss_lv_hot with the new reference (about an hour and a half) has not been run.
 
-Model and transistors disagree on the phase step (open)
+Model and transistors disagree on the phase step
    Run 2's per-cycle response lagged the model's from the same start: 45 % of the step at ff_hv_cold,
    39 % at ss_lv_hot and 28 % at tt, against 20 %. At ff_hv_cold the transistors took 2.0 and 2.8 ps
    off the error in the first two cycles where the model took 11.6 and 16.1. Two causes showed in run
@@ -259,9 +270,11 @@ Phase step from a quiet pair (third attempt, open)
      detector and pump). The first pulses after a quiet spell moved less charge than the steady
      curve gives, which such a pump leaves out. It was not kept.
 
-   The model holds the pump's DC currents. The disagreement lies in the pump, whose enable settles
-   slowly and whose charge per cycle is not the DC current times the offset (``pump_charge_gain`` and
-   ``pump_enable`` in ``signoff/pending``).
+   The model holds the pump's DC currents. The disagreement lay in the pump, whose enable settled
+   slowly and whose charge per cycle was not the DC current times the offset. Fix: the pump's mirrors
+   run while it is disabled, and the detector's longer reset brings the charge per cycle within 3 %
+   of the DC current (Charge pump). Run 2 and the model then agreed within 13.8, 8.2 and 16.7 % of
+   the step at tt, ss_lv_hot and ff_hv_cold (CI run of ec1fd80).
 
 First DIV period after release
    In the CI run at ff_hv_cold the first DIV period after the divider's release held 33 oscillator
@@ -620,13 +633,14 @@ Late release at ss_lv_hot (open)
    still needs a buffer of its own.
 
    Results with the built ``half`` (divider bench, ``signoff sim signoff/larkpll.toml divider
-   --corner X -j 1``, nominal, schematic). The divider bench was not run at ff_hv_cold with it.
+   --corner X -j 1``, nominal, schematic).
 
    ==========  ==============  ==================  =========  ================  ===========  =============
    Corner      Release errors  First period (cyc)  Lag (cyc)  Start phase (ps)  Two halvers  c2c and tspc4
    ==========  ==============  ==================  =========  ================  ===========  =============
    tt          0               30.18 to 32.08      3.74       261               2.44 mA      245 uA
    ss_lv_hot   2               30.03 to 32.27      7.71       632               2.03 mA      221 uA
+   ff_hv_cold  0               30.83 to 31.87      3.75       406               2.79 mA      196 uA
    ==========  ==============  ==================  =========  ================  ===========  =============
 
    - The lag is the spread of the second falls over the eight releases. A lag near 7.7 cycles is a
@@ -1093,7 +1107,9 @@ Charge per cycle above the DC current
    0.35 V, against +0.1 ps with the 125 ps pulses. Fix: the last row. The detector reads upq and dnq
    through small inverters of its own into a NOR, so the reset gate's swing no longer reaches the
    output path, and its pulses in lock are 269, 380 and 195 ps at tt, ss_lv_hot and ff_hv_cold (pfd
-   bench). The phase detector's entries give its other figures.
+   bench). The pump bench now reads 497, 452 and 562 uA of charge gain against 507, 458 and 578 uA
+   DC, within 2.0, 1.2 and 2.8 % (CI run of ec1fd80). The phase detector's entries give its other
+   figures.
 
 Static phase error with the longer pulses
    With the NOR detector the pump bench read -21.7, -11.2 and -4.6 ps at 0.35, 0.575 and 0.80 V at
@@ -1123,15 +1139,17 @@ Calibration detector
 --------------------
 
 The calibration bench (``benches/detector.sp``) powers up the detector with the bias, the preset
-follower and the loop filter, holds REF low for the first 30 cycles and then runs ten measurements
-of 43 reference cycles with the real phase detector. Cases 1 to 8 put the first DIV edge 0.4 ns
-either side of REF at e = 0, +-0.6 % and +-0.9 %, and cases 9 and 10 slip at +-5 %. The window
-edges are where the least-squares line of the reading against the error meets the selected taps,
-and the decision margin is the least distance of a reading from the tap that it must not cross.
+follower and the loop filter, runs REF from power-on as on the chip, and after 100 cycles runs ten
+measurements of 43 reference cycles with the real phase detector. Cases 1 to 8 put the first DIV
+edge 0.4 ns either side of REF at e = 0, +-0.6 % and +-0.9 %, and cases 9 and 10 slip at +-5 %. The
+window edges are where the least-squares line of the reading against the error meets the selected
+taps, and the decision margin is the least distance of a reading from the tap that it must not
+cross.
 
-The figures below come from ``signoff sim signoff/larkpll.toml calibration --corner X -j 1`` on the
-schematic, with ``calfollower`` on VC, 22 units in ``ccal`` and the committed ``calpump``. The first
-comparator sample comes at 0.37 us, before the sequencer's first, which waits 0.51 us to start.
+The figures below come from the CI run of ec1fd80 (schematic, no mismatch), with ``calfollower`` on
+VC, 22 units in ``ccal``, the committed ``calpump`` and the detector's longer reset (Phase detector,
+"Reset too short for the pump"). The first comparator sample comes at 0.46 us, before the
+sequencer's first, which waits 0.51 us to start.
 
 .. list-table::
    :header-rows: 1
@@ -1141,37 +1159,42 @@ comparator sample comes at 0.37 us, before the sequencer's first, which waits 0.
      - ss_lv_hot
      - ff_hv_cold
    * - Start-phase spread (mV)
-     - 5.69
-     - 9.49
-     - 2.01
+     - 4.90
+     - 5.50
+     - 4.96
    * - Reading at zero error (mV)
-     - 2.07
-     - 4.42
-     - 1.69
+     - 2.66
+     - 3.95
+     - 3.21
    * - Polarity mismatch (%)
-     - 1.28
-     - 5.16
-     - 1.14
+     - 1.91
+     - 3.64
+     - 3.95
    * - Gain (mV per %)
-     - 135.1
-     - 127.4
-     - 142.2
+     - 131.7
+     - 121.3
+     - 140.5
    * - Window edges, slow and fast (%)
-     - 0.745, 0.733
-     - 0.728, 0.776
-     - 0.739, 0.749
+     - 0.767, 0.760
+     - 0.798, 0.772
+     - 0.732, 0.770
    * - Wrong decisions
      - 0
      - 0
      - 0
    * - Decision margin (mV)
-     - 17.6
-     - 10.9
-     - 19.3
+     - 14.5
+     - 10.6
+     - 14.0
    * - VCTRL and threshold error at the first sample (mV)
-     - 2.90, 0.63
-     - 6.35, 0.48
-     - 2.07, 0.14
+     - 2.11, 0.33
+     - 3.50, 0.64
+     - 1.88, 0.33
+
+With the detector's shorter reset the same bench read polarities 1.28, 5.16 and 1.14 % apart, a
+gain of 135.1, 127.4 and 142.2 mV per percent and window errors of 0.017, 0.026 and 0.012 %
+(signoff sim). The longer reset lowered the gain by 3 to 5 %, so the slow window edge at ss_lv_hot
+is now 0.048 % from 0.75 %, close to the row's 0.05 %.
 
 Reading gain low
    The deck read 113.6 mV per percent at tt against Vref (Cs/CCAL) 256 = 133.6 mV, so the window
@@ -1281,6 +1304,19 @@ Monitor current (open)
    high, but in the calibration bench the reading at zero error rose to 10.1 mV at tt and 21.1 mV at
    ss_lv_hot, so it was not built. The source's loss at 1 uA has not been traced, and no fix for the
    monitor was tried in this round.
+
+Mismatch seeds at tt (open)
+   ``make calibration-seeds`` with ``SEED_CORNERS=tt`` on ec1fd80 ran the ten fixed seeds (schematic).
+   Four seeds made six wrong decisions, every one a +-0.9 % error read inside the window (seeds 1
+   and 5 at +0.9 % from both start phases, seed 6 at -0.9 % from +0.4 ns, seed 10 at +0.9 % from
+   -0.4 ns). Over the ten seeds the start-phase spread was 5.0 to 11.9 mV, the reading at zero error
+   4.5 to 14.4 mV and the window error 0.027 to 0.164 %, against 4.9 mV, 2.7 mV and 0.017 % without
+   mismatch. The pump's two polarities were 3.7 to 16.6 % apart, against 1.9 % without mismatch, and
+   the three seeds with the largest polarity mismatch (5, 6 and 3) read the largest spreads and
+   zero-error readings, so the calibration pump's random mismatch (16 uA from small mirrors) sets the
+   detector under mismatch.
+   Its mirrors need the area for about 1 % of polarity mismatch at three sigma, together with the
+   balance of ``calpump_balance``. ss_lv_hot and ff_hv_cold were not run.
 
 Calibration deck CPU time (open)
    We counted accepted and rejected time points and Newton iterations in each phase of the deck

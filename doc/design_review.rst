@@ -37,12 +37,11 @@ First review
        ``tspc4`` are reset and released on a reference edge, and a slip flag overrides the reading.
      - calibration bench (benches/detector.sp), rows ``cal_start_phase_spread``, ``cal_zero_reading``
        and ``cal_wrong_decisions`` over release instants 0.8 ns apart at e = 0, +-0.6 %, +-0.9 % and
-       slips at +-5 %: spread 5.69, 9.49 and 2.01 mV, zero-error reading 2.07, 4.42 and 1.69 mV and
-       no wrong decision at tt, ss_lv_hot and ff_hv_cold (signoff sim, schematic, no mismatch), with
-       ``calfollower`` on VC and ``calpump`` on ``cp``'s topology. The ten seeds are not run and one
-       seed at tt missed (``calibration_seeds`` in ``signoff/pending``). The model bench searches
-       from the worst preset band at every corner (``lock_time_us``), and the logic bench from every
-       preset to every band
+       slips at +-5 %: spread 4.90, 5.50 and 4.96 mV, zero-error reading 2.66, 3.95 and 3.21 mV and
+       no wrong decision at tt, ss_lv_hot and ff_hv_cold (CI run of ec1fd80, schematic, no mismatch).
+       Over the ten seeds at tt (``make calibration-seeds``) four seeds made six wrong decisions at +-0.9 %, and the start-phase spread reached 11.9 mV and the zero-error reading 14.4 mV, so R2 holds only without mismatch (``calibration_seeds`` in ``signoff/pending``). The model
+       bench searches from the worst preset band at every corner (``lock_time_us``), and the logic
+       bench from every preset to every band
    * - R3
      - WIDE sampled only after REF, so DIV leading was never seen as wide.
      - blocks lock detection
@@ -58,9 +57,9 @@ First review
      - ``screfi`` draws Ical = Cs Vref fref from a capacitor matched to CCAL, and the thresholds are
        taps of the same Vref.
      - calibration bench, row ``cal_window_error`` (window edges within 0.05 % of 0.75 %): 0.017,
-       0.026 and 0.012 % at tt, ss_lv_hot and ff_hv_cold, after the VC load was cut from about
-       0.26 pF (``calfollower``) and ``ccal`` trimmed to 22 units; ``gain_mv_per_pct`` 135.1, 127.4
-       and 142.2 against 133.3 (signoff sim, schematic); the crossings and the 305 and 320 MHz
+       0.048 and 0.020 % at tt, ss_lv_hot and ff_hv_cold (CI run of ec1fd80), after the VC load was
+       cut from about 0.26 pF (``calfollower``) and ``ccal`` trimmed to 22 units; ``gain_mv_per_pct``
+       131.7, 121.3 and 140.5 against 133.3 (schematic); the crossings and the 305 and 320 MHz
        references are not run
    * - R5
      - A single-polarity monitor reading depends on the start phase, so about 90 % of windows trip
@@ -185,8 +184,9 @@ Review of the first loop
        settling at typical stays ``make loop``. Runs that do not depend on each other go side by side,
        one ngspice thread each (the oscillator fit's runs, the model's block measurements beside run
        2), and the model takes run 1's oscillator fit.
-     - loop bench, ``run1_cpu_min`` and ``run2_cpu_min``; ``.ci/run`` prints its wall time
-       (2416 s on c0244ce and 2619 s on f186ba3, under the 45-minute limit, over the 30-minute aim)
+     - loop bench, ``run1_cpu_min``, ``run2_cpu_min`` and ``loop_wall_min``; ``.ci/run`` prints its
+       wall time (2416 s on c0244ce and 2619 s on f186ba3; 3100 s on ec1fd80, over the 45-minute
+       limit, with the heavier pump and divider benches, L18)
    * - L2
      - At ss_lv_hot the loop overshot the 300 ps step to -132 ps and its tail decayed with about
        90 ns, with VCTRL at 0.865 V in the first correction. The pump reference rose 12 % and rppd
@@ -195,9 +195,9 @@ Review of the first loop
      - blocks settling at ss_lv_hot
      - The main pump's reference comes from the bias block's V/R branch, which holds Icp R within
        3 % over the corners. The phase margin is 55 to 62 degrees at every corner (design notes).
-     - loop bench run 1, ``settle_ns`` 118.4, 176.0 and 144.0 ns and ``vctrl_max_v`` 0.729, 0.762
-       and 0.744 V at tt, ss_lv_hot and ff_hv_cold (CI run of c0244ce, behavioural oscillator and
-       dividers, with the rebuilt pump drive of L12)
+     - loop bench run 1, ``settle_ns`` 172.8, 208.0 and 166.4 ns and ``vctrl_max_v`` 0.737, 0.755
+       and 0.756 V at tt, ss_lv_hot and ff_hv_cold (CI run of ec1fd80, behavioural oscillator and
+       dividers, with the pump of L14 and L15, whose charge per cycle follows its DC current)
    * - L3
      - The first DIV period after release held 33 oscillator cycles at ff_hv_cold. The halvers are
        reset with both outputs high, a state the running divider never passes through, so the first
@@ -259,11 +259,12 @@ Review of the first loop
        pump, built from DC currents, lacks.
      - blocks model agreement
      - Run 2 and the model start from a quiet pair with the pump on, and the model takes run 2's
-       state and run 1's fit. The pump's switch drive is rebuilt (L12). A model pump built from the
-       steady charge against offset over-corrected and was not kept (design notes, three attempts).
-     - loop bench, ``step_error_pct`` (row ``model_agreement``): 28.3, 17.4 and 23.1 % at tt, ss_lv_hot and
-       ff_hv_cold (CI run of c0244ce), listed in
-       ``signoff/pending`` with ``pump_charge_gain`` and ``pump_enable``
+       state and run 1's fit. The pump's switch drive is rebuilt (L12), its mirrors run while it is
+       disabled (L14), and the detector's longer reset brings its charge per cycle to the DC current
+       (L15), which the model's pump is built from.
+     - loop bench, ``step_error_pct`` (row ``model_agreement``): 28.3, 17.4 and 23.1 % at tt,
+       ss_lv_hot and ff_hv_cold in the CI run of c0244ce, and 13.8, 8.2 and 16.7 % in the CI run of
+       ec1fd80, once the pump was mended (L14 and L15)
    * - L11
      - The cut phase detector moved the static phase error of the first pump revision to 14.0, 19.8
        and 8.2 ps at tt, ss_lv_hot and ff_hv_cold, 0.2 ps from the limit at ss_lv_hot, and the long
@@ -282,7 +283,7 @@ Review of the first loop
        the OUT switch has closed (make before break).
      - pump bench, rows ``pump_source_drain_swing`` and ``pump_sink_drain_swing`` (under 0.15 V:
        0.047, 0.044 and 0.051 V and 0.016, 0.024 and 0.014 V at tt, ss_lv_hot and ff_hv_cold) and
-       ``static_phase_error``; ``pump_charge_gain`` is still 53 to 94 % over (signoff sim)
+       ``static_phase_error``; the charge gain that remained is L15
    * - L13
      - The wider I/Q divider coupling loaded the tank, and band 0 reached only 1.42 % above VPRESET at
        ss_lv_hot, where both varactor gate biases are low.
@@ -290,3 +291,66 @@ Review of the first loop
      - The varactors' VDD tap sits at 1.05 V instead of 1.025 V.
      - osc bench, row ``band_reach`` (at least 1.44 %): 1.98, 1.51 and 1.74 % at tt, ss_lv_hot and
        ff_hv_cold (signoff sim, schematic)
+   * - L14
+     - PUMP_EN opened the main pump's mirror source and sink switches, so the mirror gates took over
+       25 ns to settle after the enable, and the whole deck found no operating point at ss_lv_hot
+       with PUMP_EN high.
+     - degrades loop start and model agreement
+     - The mirrors' series switches are always on, and EN gates the first stage of each switch
+       drive, so both switch pairs rest on DUMP while the pump is disabled.
+     - pump bench, rows ``pump_enable_settle`` (at most 3.2 ns): 0.4, 0.8 and 0.4 ns, and
+       ``pump_disabled_charge`` (at most 1 fC): 0.004, 0.048 and 0.002 fC at tt, ss_lv_hot and
+       ff_hv_cold (CI run of ec1fd80)
+   * - L15
+     - The charge per reference cycle grew 1.5 to 1.9 times as fast as the REF to DIV offset,
+       because the 107 to 202 ps reset pulses were short against the switch drive and the reset gate
+       delayed the later output.
+     - degrades loop gain near lock and model agreement
+     - The detector's reset gate is a NOR with input inverters of its own, which gives reset pulses
+       of 195 to 380 ps, the WIDE RC is 24 um of rppd to keep the WIDE offset near 200 ps, and the
+       UP switch's gate pull-up is 12u.
+     - pump bench, row ``pump_charge_gain``: 2.01, 1.23 and 2.76 % and ``static_phase_error`` 5.0,
+       11.1 and 3.6 ps; every pfd row 0; loop bench ``step_error_pct`` (row ``model_agreement``)
+       13.8, 8.2 and 16.7 % at tt, ss_lv_hot and ff_hv_cold (CI run of ec1fd80). The pump bench
+       has not run over the mismatch seeds with the longer overlap (``pump_seeds``)
+   * - L16
+     - The second halver and the Q side's second dummy shared ICML_H3 at half current, and the
+       model's divider deck gave no DIV fall after one release in five at ss_lv_hot.
+     - blocks the count check at ss_lv_hot
+     - ICML_H3 is twice the current of the other outputs and feeds both reference diodes, so each
+       halver runs at full current, and the model's divider deck carries both as the top level does.
+     - bias bench (ICML_H3 200 uA at tt); iq rows at the three corners over ten seeds; model bench
+       ``lock_time_us`` 2.26, 2.22 and 2.25 us (CI run of ec1fd80)
+   * - L17
+     - A halver in reset left both outputs at VDD, so ``c2c`` rested on its own offset, and at
+       ss_lv_hot a release could come a whole ``c2c`` period late after DIV_RESET's slow edge.
+     - degrades calibration and the count check at ss_lv_hot
+     - Reset leaves OUTP 0.15 V under OUTN, the state that the slave takes first. The late release at
+       ss_lv_hot is not mended (``divider_release_errors`` and ``div_reset_drive`` in
+       ``signoff/pending``).
+     - divider bench, row ``divider_release_errors`` over eight release phases: 0, 2 and 0
+       at tt, ss_lv_hot and ff_hv_cold (CI run of ec1fd80)
+   * - L18
+     - A loop corner took about 28 minutes of wall time in series, which set CI's wall time.
+     - blocks the CI time aim
+     - Run 2's two timed runs run beside the real run, which pauses and takes REF's falls by
+       ``alter``, and run 2 ends a tenth of a period after its last REF fall.
+     - loop bench, ``loop_wall_min`` 23.3, 22.4 and 21.1 min and ``quiet_error_ps``;
+       ``tests/test_loopbench.py`` and ``tests/test_decks.py``; ``.ci/run`` wall time 3100 (over the 45-minute limit, ``ci_time``) s
+   * - L19
+     - The calibration pump's two polarities differ by up to 5.2 % at ss_lv_hot, because the reset
+       pulse on the other output each cycle counts a fixed charge a pulse twice and the L 1u source
+       moves with VC; with MON high the sink moves VC about eight times what the source does.
+     - degrades calibration and the monitor
+     - Not mended. A trial pump met the polarities (0.37 to 0.60 %) but spread the start-phase
+       reading to 19.2 mV at ss_lv_hot, and three attempts on each are in the design notes.
+     - calibration bench ``pol_mismatch_pct``, listed as ``calpump_balance`` and
+       ``monitor_pump_balance`` in ``signoff/pending``
+   * - L20
+     - The model's XSPICE detector had a fixed 130 ps reset and WIDE at 300 ps, so with the longer
+       reset its WIDE would set on every lock pulse at ss_lv_hot.
+     - degrades the model's lock detection
+     - The model bench and the loop bench's model step measure the reset pulse and the UP to WIDE
+       delay on ``pfd`` at their corner, and ``model/digital.sp`` takes its delays from them.
+     - model bench ``pfd_reset_pulse_ps`` and ``pfd_wide_delay_ps`` and ``lock_time_us``;
+       ``tests/test_model.py``

@@ -50,8 +50,8 @@ xboff vpb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * TAIL AND CML OUTPUTS
 * Five branch units each, and ten on ICML_H3, which feeds the second halver and the Q side's second
-* dummy at full current through their reference diodes in parallel. The low density keeps vpb high enough over the OTA tail node for the
-* output side of the pair to stay out of triode. L 0.5u keeps the gate load on vpb small, and
+* dummy at full current through their reference diodes in parallel. The low density keeps vpb high
+* enough over the OTA tail node for the output side of the pair to stay out of triode. L 0.5u keeps the gate load on vpb small, and
 * each output falls 4 to 4.5 % as its load moves from 0.35 to 0.75 V.
 xoitail ITAIL vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ 100 uA
 xoiq ICML_IQ vpb VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5

@@ -28,15 +28,15 @@ datasheet.
 
 Figures come from schematic netlists (the kit's junction areas and estimated wire loads) or from the
 behavioural model, as the Run column says; none is from an extracted layout, which is not drawn yet.
-"CI run" is `signoff run signoff/larkpll.toml` through `.ci/run` on a clean clone of commit
-c0244ce (2416 s of wall time on 8 cores, SIGNOFF OPEN with every failed row listed and both planted
-faults caught), and a second run on f186ba3, after a refactor of the bench scripts, printed the same
-figures in 2619 s; the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with the ten fixed
-mismatch seeds a corner where the row asks for them. The loop bench runs in two parts a corner: run 1
-settles from a 300 ps step with the oscillator and dividers behavioural (`model/osc.va` fitted to the
-transistor oscillator at that corner) and every other block on transistors, and run 2 runs the whole
-transistor deck for ten reference cycles from run 1's lock point after a 100 ps step. Both step REF's
-phase after a quiet detector pair with the pump on. Rows marked "own" are the project's.
+"CI run" is `signoff run signoff/larkpll.toml` through `.ci/run` on a clean clone of commit ec1fd80
+(3100 s of wall time on 8 cores, over the 45-minute limit, SIGNOFF OPEN with every failed row listed
+and both planted faults caught); the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with
+the ten fixed mismatch seeds a corner where the row asks for them. The loop bench runs in two parts a
+corner: run 1 settles from a 300 ps step with the oscillator and dividers behavioural
+(`model/osc.va` fitted to the transistor oscillator at that corner) and every other block on
+transistors, and run 2 runs the whole transistor deck for ten reference cycles from run 1's lock
+point after a 100 ps step. Both step REF's phase after a quiet detector pair with the pump on. Rows
+marked "own" are the project's.
 
 | Row | Figure | Limit | Worst at | Run | Status |
 |---|---|---|---|---|---|
@@ -45,58 +45,63 @@ phase after a quiet detector pair with the pump on. Rows marked "own" are the pr
 | band_overlap | 75.6 % | at least 30 | ss_lv_hot | osc bench, schematic, CI run | met |
 | band_reach (own) | 1.51 % | at least 1.44 | ss_lv_hot | osc bench, schematic, CI run | met |
 | osc_vbc_fwd (own) | 464.8 mV | at most 400 | ff_hv_cold | osc bench, schematic, CI run | pending |
-| iq_error | 1.47 deg | at most 2.5 | ff_hv_cold | iq bench, schematic, 10 seeds, CI run | met |
-| iq_error_stretch | 1.47 deg | at most 1.5 | ff_hv_cold | iq bench, schematic, 10 seeds, CI run | stretch, met |
-| iq_error_3sigma (own) | 2.09 deg | -2.5 to 2.5 | ff_hv_cold | iq bench, mean + 3 sigma of 10 seeds, CI run | met |
-| duty_low | 49.46 % | at least 48 | ss_lv_hot | iq bench, schematic, 10 seeds, CI run | met |
-| duty_high | 50.61 % | at most 52 | ss_lv_hot | iq bench, schematic, 10 seeds, CI run | met |
-| static_phase_error | 3.30 ps | at most 20 | ff_hv_cold | pump bench, schematic, CI run | met |
+| iq_error | 1.67 deg | at most 2.5 | ff_hv_cold | iq bench, schematic, 10 seeds, CI run | met |
+| iq_error_stretch | 1.67 deg | at most 1.5 | ff_hv_cold | iq bench, schematic, 10 seeds, CI run | stretch, missed |
+| iq_error_3sigma (own) | 2.22 deg | -2.5 to 2.5 | ff_hv_cold | iq bench, mean + 3 sigma of 10 seeds, CI run | met |
+| duty_low | 49.44 % | at least 48 | ss_lv_hot | iq bench, schematic, 10 seeds, CI run | met |
+| duty_high | 50.64 % | at most 52 | ss_lv_hot | iq bench, schematic, 10 seeds, CI run | met |
+| static_phase_error | 11.10 ps | at most 20 | ss_lv_hot | pump bench, schematic, CI run | met |
 | pump_mismatch (own) | 3.12 % | at most 5 | ff_hv_cold | pump bench, schematic, CI run | met |
-| pump_source_drain_swing, pump_sink_drain_swing (own) | 0.051 V, 0.024 V | at most 0.15 | ff_hv_cold, ss_lv_hot | pump bench, schematic, CI run | met |
-| pump_charge_gain (own) | 94.2 % | at most 5 | ss_lv_hot | pump bench, schematic, CI run | pending |
-| lock_transistors_tt | 118.4 ns | at most 1000 | tt | loop bench run 1, CI run | met |
-| lock_transistors | 176.0 ns | at most 1000 | ss_lv_hot | loop bench run 1, CI run | met |
+| pump_source_drain_swing, pump_sink_drain_swing (own) | 0.033 V, 0.022 V | at most 0.15 | ff_hv_cold, ss_lv_hot | pump bench, schematic, CI run | met |
+| pump_charge_gain (own) | 2.76 % | at most 5 | ff_hv_cold | pump bench, schematic, CI run | met |
+| pump_enable_settle (own) | 0.8 ns | at most 3.2 | ss_lv_hot | pump bench, schematic, CI run | met |
+| pump_disabled_charge (own) | 0.048 fC | at most 1 | ss_lv_hot | pump bench, schematic, CI run | met |
+| lock_transistors_tt | 172.8 ns | at most 1000 | tt | loop bench run 1, CI run | met |
+| lock_transistors | 208.0 ns | at most 1000 | ss_lv_hot | loop bench run 1, CI run | met |
 | divide_count | 0 | 0 | every corner | loop bench run 2, schematic, CI run | met |
 | correction_sign | 0 | 0 | every corner | loop bench run 2, schematic, CI run | met |
-| power | 28.1 mW | at most 40 | tt | loop bench run 2, schematic, CI run | met |
-| reference_spur | -55.4 dBc | at most -40 | tt | loop bench run 1, CI run | stretch, met |
-| model_agreement | 28.3 % (17.4 at ss_lv_hot, 23.1 at ff_hv_cold) | at most 20 | tt | loop bench run 2 against the model, CI run | pending |
-| lock_time | 2.25 us | at most 4 | ss_lv_hot, ff_hv_cold | model bench, model fitted to schematic block runs, CI run | met |
+| power | 29.7 mW | at most 40 | tt | loop bench run 2, schematic, CI run | met |
+| reference_spur | -51.1 dBc | at most -40 | ss_lv_hot | loop bench run 1, CI run | stretch, met |
+| model_agreement | 16.7 % (13.8 at tt, 8.2 at ss_lv_hot) | at most 20 | ff_hv_cold | loop bench run 2 against the model, CI run | met |
+| lock_time | 2.26 us | at most 4 | ff_hv_cold | model bench, model fitted to schematic block runs, CI run | met |
 | logic_bench | 0 failures of 327 cases | 0 | | logic bench (Icarus), CI run | met |
 | logic_reset | 0 unknown output bits | 0 | | reset test (Icarus), CI run | met |
 | pfd_wide_errors, pfd_reset_errors, pfd_lost_slip_errors, pfd_second_slip_errors, pfd_slow_slip_errors (own) | 0 | 0 | every corner | pfd bench, schematic, CI run | met |
-| cal_start_phase_spread (own) | 9.49 mV | at most 10 | ss_lv_hot | calibration bench, schematic, no mismatch, CI run | met |
-| cal_zero_reading (own) | 4.42 mV | at most 10 | ss_lv_hot | calibration bench, schematic, no mismatch, CI run | met |
+| divider_release_errors (own) | 2 of 8 releases | 0 | ss_lv_hot | divider bench, schematic, CI run | pending |
+| cal_start_phase_spread (own) | 5.50 mV | at most 10 | ss_lv_hot | calibration bench, schematic, no mismatch, CI run | met |
+| cal_zero_reading (own) | 3.95 mV | at most 10 | ss_lv_hot | calibration bench, schematic, no mismatch, CI run | met |
 | cal_wrong_decisions (own) | 0 | 0 | every corner | calibration bench, schematic, no mismatch, CI run | met |
-| cal_window_error (own) | 0.026 % | at most 0.05 | ss_lv_hot | calibration bench, schematic, CI run | met |
-| r9_threshold_error (own) | 0.63 mV | at most 2 | tt | calibration bench, schematic, CI run | met |
+| cal_window_error (own) | 0.048 % | at most 0.05 | ss_lv_hot | calibration bench, schematic, CI run | met |
+| r9_threshold_error (own) | 0.64 mV | at most 2 | ss_lv_hot | calibration bench, schematic, CI run | met |
+| r9_vctrl_error (own) | 3.50 mV | at most 5 | ss_lv_hot | calibration bench, schematic, CI run | met |
 | monitor_missed_trips, monitor_false_trips | none | 0 | | the detector bench does not run the monitor sequence yet | pending |
 | jitter | none | at most 1.5 ps | | the noise budget is not built | pending |
 | logic_routing, logic_setup, logic_hold | none | | | the logic has not been through the stock flow | pending |
 
-The typical loop locks from power-up in the model in 2.21 us, and the slow and fast corners in
-2.25 us: the search from the worst preset band ends in the expected band, and lock is declared after
-64 quiet logic cycles. A reference outside the bank ends with calibration failed at every corner. In
-run 1 the loop settles from the 300 ps step in 118 to 176 ns with VCTRL no higher than 0.762 V. Run 2
-divides every reference cycle by exactly 32 and corrects with the right sign at every corner. The
-model and run 2 still disagree on the step response by more than 20 % at tt and ff_hv_cold, because
-the main pump is still settling after PUMP_EN and its charge per cycle rises 53 to 94 % faster with
-the phase offset than its DC current gives (three recorded attempts in the design notes). The
-calibration detector reads within its R2 limits at the three corners without mismatch, but its ten
-seeds are not run and one seed at tt missed. Everything not met or not built is listed in
-`signoff/pending`.
+The typical loop locks from power-up in the model in 2.25 us, and the slow and fast corners in
+2.22 and 2.26 us: the search from the worst preset band ends in the expected band, and lock is
+declared after 64 quiet logic cycles. A reference outside the bank ends with calibration failed at
+every corner. In run 1 the loop settles from the 300 ps step in 166 to 208 ns with VCTRL no higher
+than 0.756 V. Run 2 divides every reference cycle by exactly 32, corrects with the right sign at
+every corner, and agrees with the model within 8.2 to 16.7 % of the step, now that the main pump's
+charge per cycle follows its DC current. The calibration detector reads within its R2 limits at the
+three corners without mismatch, but its pump's polarities differ by up to 3.95 % (`calpump_balance`),
+and at ss_lv_hot two of eight divider releases come a whole c2c period late. Everything not met or
+not built is listed in `signoff/pending`.
 
-The whole-transistor settling at typical (`make loop`, outside CI) last ran on commit 2c020a4, before
-the pump's switch drive was rebuilt: from band 8 and VCTRL 0.581 V with a 300 ps step it settled in
-76.8 ns (overshoot 53.5 ps, final error 2.4 ps), counted 72 reference cycles with no count or sign
-error, drew 28.2 mW and gave a reference spur of -59.5 dBc, in 68.9 minutes of CPU (schematic). It has
-not been run on the blocks of the CI run.
+The whole-transistor settling at typical (`make loop`, outside CI) last finished on commit 2c020a4,
+before the pump's switch drive was rebuilt: from band 8 and VCTRL 0.581 V with a 300 ps step it
+settled in 76.8 ns (overshoot 53.5 ps, final error 2.4 ps), counted 72 reference cycles with no count
+or sign error, drew 28.2 mW and gave a reference spur of -59.5 dBc, in 68.9 minutes of CPU
+(schematic). A run on ec1fd80 passed its two timed runs and was 128 ns into its settling run after
+40 minutes, on a machine shared with CI, when this was written, so it has no result for the blocks
+of the CI run yet.
 
 ![tuning curves](doc/plots/tuning_curves.png) ![lock transient](doc/plots/lock_transient.png)
 
-The two plots are written by `pll/plots.py` through `make loop` on commit 2c020a4: the tuning curves
-from the osc bench's table at typical, and the lock transient from the whole-transistor settling run
-at typical.
+The two plots are written by `pll/plots.py` through `make loop`: the tuning curves from the osc
+bench's table at typical on ec1fd80, and the lock transient from the whole-transistor settling run at
+typical on 2c020a4.
 
 ## Using it
 
@@ -113,6 +118,9 @@ On a fresh machine:
 make deps loop     # whole-transistor settling at typical and the plots (about two hours on one thread)
 make deps test     # the tests of the measurement code and the bench scripts
 ```
+
+`make calibration-seeds` runs the calibration bench over the ten mismatch seeds (about 15 CPU
+minutes a seed and corner, `SEED_CORNERS=tt` for one corner).
 
 `make signoff` runs the whole sign-off at the three corners, `make sim-BENCH` runs one bench at
 typical, `make logic` runs the logic bench and a synthesis check on sg13g2_stdcell, `make tables`
