@@ -89,19 +89,17 @@ three corners without mismatch, but its pump's polarities differ by up to 3.95 %
 and at ss_lv_hot two of eight divider releases come a whole c2c period late. Everything not met or
 not built is listed in `signoff/pending`.
 
-The whole-transistor settling at typical (`make loop`, outside CI) last finished on commit 2c020a4,
-before the pump's switch drive was rebuilt: from band 8 and VCTRL 0.581 V with a 300 ps step it
-settled in 76.8 ns (overshoot 53.5 ps, final error 2.4 ps), counted 72 reference cycles with no count
-or sign error, drew 28.2 mW and gave a reference spur of -59.5 dBc, in 68.9 minutes of CPU
-(schematic). A run on ec1fd80 passed its two timed runs and was 128 ns into its settling run after
-40 minutes, on a machine shared with CI, when this was written, so it has no result for the blocks
-of the CI run yet.
+The whole-transistor settling at typical (`make loop`, outside CI) ran on commit ec1fd80: from band 8
+and VCTRL 0.592 V with a 300 ps step it settled in 137.6 ns (overshoot 67.9 ps, final error
+-3.7 ps, VCTRL at most 0.738 V), counted 72 reference cycles with no count or sign error, drew
+29.7 mW and gave a reference spur of -55.3 dBc, in 76.5 minutes of CPU (schematic, run beside the CI
+run of ec1fd80).
 
 ![tuning curves](doc/plots/tuning_curves.png) ![lock transient](doc/plots/lock_transient.png)
 
 The two plots are written by `pll/plots.py` through `make loop`: the tuning curves from the osc
-bench's table at typical on ec1fd80, and the lock transient from the whole-transistor settling run at
-typical on 2c020a4.
+bench's table at typical and the lock transient from the whole-transistor settling run at typical,
+both on ec1fd80.
 
 ## Using it
 
