@@ -485,7 +485,7 @@ def fit_oscillator(setup, target):
     print(f"run1_band = {band}")
     print(f"run1_start_vctrl_v = {vstart:.4f}")
     print(f"run1_kvco_mhz_per_v = {oscfit.kvco(params, band, vstart) / 1e6:.5g}")
-    worst = max(abs(oscfit.model_frequency(params, b, VPRESET) / f - 1) for b, f in enumerate(raw["bank_hz"]))
+    worst = oscfit.bank_error(params, raw["bank"])
     print(f"run1_fit_bank_error_pct = {100 * worst:.3g}")
     return params, band, vstart
 

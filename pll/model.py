@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import shutil
@@ -691,7 +692,9 @@ def measure_blocks(setup):
              "library": lambda: build_logic(setup)}
     blocks = side_by_side(tasks)
     blocks["oscillator"], raw = blocks["oscillator"]
-    blocks["bank_hz"] = raw["bank_hz"]
+    blocks["bank"] = raw["bank"]
+    record = {"params": blocks["oscillator"], "raw": dict(raw, bank={str(band): hz for band, hz in raw["bank"].items()})}
+    (setup.folder / "oscillator.json").write_text(json.dumps(record, indent=1))
     return blocks
 
 
@@ -814,6 +817,7 @@ def main(argv=None):
     print(f"cal_slope_mismatch_pct = {100 * (abs(detector['up'][0]) / abs(detector['up'][1]) - 1):.4g}")
     print(f"band0_vpreset_ghz = {bank[0] / 1e9:.5g}")
     print(f"band15_vpreset_ghz = {bank[15] / 1e9:.5g}")
+    print(f"bank_fit_error_pct = {100 * oscfit.bank_error(blocks['oscillator'], blocks['bank']):.3g}")
     print(f"worst_preset_band = {preset}")
     print(f"search_readings = {len(visited)}")
     print(f"expected_band = {visited[-1]}")

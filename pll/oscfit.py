@@ -5,6 +5,7 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -22,9 +23,16 @@ BIT_EDGE = 100e-12
 STEP_FROM = 0.545
 STEP_TO = 0.605
 STEP_AT = 3e-9
-STEP_STOP = 31e-9
 STEP_WINDOW = 2e-9
+STEP_WINDOWS = 13
+STEP_FIRST = STEP_AT + 0.4e-9
+STEP_STOP = STEP_FIRST + STEP_WINDOWS * STEP_WINDOW + 0.1e-9
 BANK_GROUPS = 4
+# Bands of even parity, in which each bit is open in half the runs and every pair of bits is balanced,
+# so the bit weights come out as from the whole bank. Each band keeps the deck position that it has in
+# the whole bank's decks, after a neighbour of the band it followed there.
+BANK_SAMPLE = ((9, 12, 6, 3), (10, 15, 5, 0))
+CHECK_VOLTS = (0.35, VPRESET, 0.80)
 WORKERS = max(1, min(8, os.cpu_count() or 1))
 
 
@@ -117,9 +125,8 @@ def window_frequency(rises, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def band_frequencies(setup, vctrl=VPRESET):
-    """Every band's frequency at one static control voltage, from runs that each step through part of the bank."""
-    groups = [BAND_ORDER[index::BANK_GROUPS] for index in range(BANK_GROUPS)]
+def read_bank(setup, groups, vctrl=VPRESET):
+    """Frequency of each band in groups at one static control voltage, a deck a group stepping through it."""
     decks = []
     for index, bands in enumerate(groups):
         name = f"osc_bank_{vctrl:.3f}_{index}"
@@ -130,6 +137,12 @@ def band_frequencies(setup, vctrl=VPRESET):
         for index, band in enumerate(bands):
             end = T_START + (index + 1) * T_SEGMENT
             found[band] = window_frequency(rises, end - T_WINDOW, end)
+    return found
+
+
+def band_frequencies(setup, vctrl=VPRESET):
+    """Every band's frequency at one static control voltage."""
+    found = read_bank(setup, [BAND_ORDER[index::BANK_GROUPS] for index in range(BANK_GROUPS)], vctrl)
     return [found[band] for band in range(16)]
 
 
@@ -156,7 +169,7 @@ def step_deck(setup, band, low=STEP_FROM, high=STEP_TO):
 
 def step_windows(rises):
     """Frequency in windows after a control step, which shows the varactor gates' slow bias."""
-    starts = np.arange(STEP_AT + 0.4e-9, STEP_STOP - STEP_WINDOW + 1e-12, STEP_WINDOW)
+    starts = STEP_FIRST + STEP_WINDOW * np.arange(STEP_WINDOWS)
     times = starts + 0.5 * STEP_WINDOW - STEP_AT
     freqs = [window_frequency(rises, start, start + STEP_WINDOW) for start in starts]
     return times, np.array(freqs)
@@ -181,23 +194,51 @@ def model_frequency(params, band, vctrl, gate=None):
     return F_SCALE / np.sqrt(params["c0"] - bank - varactor)
 
 
+def bank_points(band_freqs):
+    """Bands and frequencies from a mapping of band to frequency, or a sequence of all 16 in band order."""
+    if not isinstance(band_freqs, dict):
+        band_freqs = list(band_freqs)
+        if len(band_freqs) != 16:
+            raise ValueError("a bank given in band order must hold 16 frequencies")
+        band_freqs = dict(enumerate(band_freqs))
+    bands = sorted(band_freqs)
+    for band in bands:
+        band_bits(band)
+    freqs = np.array([band_freqs[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("band frequencies must be positive numbers")
+    bits = np.array([bit_levels(band) for band in bands])
+    if np.linalg.matrix_rank(np.column_stack([np.ones(len(bands)), bits])) < 5:
+        raise ValueError(f"bands {bands} do not separate the four bit weights")
+    return bands, bits, freqs
+
+
+def bank_estimate(band_freqs):
+    """Every band's frequency at the bank's control voltage from the bit weights of the measured bands."""
+    _, bits, freqs = bank_points(band_freqs)
+    columns = np.column_stack([np.ones(len(bits)), -bits])
+    solution, *_ = np.linalg.lstsq(columns, (F_SCALE / freqs) ** 2, rcond=None)
+    levels = np.column_stack([np.ones(16), -np.array([bit_levels(band) for band in range(16)])])
+    return F_SCALE / np.sqrt(levels @ solution)
+
+
 def fit_static(band_freqs, curve_band, curve_volts, curve_freqs):
-    """c0, the four bit weights and the varactor's tanh from the bank at VPRESET and one band's curve."""
-    band_freqs = np.asarray(band_freqs, dtype=float)
+    """c0, the four bit weights and the varactor's tanh from the bank at VPRESET and one band's curve.
+
+    band_freqs maps each measured band to its frequency, or lists all 16 in band order.
+    """
+    _, bank_bits, bank_freqs = bank_points(band_freqs)
     curve_freqs = np.asarray(curve_freqs, dtype=float)
     curve_volts = np.asarray(curve_volts, dtype=float)
-    if band_freqs.size != 16 or not np.all(np.isfinite(band_freqs)) or np.any(band_freqs <= 0):
-        raise ValueError("band frequencies must be 16 positive numbers")
     if curve_freqs.size != curve_volts.size or curve_volts.size < 4:
         raise ValueError("the tuning curve needs at least 4 points with one frequency each")
     if not np.all(np.isfinite(curve_freqs)) or np.any(curve_freqs <= 0):
         raise ValueError("tuning curve frequencies must be positive")
 
-    bands = np.array([bit_levels(band) for band in range(16)])
     curve_bits = np.tile(bit_levels(curve_band), (curve_volts.size, 1))
-    bits = np.vstack([bands, curve_bits])
-    volts = np.concatenate([np.full(16, VPRESET), curve_volts])
-    target = np.concatenate([(F_SCALE / band_freqs) ** 2, (F_SCALE / curve_freqs) ** 2])
+    bits = np.vstack([bank_bits, curve_bits])
+    volts = np.concatenate([np.full(len(bank_bits), VPRESET), curve_volts])
+    target = np.concatenate([(F_SCALE / bank_freqs) ** 2, (F_SCALE / curve_freqs) ** 2])
 
     def residual(shape):
         vm, vw = shape
@@ -276,22 +317,64 @@ def model_card(params, name="oscillator", **extra):
 
 def measure(setup, target=None, band=None):
     """Every transistor run and both fits at the setup's corner; returns the parameters and the raw data."""
-    bank = band_frequencies(setup)
+    bank = read_bank(setup, BANK_SAMPLE)
     if band is None:
         centre = target if target is not None else F_SCALE
-        band = int(np.argmin(np.abs(np.array(bank) - centre)))
+        band = int(np.argmin(np.abs(bank_estimate(bank) - centre)))
     decks = [curve_deck(setup, band, v) for v in CURVE_VOLTS] + [step_deck(setup, band)]
     found = run_decks(setup, decks)
     curve = [curve_frequency(rises) for rises in found[:-1]]
     params = fit_static(bank, band, CURVE_VOLTS, curve)
     times, freqs = step_windows(found[-1])
     params = fit_gate(params, band, STEP_FROM, STEP_TO, times, freqs)
-    return params, {"bank_hz": bank, "curve_band": band, "curve_volts": list(CURVE_VOLTS), "curve_hz": curve,
+    return params, {"bank": bank, "curve_band": band, "curve_volts": list(CURVE_VOLTS), "curve_hz": curve,
                     "step_s": times.tolist(), "step_hz": freqs.tolist()}
+
+
+def bank_error(params, bank):
+    """Largest error of the fitted equation against the measured bands at VPRESET, as a fraction."""
+    return max(abs(float(model_frequency(params, band, VPRESET)) / hz - 1) for band, hz in bank.items())
+
+
+def fit_change(before, after, volts=CHECK_VOLTS):
+    """Largest relative change from one fit to another of the frequency and of Kvco over every band at
+    each of volts, and the relative change of tau and fast."""
+    freq = kvco_change = 0.0
+    for band in range(16):
+        for v in volts:
+            freq = max(freq, abs(float(model_frequency(after, band, v) / model_frequency(before, band, v)) - 1))
+            kvco_change = max(kvco_change, abs(float(kvco(after, band, v) / kvco(before, band, v)) - 1))
+    return {"frequency": freq, "kvco": kvco_change, "tau": after["tau"] / before["tau"] - 1,
+            "fast": after["fast"] / before["fast"] - 1}
+
+
+def read_params(path):
+    """Fitted parameters from a JSON file that holds them alone or under "params"."""
+    found = json.loads(Path(path).read_text())
+    params = found.get("params", found)
+    missing = {"c0", "d", "a", "vm", "vw", "fast", "tau"} - set(params)
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(sorted(missing))}")
+    if len(params["d"]) != 4:
+        raise ValueError(f"{path} does not hold four bit weights")
+    return params
+
+
+def compare_main(before, after):
+    change = fit_change(read_params(before), read_params(after))
+    for name, value in change.items():
+        print(f"{name}_change_pct = {100 * value:.4g}")
+    return 0
 
 
 def main(argv=None):
     from pll.decks import Setup
+
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["compare"]:
+        if len(argv) != 3:
+            raise SystemExit("usage: python3 -m pll.oscfit compare BEFORE.json AFTER.json")
+        return compare_main(*argv[1:])
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -302,8 +385,7 @@ def main(argv=None):
     params, raw = measure(setup, band=args.band)
     (setup.folder / "oscfit.json").write_text(json.dumps({"params": params, "raw": raw}, indent=1))
     print(model_card(params))
-    worst = max(abs(model_frequency(params, b, VPRESET) / f - 1) for b, f in enumerate(raw["bank_hz"]))
-    print(f"bank_fit_error_pct = {100 * worst:.4g}")
+    print(f"bank_fit_error_pct = {100 * bank_error(params, raw['bank']):.4g}")
     curve = model_frequency(params, raw["curve_band"], np.array(raw["curve_volts"]))
     print(f"curve_fit_error_pct = {100 * np.max(np.abs(curve / np.array(raw['curve_hz']) - 1)):.4g}")
     for v in (0.35, VPRESET, 0.80):

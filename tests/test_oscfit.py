@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -97,3 +99,110 @@ def test_model_card_lists_every_parameter():
     for name in ("c0=", "d0=", "d3=", " a=", "vm=", "vw=", "fast=", "tau=", "vdd=1.14"):
         assert name in card
     assert card.startswith(".model oscillator larkpll_osc ")
+
+
+# BANK SAMPLE
+
+def sample_of(params):
+    return {band: float(oscfit.model_frequency(params, band, oscfit.VPRESET))
+            for group in oscfit.BANK_SAMPLE for band in group}
+
+
+def test_bank_sample_is_half_the_bank_with_balanced_bits():
+    bands = [band for group in oscfit.BANK_SAMPLE for band in group]
+    assert sorted(bands) == [0, 3, 5, 6, 9, 10, 12, 15]
+    bits = np.array([oscfit.band_bits(band) for band in bands])
+    assert np.all(bits.sum(axis=0) == 4)
+    assert 0 in bands and 15 in bands
+
+
+def test_fit_from_the_sample_recovers_parameters():
+    _, volts, curve = synthetic(TRUE)
+    found = oscfit.fit_static(sample_of(TRUE), 8, volts, curve)
+    assert found["c0"] == pytest.approx(TRUE["c0"], rel=1e-4)
+    assert found["d"] == pytest.approx(TRUE["d"], rel=1e-3)
+    assert found["a"] == pytest.approx(TRUE["a"], rel=1e-3)
+    assert found["vw"] == pytest.approx(TRUE["vw"], rel=1e-3)
+
+
+def test_bank_estimate_fills_the_unmeasured_bands():
+    estimate = oscfit.bank_estimate(sample_of(TRUE))
+    truth = [float(oscfit.model_frequency(TRUE, band, oscfit.VPRESET)) for band in range(16)]
+    assert estimate == pytest.approx(truth, rel=1e-9)
+    assert estimate[8] < estimate[7] * 1.2 and estimate[15] > estimate[0]
+
+
+def test_bank_points_accept_a_list_in_band_order():
+    bank, _, _ = synthetic(TRUE)
+    bands, bits, freqs = oscfit.bank_points(bank)
+    assert bands == list(range(16))
+    assert list(bits[5]) == [1, 0, 1, 0]
+    assert freqs[15] == bank[15]
+
+
+def test_bank_points_reject_a_bank_that_hides_a_bit():
+    sample = sample_of(TRUE)
+    with pytest.raises(ValueError):
+        oscfit.bank_points({band: sample[band] for band in (0, 3, 5, 6)})
+    with pytest.raises(ValueError):
+        oscfit.bank_points({0: 9e9, 1: 9.1e9, 2: 9.2e9, 3: 9.3e9, 5: 9.5e9, 7: 9.6e9})
+    with pytest.raises(ValueError):
+        oscfit.bank_points({**sample, 16: 11e9})
+    broken = dict(sample)
+    broken[6] = float("nan")
+    with pytest.raises(ValueError):
+        oscfit.bank_points(broken)
+    with pytest.raises(ValueError):
+        oscfit.bank_points([1e10] * 15)
+
+
+def test_bank_error_takes_the_worst_band_in_either_order():
+    truth = sample_of(TRUE)
+    for first, second in ((0, 15), (15, 0)):
+        bank = dict(truth)
+        bank[first] *= 1.001
+        bank[second] *= 0.997
+        assert oscfit.bank_error(TRUE, bank) == pytest.approx(0.003 / 0.997, rel=1e-6)
+
+
+# FIT CHANGE
+
+def test_fit_change_is_zero_for_the_same_fit():
+    change = oscfit.fit_change(TRUE, dict(TRUE))
+    assert change == {"frequency": 0.0, "kvco": 0.0, "tau": 0.0, "fast": 0.0}
+
+
+def test_fit_change_finds_the_worst_band():
+    # A heavier top bit moves bands 8 to 15 only, and band 15 most.
+    heavy = dict(TRUE, d=TRUE["d"][:3] + [TRUE["d"][3] * 1.01], tau=1.1e-9, fast=0.95)
+    change = oscfit.fit_change(TRUE, heavy)
+    expected = max(abs(float(oscfit.model_frequency(heavy, 15, v) / oscfit.model_frequency(TRUE, 15, v)) - 1)
+                   for v in oscfit.CHECK_VOLTS)
+    assert change["frequency"] == pytest.approx(expected, rel=1e-9)
+    assert change["frequency"] > 1e-4
+    assert change["tau"] == pytest.approx(0.1)
+    assert change["fast"] == pytest.approx(-0.05)
+    back = oscfit.fit_change(heavy, TRUE)
+    assert back["tau"] == pytest.approx(1 / 1.1 - 1)
+    assert back["frequency"] == pytest.approx(expected, rel=0.01)
+
+
+def test_fit_change_sees_a_steeper_varactor():
+    steep = dict(TRUE, a=TRUE["a"] * 1.05)
+    assert oscfit.fit_change(TRUE, steep)["kvco"] > 0.04
+
+
+def test_read_params_fails_on_missing_or_garbled_files(tmp_path):
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps({"params": TRUE}))
+    assert oscfit.read_params(good)["vw"] == TRUE["vw"]
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({k: v for k, v in TRUE.items() if k != "tau"}))
+    with pytest.raises(ValueError):
+        oscfit.read_params(partial)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"params\": ")
+    with pytest.raises(ValueError):
+        oscfit.read_params(garbled)
+    with pytest.raises(FileNotFoundError):
+        oscfit.read_params(tmp_path / "absent.json")
