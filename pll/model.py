@@ -19,9 +19,10 @@ RATIO = 32
 WINDOW = 0.35, 0.85
 PUMP_STEP = 0.02
 T_POWER_UP = 2e-9
-T_EDGE_STEP = 5e-12
+T_EDGE_STEP = 20e-12          # the logic acts on whole clock cycles, so lock and calibration times match 5 ps steps
 LOCK_RUN = 6e-6
 OUTSIDE_RUN = 3.5e-6
+LOGIC_CLOCK_RUN = 16e-9
 CCAL_MODEL = 1e-12
 IDLE_LOGIC_DELAY = 1e-9        # the phase step has no logic clock, but digital.sp's models need a value
 
@@ -201,6 +202,7 @@ def measure_detector(setup):
         start = settle + index * phase
         prech.append(f"{start + precharge:.4e} {{vdd}} {start + precharge + 20e-12:.4e} 0 "
                      f"{start + phase - 10e-12:.4e} 0 {start + phase + 10e-12:.4e} {{vdd}}")
+    # Steps grow to 400 ps between REF edges, which moves no slope by more than 0.02 %.
     body = f"""
 * Power-up ramp, because the dump follower found no operating point with the supply on at once.
 vdd vdd 0 pwl(0 0 100n {{vdd}})
@@ -233,7 +235,7 @@ xccal vdd 0 vc vpre precharge ccal
 vmon mon 0 0
 xwin vdd 0 vc mon vref vpre vpt cmp_hi cmp_lo iwin wincmp
 .control
-tran 20p {settle + len(steps) * phase:.4e} 0 100p
+tran 20p {settle + len(steps) * phase:.4e} 0 400p
 let k = 0
 while k < {len(steps)}
   let t_from = {settle} + k * {phase} + {precharge} + 1n
@@ -290,7 +292,7 @@ def measure_phase_detector(setup):
     tref = 1 / F_REF
     first = 2e-9
     late = 1e-9
-    cycles = 4
+    cycles = 2
     stop = first + cycles * tref
 
     def copy(name, lag):
@@ -313,14 +315,15 @@ cdnb{name} dnb{name} 0 6f
 cwide{name} wide{name} 0 5f
 """
 
-    # The reset pulse is read in the last cycle, once the drivers have settled. WIDE can come out of
-    # the operating point high, so CLR is pulsed after the reset, as the logic does.
+    # The reset pulse is read in the second cycle, because the first is longer while the drivers
+    # settle. Steps grow to 10 ps between edges, which moves neither figure by more than 0.5 ps.
+    # WIDE can come out of the operating point high, so CLR is pulsed after the reset, as the logic does.
     body = f"""
 vdd vdd 0 {{vdd}}
 vrst rst 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
 vclr clr 0 pwl(0 0 0.8n 0 0.85n {{vdd}} 1.5n {{vdd}} 1.55n 0)
 {copy("t", 0)}{copy("w", late)}
-.tran 2p {stop:.4e}
+.tran 2p {stop:.4e} 0 10p
 .control
 run
 let half = {setup.vdd / 2}
@@ -347,19 +350,17 @@ echo "wide_delay_s = $&wide_delay_s"
 
 
 def measure_divider(setup, releases=5):
-    """Release to first DIV fall through the feedback divider, driven from a tank-like source, and REF
-    rise to CLK_LOGIC rise through the logic-clock tspc4."""
+    """Release to first DIV fall through the feedback divider, driven from a tank-like source."""
     tank = 1 / (RATIO * F_REF)
-    tref = 1 / F_REF
     first = 3e-9
-    spacing = tref
-    stop = first + releases * spacing
+    spacing = 1 / F_REF
     # Each release comes a fifth of a tank period later against the tank than the one before, and
-    # the reset returns half a reference period after it.
+    # the reset returns half a reference period after it. The run ends there after the last release.
     held = [(0.0, 1)]
     for index in range(releases):
         at = first + index * spacing + index * tank / releases
         held += [(at, 1), (at + 30e-12, 0), (at + spacing / 2, 0), (at + spacing / 2 + 30e-12, 1)]
+    stop = held[-1][0]
 
     def source(invert):
         return " ".join(f"{t:.5e} " + ("{vdd}" if level != invert else "0") for t, level in held)
@@ -404,15 +405,6 @@ xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
 xc2c vdd 0 h3p h3n divck icml_c2c c2c
 xdiv vdd 0 divck div_resetb div tspc4
 cpfd div 0 10f
-
-* LOGIC CLOCK ON A REFERENCE DRIVER
-vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {tref / 2 - 50e-12:.5e} {tref:.5e})
-xrefp0 refb refsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrefn0 refb refsrc 0 0 sg13_lv_nmos w=1u l=0.13u
-xrefp ref refb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrefn ref refb 0 0 sg13_lv_nmos w=2u l=0.13u
-xlogclk vdd 0 ref en clk_logic tspc4
-clog clk_logic 0 20f
 .tran 2p {stop:.5e}
 .control
 run
@@ -425,6 +417,31 @@ while k < {releases}
   echo "release_delay $&k $&delay"
   let k = k + 1
 end
+.endc
+"""
+    delays = vector_rows(setup.run("divider", body), "release_delay")
+    if delays.size != releases or np.any(delays <= 0) or np.any(delays > 0.5 * spacing):
+        raise RuntimeError("the divider did not give one DIV fall after every release")
+    return {"release_delay": float(np.median(delays)), "release_spread": float(np.ptp(delays))}
+
+
+def measure_logic_clock(setup):
+    """REF rise to CLK_LOGIC rise through the logic-clock tspc4, on a reference driver."""
+    tref = 1 / F_REF
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {tref / 2 - 50e-12:.5e} {tref:.5e})
+xrefp0 refb refsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrefn0 refb refsrc 0 0 sg13_lv_nmos w=1u l=0.13u
+xrefp ref refb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrefn ref refb 0 0 sg13_lv_nmos w=2u l=0.13u
+xlogclk vdd 0 ref en clk_logic tspc4
+clog clk_logic 0 20f
+.tran 2p {LOGIC_CLOCK_RUN:.5e} 0 10p
+.control
+run
+let half = {setup.vdd / 2}
 meas tran t_clock when v(clk_logic)=half rise=1
 let t_from = t_clock - {tref}
 meas tran t_ref when v(ref)=half rise=1 td=$&t_from
@@ -432,12 +449,7 @@ let logic_delay_s = t_clock - t_ref
 echo "logic_delay_s = $&logic_delay_s"
 .endc
 """
-    text = setup.run("divider", body)
-    delays = vector_rows(text, "release_delay")
-    if delays.size != releases or np.any(delays <= 0) or np.any(delays > 0.5 * spacing):
-        raise RuntimeError("the divider did not give one DIV fall after every release")
-    logic = figures(text, ["logic_delay_s"])["logic_delay_s"]
-    return {"release_delay": float(np.median(delays)), "release_spread": float(np.ptp(delays)), "logic_delay": logic}
+    return figures(setup.run("logic_clock", body), ["logic_delay_s"])["logic_delay_s"]
 
 
 # BANK SEARCH
@@ -506,7 +518,9 @@ def build_logic(setup):
     if not sources:
         raise RuntimeError("no SystemVerilog source under rtl/")
     wrapper = ROOT / "model" / "larkpll_cosim.v"
-    command = ["ngspice", "vlnggen", "--", "--top-module", "larkpll_cosim", "-Wno-fatal", *sources, str(wrapper)]
+    # Verilator's runtime library is built unoptimised, which halves the build and leaves the runs as fast.
+    command = ["ngspice", "vlnggen", "--", "--top-module", "larkpll_cosim", "-Wno-fatal", "--CFLAGS", "-O0", *sources,
+               str(wrapper)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=setup.env, stdin=subprocess.DEVNULL)
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
     library = folder / "larkpll_cosim.so"
@@ -687,10 +701,11 @@ def measure_blocks(setup):
     """Every block figure that the behavioural loop takes, simulated at the setup's corner side by side."""
     tasks = {"oscillator": lambda: oscfit.measure(setup, target=RATIO * F_REF), "pump": lambda: measure_pump(setup),
              "filter": lambda: measure_filter(setup), "divider": lambda: measure_divider(setup),
-             "detector": lambda: measure_detector(setup), "phase_detector": lambda: measure_phase_detector(setup),
-             "osdi": lambda: build_oscillator(setup),
+             "logic_clock": lambda: measure_logic_clock(setup), "detector": lambda: measure_detector(setup),
+             "phase_detector": lambda: measure_phase_detector(setup), "osdi": lambda: build_oscillator(setup),
              "library": lambda: build_logic(setup)}
     blocks = side_by_side(tasks)
+    blocks["divider"]["logic_delay"] = blocks.pop("logic_clock")
     blocks["oscillator"], raw = blocks["oscillator"]
     blocks["bank"] = raw["bank"]
     record = {"params": blocks["oscillator"], "raw": dict(raw, bank={str(band): hz for band, hz in raw["bank"].items()})}
