@@ -1444,7 +1444,7 @@ when the logic's locked flag rises, and a second run with a reference 5 % above 
 must end with calibration failed.
 
 The ADC bridges that feed the PFD add up to one time step of jitter, so the lock run holds the step
-to 5 ps and the phase-step run to 1 ps.
+to 20 ps and the phase-step run to 1 ps.
 
 The model bench gave these figures, each from ``signoff sim signoff/larkpll.toml model --corner X -j 1``
 on the schematic blocks. They are model figures.
@@ -1546,3 +1546,125 @@ Logic clock held by EN
    CLK_LOGIC edge, so on silicon the clock would never have started. The register port needs the
    clock while the synthesizer is disabled as well. Fix: the logic-clock ``tspc4`` has its reset
    tied off at the top level and runs whenever REF runs, as the model's logic clock does.
+
+Model bench CPU time
+   On cd178ec the model bench took 540, 559 and 601 s of CPU at tt, ss_lv_hot and ff_hv_cold, and
+   ``fault_circuit_model`` runs it once more at each corner. The oscillator fit, which the loop bench
+   also runs at each corner, took 196 s of it at tt, and the divider, phase detector and detector
+   pump runs about as much again. Fix:
+
+   - The bank is read on the eight bands of even parity (0, 3, 5, 6, 9, 10, 12 and 15) in two runs
+     instead of all 16 in four. Each bit is open in half of these bands and every pair of bits is
+     balanced, so the fitted bit weights are those of the whole bank unless the bank departs from
+     the linear equation. Each band keeps its place and read time in the run, and the curve band is
+     the one nearest 10 GHz in the bank that the fitted weights give.
+   - The step run ends 0.1 ns after its last window, at 29.5 ns.
+   - The REF to CLK_LOGIC delay has a run of its own, and the divider run ends when the reset
+     returns after the last release.
+   - The phase detector is read in its second reference cycle instead of the fourth, and it and
+     the logic clock take steps of up to 10 ps between edges.
+   - The detector pump takes steps of up to 400 ps between REF edges instead of 100 ps.
+   - The lock and outside runs take steps of up to 20 ps instead of 5 ps. The logic acts on whole
+     clock cycles, so the lock and calibration times are unchanged.
+   - Verilator's runtime library is built at ``-O0``, which halves the 18 s build. The lock run
+     took as long.
+
+   The bench then took 287, 293 and 343 s. The figures below are from ``signoff sim
+   signoff/larkpll.toml model --corner X -j 1`` on the schematic blocks, before on cd178ec and after
+   on 85744aa. Every other printed figure was the same to its last digit at each corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_lv_hot
+        - ff_hv_cold
+      * - CPU (s)
+        - 540 / 287
+        - 559 / 293
+        - 601 / 343
+      * - ``logic_clock_delay_ps``
+        - 325.1 / 325.7
+        - 460.1 / 460.5
+        - 234.4 / 234.9
+      * - ``pfd_reset_pulse_ps``
+        - 269.0 / 269.5
+        - 381.6 / 382.1
+        - 194.7 / 195.4
+      * - ``pfd_wide_delay_ps``
+        - 450.6 / 450.7
+        - 593.8 / 593.9
+        - 340.2 / 340.5
+      * - ``cal_window_pct``
+        - 0.7596 / 0.7596
+        - 0.7759 / 0.7747
+        - 0.7496 / 0.7496
+      * - ``cal_slope_mismatch_pct``
+        - -2.019 / -2.021
+        - -3.708 / -3.716
+        - -0.1186 / -0.1174
+      * - ``final_vctrl_v``
+        - 0.5918 / 0.5911
+        - 0.5267 / 0.5272
+        - 0.5887 / 0.5883
+      * - ``lock_time_us``
+        - 2.248 / 2.248
+        - 2.222 / 2.222
+        - 2.261 / 2.261
+
+   The fitted oscillator is compared with ``python3 -m pll.oscfit compare BEFORE AFTER``, which
+   gives the largest change of frequency and of Kvco over every band at 0.35, 0.575 and 0.80 V. The
+   before fits were refitted from the waveforms of the cd178ec runs with that commit's
+   ``pll/oscfit.py``, and they give its printed band 0 and band 15 frequencies. The curve band stayed
+   8, 10 and 5. The bank error is that of each fit against all 16 bands of the cd178ec run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change of the fit
+        - tt
+        - ss_lv_hot
+        - ff_hv_cold
+      * - Frequency (%)
+        - 0.0007
+        - 0.0020
+        - 0.0105
+      * - Kvco (%)
+        - 0.017
+        - 0.012
+        - 0.77
+      * - tau (%)
+        - -0.04
+        - -0.07
+        - -0.05
+      * - fast (%)
+        - -0.004
+        - -0.0005
+        - -0.0002
+      * - Bank error before / after (%)
+        - 0.0151 / 0.0152
+        - 0.0069 / 0.0075
+        - 0.0228 / 0.0266
+
+   These shorter runs moved figures and were not kept:
+
+   - The curve read 0.5 ns earlier (refitted from the cd178ec waveforms): Kvco moved up to 2.2 %
+     at ss_lv_hot.
+   - Fewer than six curve points (refitted the same way): Kvco moved up to 7 %. Without the point
+     at 0.575 V and with the eight-band bank, tau moved 4.6 % at ss_lv_hot.
+   - The step run cut to 15.4 or 25.4 ns (refitted the same way): fast reached its bound of 1.2 and
+     tau moved 60 to 76 % at tt.
+   - The step run at a 3 or 4 ps step limit (scratch decks, tt): the truncation error held the step
+     near 2 ps, the run took 25 % more CPU and fast moved 6 %.
+   - A detector pump settle of 150 ns instead of 300 ns (scratch run, tt): the UP slope moved 8.6 %
+     and ``cal_slope_mismatch_pct`` went from -2.02 to +2.17 %.
+   - Divider releases 2.0 or 2.4 ns apart instead of 3.2 ns (scratch runs, tt):
+     ``release_spread_ps`` moved 7.5 and 5.5 %.
+   - ``.options klu`` on a curve run (tt): no faster.
+
+   The fit now takes 149 s of CPU at tt against 196 s before (scratch runs of ``oscfit.measure`` on
+   85744aa and cd178ec with the signoff header of the tt run), where 1.5 minutes were wanted. The
+   seven curve runs of 4.1 ns and the step run of 29.5 ns take 2.2 to 2.9 s of CPU a nanosecond at a
+   step that the truncation error sets, and each read depends on how long the varactor gates have
+   drifted since the start, so none of them can be shortened.
