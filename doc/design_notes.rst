@@ -1569,9 +1569,10 @@ Model bench CPU time
    - Verilator's runtime library is built at ``-O0``, which halves the 18 s build. The lock run
      took as long.
 
-   The bench then took 287, 293 and 343 s. The figures below are from ``signoff sim
+   The bench then took 298, 293 and 343 s. The figures below are from ``signoff sim
    signoff/larkpll.toml model --corner X -j 1`` on the schematic blocks, before on cd178ec and after
-   on 85744aa. Every other printed figure was the same to its last digit at each corner.
+   on 85744aa (at tt on 6bb3546, which adds only this note). Every other printed figure was the same
+   to its last digit at each corner.
 
    .. list-table::
       :header-rows: 1
@@ -1581,7 +1582,7 @@ Model bench CPU time
         - ss_lv_hot
         - ff_hv_cold
       * - CPU (s)
-        - 540 / 287
+        - 540 / 298
         - 559 / 293
         - 601 / 343
       * - ``logic_clock_delay_ps``

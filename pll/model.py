@@ -355,7 +355,7 @@ def measure_divider(setup, releases=5):
     first = 3e-9
     spacing = 1 / F_REF
     # Each release comes a fifth of a tank period later against the tank than the one before, and
-    # the reset returns half a reference period after it. The run ends there after the last release.
+    # the reset returns half a reference period after it, where the run ends after the last release.
     held = [(0.0, 1)]
     for index in range(releases):
         at = first + index * spacing + index * tank / releases

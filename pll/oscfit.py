@@ -28,7 +28,7 @@ STEP_WINDOWS = 13
 STEP_FIRST = STEP_AT + 0.4e-9
 STEP_STOP = STEP_FIRST + STEP_WINDOWS * STEP_WINDOW + 0.1e-9
 BANK_GROUPS = 4
-# Bands of even parity, in which each bit is open in half the runs and every pair of bits is balanced,
+# Bands of even parity, in which each bit is open in half the bands and every pair of bits is balanced,
 # so the bit weights come out as from the whole bank. Each band keeps the deck position that it has in
 # the whole bank's decks, after a neighbour of the band it followed there.
 BANK_SAMPLE = ((9, 12, 6, 3), (10, 15, 5, 0))
@@ -388,7 +388,7 @@ def main(argv=None):
     print(f"bank_fit_error_pct = {100 * bank_error(params, raw['bank']):.4g}")
     curve = model_frequency(params, raw["curve_band"], np.array(raw["curve_volts"]))
     print(f"curve_fit_error_pct = {100 * np.max(np.abs(curve / np.array(raw['curve_hz']) - 1)):.4g}")
-    for v in (0.35, VPRESET, 0.80):
+    for v in CHECK_VOLTS:
         print(f"kvco_mhz_per_v_{v:.3f} = {kvco(params, raw['curve_band'], v) / 1e6:.5g}")
     return 0
 

@@ -206,3 +206,15 @@ def test_read_params_fails_on_missing_or_garbled_files(tmp_path):
         oscfit.read_params(garbled)
     with pytest.raises(FileNotFoundError):
         oscfit.read_params(tmp_path / "absent.json")
+
+
+def test_compare_prints_each_change(tmp_path, capsys):
+    before, after = tmp_path / "before.json", tmp_path / "after.json"
+    before.write_text(json.dumps({"params": TRUE}))
+    after.write_text(json.dumps(dict(TRUE, tau=1.02e-9)))
+    assert oscfit.main(["compare", str(before), str(after)]) == 0
+    printed = capsys.readouterr().out
+    assert "tau_change_pct = 2\n" in printed
+    assert "frequency_change_pct = 0\n" in printed
+    with pytest.raises(SystemExit):
+        oscfit.main(["compare", str(before)])
