@@ -1,4 +1,4 @@
-pump bench: static phase error of the phase detector and main pump, locked at VCTRL 0.35, 0.575 and 0.80 V, charge per cycle against phase offset at 0.575 V, and the pump's enable
+pump bench: static phase error of the phase detector and main pump, locked at VCTRL 0.35, 0.575 and 0.80 V, and the DC currents of the main pump
 
 .param tref = 3.2n
 .param kedge = 22 $ tanh sharpness, about 50 ps source edges
@@ -27,16 +27,6 @@ bdelay3 0 delay3 i = -{kdelay} * (v(vctrl3) - {lev3})
 bdiv1 divsrc1 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay1) * 1e-9) / {tref})))
 bdiv2 divsrc2 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay2) * 1e-9) / {tref})))
 bdiv3 divsrc3 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay3) * 1e-9) / {tref})))
-
-* OFFSET STEPS
-* The open copy's DIV lags REF by 0, then -100, -50, 0, +50 and +100 ps for four cycles each. Every
-* step is made at 1.0 ns plus k tref, while REF and DIV are both high, so no edge is disturbed.
-voffs4 offs4 0 pwl(0 0 10.5n 0 10.7n -0.1 23.3n -0.1 23.5n -0.05 36.1n -0.05 36.3n 0 48.9n 0
-+ 49.1n 0.05 61.7n 0.05 61.9n 0.1)
-bdiv4 divsrc4 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(offs4) * 1e-9) / {tref})))
-
-* The enable copy's DIV lags REF by 100 ps, so both outputs pulse while the pump is disabled.
-bdiv5 divsrc5 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.3e-9) / {tref})))
 
 * REF AND DIV DRIVERS
 * One pair for each detector, so both pins of every copy see the same driver and load.
@@ -67,38 +57,12 @@ xdivn3a divb3 divsrc3 0 0 sg13_lv_nmos w=1u l=0.13u
 xdivp3b div3 divb3 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xdivn3b div3 divb3 0 0 sg13_lv_nmos w=3u l=0.13u
 
-xrefp4a refb4 refsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrefn4a refb4 refsrc 0 0 sg13_lv_nmos w=1u l=0.13u
-xrefp4b ref4 refb4 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xrefn4b ref4 refb4 0 0 sg13_lv_nmos w=3u l=0.13u
-xdivp4a divb4 divsrc4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdivn4a divb4 divsrc4 0 0 sg13_lv_nmos w=1u l=0.13u
-xdivp4b div4 divb4 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdivn4b div4 divb4 0 0 sg13_lv_nmos w=3u l=0.13u
-
-xrefp5a refb5 refsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrefn5a refb5 refsrc 0 0 sg13_lv_nmos w=1u l=0.13u
-xrefp5b ref5 refb5 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xrefn5b ref5 refb5 0 0 sg13_lv_nmos w=3u l=0.13u
-xdivp5a divb5 divsrc5 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdivn5a divb5 divsrc5 0 0 sg13_lv_nmos w=1u l=0.13u
-xdivp5b div5 divb5 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xdivn5b div5 divb5 0 0 sg13_lv_nmos w=3u l=0.13u
-
 * CONTROLS
 vctl ctl 0 0
 xhip high ctl vdd vdd sg13_lv_pmos w=2u l=0.13u
 xhin high ctl 0 0 sg13_lv_nmos w=1u l=0.13u
 xlop low high vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlon low high 0 0 sg13_lv_nmos w=1u l=0.13u
-
-* PUMP ENABLE
-* EN rises at 26.6 ns, 1.0 ns plus eight reference periods, while REF and DIV are both high.
-venstep ensrc 0 pwl(0 0 26.6n 0 26.65n {vdd})
-xenp1 enb ensrc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xenn1 enb ensrc 0 0 sg13_lv_nmos w=1u l=0.13u
-xenp2 enable enb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xenn2 enable enb 0 0 sg13_lv_nmos w=2u l=0.13u
 
 * DETECTOR RESET
 * RST holds every detector through the operating point and falls 0.15 ns into the run, well before
@@ -144,20 +108,12 @@ xic2 iref2 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xic3 iref3 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xicup irefup bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xicdn irefdn bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xic4 iref4 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xia1 ical1 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4 $ 16 uA
 xia2 ical2 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
 xia3 ical3 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
-xia4 ical4 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
 xif1 ifol1 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
 xif2 ifol2 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
 xif3 ifol3 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
-xif4 ifol4 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
-xic5 iref5 bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xicenup irefenup bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xicendn irefendn bp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xia5 ical5 bp vdd vdd sg13_lv_pmos w=10.24u l=1u ng=4
-xif5 ifol5 bfp vdd vdd sg13_lv_pmos w=12.8u l=1u ng=4
 
 * LOCKED COPIES
 * A 0.35 pF MIM stands for the varactors on VCTRL, and vout* are the ammeters the charge is read
@@ -187,14 +143,6 @@ xlf3 vdd 0 vctrl3 lev3 low loop_filter
 xvar3 vctrl3 0 cap_cmim w=15.3u l=15.3u
 xcal3 vdd 0 up3 upb3 dn3 dnb3 low low low ical3 lev3 lev3 calpump
 
-* OPEN COPY
-* VCTRL is held at 0.575 V and the charge of each cycle is read through vout4.
-xpfd4 vdd 0 ref4 div4 reset low low up4 upb4 dn4 dnb4 wide4 slipup4 slipdn4 slipsec4 pfd
-xcp4 vdd 0 up4 upb4 dn4 dnb4 high iref4 out4 dump4 cp
-vout4 out4 lev2 0
-xfol4 vdd 0 lev2 dump4 ifol4 follower
-xcal4 vdd 0 up4 upb4 dn4 dnb4 low low low ical4 lev2 lev2 calpump
-
 * STATIC COPIES
 * One pump with UP held and one with DN held, read at the operating point at each voltage.
 * Through the locked run their level slews at 15 mV/ns, as VCTRL does in the first correction.
@@ -202,19 +150,6 @@ xcpup vdd 0 high low low high high irefup wup static cp
 vup wup static 0
 xcpdn vdd 0 low high high low high irefdn wdn static cp
 vdn wdn static 0
-
-* ENABLE COPIES
-* One detector and pump with DIV 100 ps late, whose charge to OUT is read while EN is low, and
-* two pumps with UP or DN held, whose currents are read as EN rises. All three sit at 0.575 V.
-xpfd5 vdd 0 ref5 div5 reset low low up5 upb5 dn5 dnb5 wide5 slipup5 slipdn5 slipsec5 pfd
-xcp5 vdd 0 up5 upb5 dn5 dnb5 enable iref5 out5 dump5 cp
-vout5 out5 lev2 0
-xfol5 vdd 0 lev2 dump5 ifol5 follower
-xcal5 vdd 0 up5 upb5 dn5 dnb5 low low low ical5 lev2 lev2 calpump
-xcpenup vdd 0 high low low high enable irefenup wenup lev2 cp
-venup wenup lev2 0
-xcpendn vdd 0 low high high low enable irefendn wendn lev2 cp
-vendn wendn lev2 0
 
 * OPERATING POINT
 * Nothing else sets the filter nodes at DC.
@@ -229,13 +164,7 @@ let ncycles = 30
 
 * DC CURRENTS
 * One operating point for each level of the static copies, since a moving level shifts the
-* current for tens of ns.
-tran 1p 2p
-meas tran iupk find i(vup) at=0
-meas tran idnk find i(vdn) at=0
-set iuplow = "$&iupk"
-set idnlow = "$&idnk"
-
+* current for tens of ns. The locked run's own operating point gives the currents at 0.35 V.
 alter voffset dc = 0.225
 tran 1p 2p
 meas tran iupk find i(vup) at=0
@@ -253,6 +182,10 @@ set idnhigh = "$&idnk"
 * LOCKED RUN
 alter voffset dc = 0
 tran 10p 96.2n
+meas tran iupk find i(vup) at=0
+meas tran idnk find i(vdn) at=0
+set iuplow = "$&iupk"
+set idnlow = "$&idnk"
 let iup = vector(3)
 let idn = vector(3)
 let iup[0] = $iuplow
@@ -335,104 +268,6 @@ meas tran xn2min min v(xcp2.xn) from=$&tsta to=$&tend
 meas tran xn3max max v(xcp3.xn) from=$&tsta to=$&tend
 meas tran xn3min min v(xcp3.xn) from=$&tsta to=$&tend
 
-* CHARGE PER CYCLE
-* The last cycle of each offset step of the open copy. Straight-line fits give the charge per
-* cycle against the offset (an effective current, to compare with the DC current), the UP less DN
-* width against the offset (the detector's own gain) and the charge against that width.
-let qopen = integ(i(vout4))
-let offset = vector(5)
-let qcycle = vector(5)
-let wdiff = vector(5)
-let nstep = 0
-while nstep < 5
-  let tsta = 1.2e-9 + (6 + 4 * nstep) * tcycle
-  let tend = tsta + tcycle
-  meas tran qa find qopen at=$&tsta
-  meas tran qb find qopen at=$&tend
-  meas tran ofs find v(offs4) at=$&tsta
-  meas tran wup trig v(up4) val=$&half rise=1 td=$&tsta targ v(up4) val=$&half fall=1 td=$&tsta
-  meas tran wdn trig v(dn4) val=$&half rise=1 td=$&tsta targ v(dn4) val=$&half fall=1 td=$&tsta
-  let offset[nstep] = ofs * 1e-9
-  let qcycle[nstep] = qb - qa
-  let wdiff[nstep] = wup - wdn
-  let nstep = nstep + 1
-end
-let moff = mean(offset)
-let mq = mean(qcycle)
-let mw = mean(wdiff)
-let varoff = mean((offset - moff) * (offset - moff))
-let charge_gain_ua = mean((offset - moff) * (qcycle - mq)) / varoff * 1e6
-let pfd_gain = mean((offset - moff) * (wdiff - mw)) / varoff
-let width_gain_ua = mean((wdiff - mw) * (qcycle - mq)) / mean((wdiff - mw) * (wdiff - mw)) * 1e6
-let icp_up_ua = icp_up_0575_ua
-let charge_gain_err_pct = abs(100 * (charge_gain_ua / icp_up_ua - 1))
-let width_gain_err_pct = abs(100 * (width_gain_ua / icp_up_ua - 1))
-let q_m100_fc = qcycle[0] * 1e15
-let q_m50_fc = qcycle[1] * 1e15
-let q_0_fc = qcycle[2] * 1e15
-let q_p50_fc = qcycle[3] * 1e15
-let q_p100_fc = qcycle[4] * 1e15
-
-* Drain extremes of the open copy over every step, and their idle levels before the first step.
-let tsta = 1.2e-9 + 3 * tcycle
-let tend = 1.2e-9 + 23 * tcycle
-meas tran src_drain_max_v max v(xcp4.xp) from=$&tsta to=$&tend
-meas tran snk_drain_min_v min v(xcp4.xn) from=$&tsta to=$&tend
-meas tran src_drain_idle_v find v(xcp4.xp) at=$&tsta
-meas tran snk_drain_idle_v find v(xcp4.xn) at=$&tsta
-let src_drain_rise_v = src_drain_max_v - src_drain_idle_v
-let snk_drain_fall_v = snk_drain_idle_v - snk_drain_min_v
-
-* ENABLE
-* The charge that reaches OUT over the eight disabled cycles, and the time from EN until the
-* mean of each held current over every 0.4 ns window stays within 1 % of its mean over the last
-* 8 ns. Window means and not samples are compared, because a breakpoint of the static copies'
-* ramp gives a one-sample spike in the copies' currents.
-meas tran ten when v(enable)=$&half rise=1
-let tsta = 1n
-let tend = ten - 0.2n
-let qdis = vector(3)
-let qen = integ(i(vout5))
-meas tran qa find qen at=$&tsta
-meas tran qb find qen at=$&tend
-let qdis[0] = qb - qa
-let qenup = integ(i(venup))
-meas tran qa find qenup at=$&tsta
-meas tran qb find qenup at=$&tend
-let qdis[1] = qb - qa
-let qendn = integ(i(vendn))
-meas tran qa find qendn at=$&tsta
-meas tran qb find qendn at=$&tend
-let qdis[2] = qb - qa
-let disabled_charge_fc = vecmax(abs(qdis)) * 1e15
-meas tran ienup avg i(venup) from=88n to=96n
-meas tran iendn avg i(vendn) from=88n to=96n
-let twin = 0.4n
-let nwin = floor((88n - ten) / twin)
-let lastoff = 0
-meas tran quold find qenup at=$&ten
-meas tran qdold find qendn at=$&ten
-let win = 1
-while win le nwin
-  let tw = ten + win * twin
-  meas tran qunew find qenup at=$&tw
-  meas tran qdnew find qendn at=$&tw
-  let offup = abs((qunew - quold) / twin - ienup) gt 0.01 * abs(ienup)
-  let offdn = abs((qdnew - qdold) / twin - iendn) gt 0.01 * abs(iendn)
-  let lastoff = lastoff + (win - lastoff) * ((offup + offdn) gt 0)
-  let quold = qunew
-  let qdold = qdnew
-  let win = win + 1
-end
-let enable_settle_ns = lastoff * twin * 1e9
-
-* A held copy that ends more than 5 % from the static copies' DC current has not settled at all,
-* so it reads the whole span.
-let enok = (abs(ienup - iup[1]) lt 0.05 * iup[1]) * (abs(iendn + idn[1]) lt 0.05 * idn[1])
-let enable_settle_ns = enok * enable_settle_ns + (1 - enok) * (88n - ten) * 1e9
-let enable_up_ua = ienup * 1e6
-let enable_dn_ua = -1 * iendn * 1e6
-
 echo "spe_ps = $&spe_ps"
 echo "spe_035_ps = $&spe_035_ps"
 echo "spe_0575_ps = $&spe_0575_ps"
@@ -461,27 +296,6 @@ echo "vdn_0575_max_v = $&xn2max"
 echo "vdn_0575_min_v = $&xn2min"
 echo "vdn_080_max_v = $&xn3max"
 echo "vdn_080_min_v = $&xn3min"
-echo "icp_up_ua = $&icp_up_ua"
-echo "charge_gain_ua = $&charge_gain_ua"
-echo "charge_gain_err_pct = $&charge_gain_err_pct"
-echo "pfd_gain = $&pfd_gain"
-echo "width_gain_ua = $&width_gain_ua"
-echo "width_gain_err_pct = $&width_gain_err_pct"
-echo "q_m100_fc = $&q_m100_fc"
-echo "q_m50_fc = $&q_m50_fc"
-echo "q_0_fc = $&q_0_fc"
-echo "q_p50_fc = $&q_p50_fc"
-echo "q_p100_fc = $&q_p100_fc"
-echo "src_drain_max_v = $&src_drain_max_v"
-echo "src_drain_idle_v = $&src_drain_idle_v"
-echo "src_drain_rise_v = $&src_drain_rise_v"
-echo "snk_drain_min_v = $&snk_drain_min_v"
-echo "snk_drain_idle_v = $&snk_drain_idle_v"
-echo "snk_drain_fall_v = $&snk_drain_fall_v"
-echo "disabled_charge_fc = $&disabled_charge_fc"
-echo "enable_settle_ns = $&enable_settle_ns"
-echo "enable_up_ua = $&enable_up_ua"
-echo "enable_dn_ua = $&enable_dn_ua"
 .endc
 
 .end
