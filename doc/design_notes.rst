@@ -963,6 +963,65 @@ Open-loop pump bench
    with VCTRL held. The bench had 1159 MOS and took 11 to 14 minutes a corner on one thread. With the
    enable copies it has 1550 MOS and took 12 to 17 minutes.
 
+Pump bench CPU time
+   The seven copies shared one deck, so each ran the whole 96 ns at a 10 ps step, and the bench
+   cost 617, 743 and 527 s of CPU at tt, ss_lv_hot and ff_hv_cold (``signoff sim`` on cd178ec,
+   schematic). In the locked copies alone every accepted point sat at the 10 ps ceiling (9646
+   points at tt), so the edges never set the step. Fix: three decks that CI runs side by side.
+   Each copy keeps its drivers, detector loads and bias copies.
+
+   - ``pump`` (``benches/pump.sp``) keeps the three locked copies and the static copies with their
+     ramp, at 10 ps over 30 cycles, and rows ``static_phase_error`` and ``pump_mismatch``. The
+     locked run's own operating point now gives the DC currents at 0.35 V.
+   - ``pump_open`` holds the open copy and one static UP copy at 0.575 V for the DC current. The
+     run ends at 75 ns, after the last step, at trtol = 1 under a 40 ps ceiling.
+   - ``pump_enable`` holds the three enable copies. Their DC currents come from the held copies
+     themselves, at an operating point with EN high. The run ends 31.6 ns after EN, and the final
+     level is the mean over its last 8 ns, at a 40 ps step.
+
+   CPU in seconds (``signoff sim`` of 501edec, one deck at a time on the shared machine):
+
+   ============ ====== ========= ==========
+   Deck         tt     ss_lv_hot ff_hv_cold
+   ============ ====== ========= ==========
+   Before       617    743       527
+   pump         374    285       291
+   pump_open    74     59        74
+   pump_enable  40     34        39
+   After, total 488    378       404
+   ============ ====== ========= ==========
+
+   Row figures before and after (same runs, schematic):
+
+   ============================ =============== =============== ===============
+   Row                          tt              ss_lv_hot       ff_hv_cold
+   ============================ =============== =============== ===============
+   static_phase_error, ps       5.03, 5.04      11.10, 11.13    3.65, 3.66
+   pump_mismatch, %             2.13, 2.13      2.87, 2.87      3.12, 3.12
+   pump_source_drain_swing, V   0.0273, 0.0276  0.0230, 0.0227  0.0331, 0.0334
+   pump_sink_drain_swing, V     0.0136, 0.0135  0.0220, 0.0218  0.0043, 0.0044
+   pump_charge_gain, %          2.01, 1.56      1.23, 0.43      2.76, 2.83
+   pump_enable_settle, ns       0.4, 0.4        0.8, 0.8        0.4, 0.4
+   pump_disabled_charge, fC     0.004, 0.0002   0.048, 0.056    0.002, 0.0006
+   ============================ =============== =============== ===============
+
+   The charge gain moved at tt and ss_lv_hot. The open deck at a fixed 10 ps step gave 1.56 % at
+   tt and 0.46 % at ss_lv_hot, so the split moved it and not the step. The fitted slope rose by
+   0.46 and 0.81 % (499.3 against 497.0 uA at tt), which the row's difference from the DC current
+   magnifies. In the old deck the open copy shared the EN, control and reset inverters and the
+   bias copy lines with six switching copies. We have not found which of them moved the charge.
+
+   The locked deck sets the floor. These attempts on it, in scratch copies of the split deck at tt,
+   moved the static phase error:
+
+   - A 40 ps step at the default trtol read 2.20 against 5.04 ps, with a correction of 7.7 ps.
+   - trtol = 1 under a 40 ps ceiling read 4.75 ps and took 215 s against 358 s at 10 ps.
+   - trtol = 1 under a 20 ps ceiling read 4.87 ps, and -3.65 against -3.94 ps at 0.35 V, in 227 s.
+   - Fewer cycles do not hold. The estimate at 0.80 V still falls by about 0.02 ps a cycle at
+     cycle 29, from 5.47 ps at cycle 16, so 20 cycles would read 5.42 ps.
+
+   An 80 ps ceiling on the open deck was no faster than 40 ps and moved the charges by up to 0.4 fC.
+
 Icp followed the VCTRL slew
    A 225 mV step of the static copies' level in 1 ns left UP at 614 uA against 539 uA at DC 14 ns
    later (tt), and a 15 mV/ns ramp at ss_lv_hot moved DN by up to 26 % and UP by up to 13 % (hand
