@@ -180,6 +180,8 @@ set iuphigh = "$&iupk"
 set idnhigh = "$&idnk"
 
 * LOCKED RUN
+* The step stays at a fixed 10 ps. A 40 ps ceiling, or 20 ps at trtol = 1, moved a copy's static
+* phase error at tt by more than 5 %.
 alter voffset dc = 0
 tran 10p 96.2n
 meas tran iupk find i(vup) at=0
