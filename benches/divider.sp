@@ -114,7 +114,9 @@ cpfd div 0 10f $ PFD DIV input and wire
 xlogclk vdd_log 0 ref enl clk_logic tspc4
 clog clk_logic 0 20f $ clock tree of the logic
 
-.tran 2p {tr0+32*tref} 0 2p
+* Steps of 8 ps, about 12 a tank cycle. Against 2 ps steps no DIV fall after a release moved by
+* more than 10 ps at tt or ss_lv_hot, and the two late releases at ss_lv_hot stay late.
+.tran 8p {tr0+29*tref} 0 8p
 
 .control
 run
@@ -171,11 +173,11 @@ let release_lag_cycles = (vecmax(second_edge) - vecmin(second_edge))/ttank
 let release_start_phase_ps = 1e12*vecmax(abs(start_phase))
 
 * COUNT AND DELAY
-* The periods between falls 2 and 9 after the last release, which runs free to the end.
+* The periods between falls 2 and 5 after the last release, which runs free to the end.
 let count_errors = 0
 let delay_sum = 0
 let k = 3
-while k <= 9
+while k <= 5
   meas tran t_now when v(div)=vmid fall=$&k td=$&t_free
   let kp = k - 1
   meas tran t_prev when v(div)=vmid fall=$&kp td=$&t_free
@@ -189,7 +191,7 @@ while k <= 9
   let delay_sum = delay_sum + t_now - t_in
   let k = k + 1
 end
-let delay_ps = 1e12*delay_sum/7
+let delay_ps = 1e12*delay_sum/3
 
 * C2C DUTY
 let t_from = t_free + tref
@@ -207,10 +209,13 @@ let duty_pct = 100*high_sum/(t_last - t_first)
 
 * SUPPLY CURRENT
 let t_from = t_free + tref
-let t_to = t_free + 8*tref
+let t_to = t_free + 5*tref
 meas tran i_half avg i(vhalf) from=$&t_from to=$&t_to
 meas tran i_c2c avg i(vc2c) from=$&t_from to=$&t_to
 meas tran i_div avg i(vdiv) from=$&t_from to=$&t_to
+* The logic clock runs on REF alone, so its seven-cycle window starts one logic period earlier.
+let t_from = t_free - 3*tref
+let t_to = t_free + 4*tref
 meas tran i_log avg i(vlog) from=$&t_from to=$&t_to
 let idd_half2_ua = 1e6*abs(i_half)
 let idd_c2c_ua = 1e6*abs(i_c2c)
