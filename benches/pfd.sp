@@ -215,12 +215,15 @@ echo "slips_seen = $&slips_seen"
 echo "slip2_errors = $&slip2_errors"
 
 * SLOW SLIPS
-* DIV runs 0.5 % or 2 % slow or fast from 600 ps short of a full period of phase, so the first
-* slip comes within 30 cycles at every corner. At 0.5 % four start phases 4 ps apart put the
-* slipping edge at different points of the reset window. The 2 % runs go on to a second slip and
-* end with a 0.2 ns SCLR. A flag must rise before the next edge of its clock after the lost edge,
-* and SLIP2 only on the second slip. Edges are counted up to 0.6 ns after the last edge of each
-* clock, so no output pulse is cut off at the end of the window.
+* DIV runs 0.5 % or 2 % slow or fast from 600 ps short of a full period of phase. At 0.5 % four
+* start phases 4 ps apart put the slipping edge at different points of the reset window. The 2 %
+* runs go on to a second slip and end with a 0.2 ns SCLR. A flag must rise before the next edge of
+* its clock after the lost edge, and SLIP2 only on the second slip. Edges are counted up to 0.6 ns
+* after the last edge of each clock, so no output pulse is cut off at the end of the window.
+* Each window ends about three cycles after the latest slip over the corners, which comes at
+* ff_hv_cold near 43 ns for the first and 175 ns for the second. A slip that comes later is
+* counted as an error. Keep the 20 ps step: at 50 ps and more the slipping edge at 0.5 % came
+* one or two cycles earlier at tt, while 10 ps and 5 ps kept it on the same edge.
 set slow_slip_errors = 0
 set slip_flag_ps = 0
 alter @vrst[pulse] = [ $&vddc 0 0.8n 50p 50p 1 2 ]
@@ -250,14 +253,14 @@ foreach error -2 -0.5 0.5 2
       let tdiv = 2.2n - $step * 1p
     end
     alter @vdiv[pulse] = [ $&vddc 0 $&tdiv 50p 50p $&width $&period ]
-    let tstop = 99.1n
+    let tstop = 54.3n
     if abs($error) gt 1
-      let tstop = 199.7n
-      alter @vsclr[pulse] = [ 0 $&vddc 198.6n 50p 50p 0.2n 1 ]
+      let tstop = 186.9n
+      alter @vsclr[pulse] = [ 0 $&vddc 185.8n 50p 50p 0.2n 1 ]
     end
     tran 20p $&tstop
     let slips = 1 + (abs($error) gt 1)
-    let tend = 98.3n + 100.2n * (slips gt 1.5)
+    let tend = 53.5n + 132.2n * (slips gt 1.5)
     let n = length(time)
     let later = time[1,n-1]
     let clockhigh = v($clock) gt vh
@@ -296,9 +299,9 @@ foreach error -2 -0.5 0.5 2
       let count = count + (abs(early - 1) gt 0.5) + (abs(onedge - 2) gt 0.5)
     end
     if slips gt 1.5
-      meas tran upcleared find v(slip_up) at=199.6n
-      meas tran dncleared find v(slip_dn) at=199.6n
-      meas tran twocleared find v(slip2) at=199.6n
+      meas tran upcleared find v(slip_up) at=186.8n
+      meas tran dncleared find v(slip_dn) at=186.8n
+      meas tran twocleared find v(slip2) at=186.8n
       let count = count + (upcleared gt vh) + (dncleared gt vh) + (twocleared gt vh)
       alter @vsclr[pulse] = [ 0 $&vddc 1 50p 50p 1n 2 ]
     end
