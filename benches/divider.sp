@@ -115,7 +115,7 @@ xlogclk vdd_log 0 ref enl clk_logic tspc4
 clog clk_logic 0 20f $ clock tree of the logic
 
 * Steps of 8 ps, about 12 a tank cycle. Against 2 ps steps no DIV fall after a release moved by
-* more than 10 ps at tt or ss_lv_hot, and the two late releases at ss_lv_hot stay late.
+* more than 13 ps at any corner, and the two late releases at ss_lv_hot stay late.
 .tran 8p {tr0+29*tref} 0 8p
 
 .control
