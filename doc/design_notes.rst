@@ -592,6 +592,38 @@ Reset too short for the pump
    pump's noise now reaches VCTRL for about 8 % of each period at tt instead of 4.5 %, which the noise
    budget has to count when it is built.
 
+pfd bench CPU time (open)
+   The pfd deck took 363 s of CPU at tt, and 55 % of its time points were in the eight slow-slip
+   runs at 0.5 %. Each of them ran 30 cycles, but the latest first slip over the corners comes on the
+   14th REF edge (ff_hv_cold, -0.5 %, 43.3 ns). Fix: the 0.5 % runs end at 54.3 ns and the 2 % runs
+   at 186.9 ns, about three cycles after the latest first and second slips (174.9 ns at ff_hv_cold),
+   and the closing SCLR of the 2 % runs moves with the end. A slip that comes later is counted as an
+   error. The runs are the same as before up to their new end, so every figure and every measured
+   edge time is unchanged at the three corners. Only the flag levels read at the end of a window
+   moved, by at most 19 mV.
+
+   ==========  =======  =======  =====  =======  ==========  =========  ========  ========
+   Corner      Errors   Reset    Skew   UP to    Lost edges  Lost edge  CPU       CPU
+                                        WIDE                 to flag    before    after
+               count    ps       ps     ps       of 25       ps         s         s
+   ==========  =======  =======  =====  =======  ==========  =========  ========  ========
+   tt          0        269      1.06   463      25          623        363       233
+   ss_lv_hot   0        380      2.47   607      19          429        403       235
+   ff_hv_cold  0        195      1.29   348      22          485        411       233
+   ==========  =======  =======  =====  =======  ==========  =========  ========  ========
+
+   The figures come from ``signoff sim signoff/larkpll.toml pfd --corner X -j 1`` (schematic) on
+   a machine shared with other runs, before on cd178ec and after on 10bc3d4. Each of the five row
+   counts is 0. The time points fell from 82,049 to 60,187 at tt.
+
+   The deck still takes about four CPU minutes a corner, because the step has to stay at 20 ps. In
+   one -0.5 % run at tt (start phase 0, a scratch control block in the pfd bench, schematic)
+   SLIP_UP rose at 11.87 ns with a 20 ps maximum step, 8.75 ns with 50 ps and 5.50 ns with 100 to
+   400 ps, so the slipping edge moved one or two cycles. 10 ps and 5 ps gave 11.91 and 11.92 ns, on
+   the same edge as 20 ps. At 20 ps the two 2 % runs hold 21,363 of the 60,187 points, because
+   their second slip comes 50 cycles after the first. ``.options klu`` did not shorten the 20 ps
+   run.
+
 Divider and CML-to-CMOS
 -----------------------
 
@@ -650,6 +682,38 @@ Late release at ss_lv_hot (open)
    - The first DIV period is 30.0 to 32.3 tank cycles, because the first fall lags the running grid
      by up to two cycles.
    - The free-running count, the ``c2c`` duty (50.7 and 50.9 %) and the logic clock gave no error.
+
+Divider bench CPU time (open)
+   The divider bench ran 104 ns at 2 ps steps, 52,491 time points and 475 s of CPU at tt. Fix: the
+   step is 8 ps, about 12 a tank cycle, and the free run after the last release counts three DIV
+   periods instead of seven, so the deck ends at 94.4 ns with 12,239 points. The supply currents
+   are read over four reference cycles after the last release instead of seven. The logic clock's
+   current keeps its seven-cycle window, one logic period earlier, because that window holds 1.75
+   of its periods and a whole period reads 8 % higher (19.5 against 18.0 uA at tt).
+
+   No DIV fall after a release moved by more than 13 ps at any corner, and the same two releases
+   come late at ss_lv_hot. Release errors stay 0, 2 and 0, and the count and logic clock errors 0.
+
+   ==========  ========  ===============  ======  ==========  ===========  ==========  =====
+   Corner      Commit    First period     Lag     First edge  Start phase  c2c and     CPU
+                         (cycles)         (cyc)   (ps)        (ps)         tspc4 (uA)  (s)
+   ==========  ========  ===============  ======  ==========  ===========  ==========  =====
+   tt          cd178ec   30.18 to 32.08   3.74    795         261          244.5       475
+   tt          eaf6cf5   30.21 to 32.21   3.74    793         260          244.4       130
+   ss_lv_hot   cd178ec   30.03 to 32.27   7.71    1190        632          221.1       400
+   ss_lv_hot   eaf6cf5   30.05 to 32.26   7.71    1192        638          221.1       171
+   ff_hv_cold  cd178ec   30.83 to 31.87   3.75    656         406          275.2       398
+   ff_hv_cold  eaf6cf5   30.84 to 31.87   3.75    657         405          274.6       151
+   ==========  ========  ===============  ======  ==========  ===========  ==========  =====
+
+   The figures come from ``signoff sim signoff/larkpll.toml divider --corner X -j 1`` (schematic)
+   on a machine shared with other runs. The duty, delay and supply currents moved by at most 0.7 %.
+   Runs with the same step and window took 110 s at tt and 106 s at ss_lv_hot under a lighter load,
+   so the CPU time of this deck varies by more than half on this machine.
+
+   A longer step does not help. At ff_hv_cold 8 ps took 3.8 Newton iterations a point with no
+   rejected step, and 10 ps gave 9,895 points in the same CPU time, so the deck stays near
+   2.5 CPU minutes at ff_hv_cold.
 
 I/Q spread left to chance
    Over the ten seeds of the iq bench the mean I-to-Q lag of each seed had a sigma of 1.01 degrees
