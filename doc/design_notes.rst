@@ -672,7 +672,7 @@ Late release at ss_lv_hot (open)
    ==========  ==============  ==================  =========  ================  ===========  =============
    tt          0               30.18 to 32.08      3.74       261               2.44 mA      245 uA
    ss_lv_hot   2               30.03 to 32.27      7.71       632               2.03 mA      221 uA
-   ff_hv_cold  0               30.83 to 31.87      3.75       406               2.79 mA      196 uA
+   ff_hv_cold  0               30.83 to 31.87      3.75       406               2.79 mA      275 uA
    ==========  ==============  ==================  =========  ================  ===========  =============
 
    - The lag is the spread of the second falls over the eight releases. A lag near 7.7 cycles is a
