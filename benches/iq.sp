@@ -63,9 +63,11 @@ cpfd div 0 10f $ PFD DIV input and wire
 ikick ip 0 pulse(0 50u 10p 10p 10p 10p 1)
 
 .control
-tran 0.5p 4.2n 0 1p
+* The lag of most seeds still drifts by up to 0.45 degrees over the eight cycles, so a later or shorter
+* window moves every figure. Keep tmeas and the cycle count. The last edge read falls before 3.8 ns.
+tran 0.5p 3.9n 0 2p
 let tmeas = 2e-9
-let tstop = 4.2e-9
+let tstop = 3.9e-9
 
 * I/Q AND DUTY
 * Each I cycle after tmeas gives the lag of the next Q rising edge behind its rising edge, and the

@@ -4,13 +4,50 @@ oscillator bench: bank curves over the control window, amplitude and base-collec
 * The control voltage is never stepped inside a run, because the varactor gates then settle with a
 * 63 ns time constant, and only the settled curve is wanted here.
 .param vc = 0.575
-.param tstart = 2.5n
-.param tseg = 1.6n
-.param tmeas = 0.6n
+.param tstart = 1.3n
+.param tmeas = 0.4n $ must hold three rising crossings at 8.7 GHz, or the window counts as dead
 .param tedge = 100p
-.csparam tstart = {tstart}
-.csparam tseg = {tseg}
+
+* BAND HOLD TIMES
+* Each band is held for as long as the bits that change into it need. The b3 plates settle slowest,
+* then b2 and b1, so a step of b0 alone is held for the shortest time.
+.param tfast = 0.8n $ b0 alone, and band 8 after the start-up
+.param tmid = 1.1n $ b1 with b0
+.param tslow = 1.3n $ b2 with b1 and b0
+.param tbig = 1.5n $ b3
+.param e1 = {tstart + tfast}
+.param e2 = {e1 + tfast}
+.param e3 = {e2 + tmid}
+.param e4 = {e3 + tfast}
+.param e5 = {e4 + tslow}
+.param e6 = {e5 + tfast}
+.param e7 = {e6 + tmid}
+.param e8 = {e7 + tfast}
+.param e9 = {e8 + tbig}
+.param e10 = {e9 + tfast}
+.param e11 = {e10 + tmid}
+.param e12 = {e11 + tfast}
+.param e13 = {e12 + tslow}
+.param e14 = {e13 + tfast}
+.param e15 = {e14 + tmid}
+.param e16 = {e15 + tfast}
 .csparam tmeas = {tmeas}
+.csparam e1 = {e1}
+.csparam e2 = {e2}
+.csparam e3 = {e3}
+.csparam e4 = {e4}
+.csparam e5 = {e5}
+.csparam e6 = {e6}
+.csparam e7 = {e7}
+.csparam e8 = {e8}
+.csparam e9 = {e9}
+.csparam e10 = {e10}
+.csparam e11 = {e11}
+.csparam e12 = {e12}
+.csparam e13 = {e13}
+.csparam e14 = {e14}
+.csparam e15 = {e15}
+.csparam e16 = {e16}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -49,7 +86,9 @@ cbufqn qn 0 25f
 .ic v(ip)=1.1 v(in)=0.8
 
 * START-UP KICK
-ikick p 0 pwl(0 0 10p 0.5m 30p 0.5m 40p 0)
+* A differential kick of 90 fC starts the tank at about a third of its final swing, so band 8 has
+* settled by its first window, 1.7 ns in.
+ikick p n pwl(0 0 10p 3m 30p 3m 40p 0)
 
 * CONTROL VOLTAGE
 * The source reaches VCTRL through 220 ohm onto the drawn shunt capacitor of the loop filter.
@@ -58,30 +97,33 @@ xrctrl ctrlsrc vctrl 0 rppd w=2u l=1.4u b=0
 xc2 vctrl 0 cap_cmim w=15u l=15u
 
 * BAND CODE
-* Bands 8 to 15, then 7 down to 0, each bit through 220 ohm. The bank's plate resistors load these lines,
-* and a band settles within 0.02 % in the 1 ns before each window.
+* Bands 8 to 15, then 7 down to 0, each bit through 220 ohm. The bank's plate resistors load these lines.
+* Every band settles to within 0.02 % before its window, the last tmeas of its hold time.
 vb0src b0src 0 pwl(
-+ 0 0 {tstart+1*tseg} 0 {tstart+1*tseg+tedge} {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+tedge} 0
-+ {tstart+3*tseg} 0 {tstart+3*tseg+tedge} {vdd} {tstart+4*tseg} {vdd} {tstart+4*tseg+tedge} 0
-+ {tstart+5*tseg} 0 {tstart+5*tseg+tedge} {vdd} {tstart+6*tseg} {vdd} {tstart+6*tseg+tedge} 0
-+ {tstart+7*tseg} 0 {tstart+7*tseg+tedge} {vdd} {tstart+9*tseg} {vdd} {tstart+9*tseg+tedge} 0
-+ {tstart+10*tseg} 0 {tstart+10*tseg+tedge} {vdd} {tstart+11*tseg} {vdd} {tstart+11*tseg+tedge} 0
-+ {tstart+12*tseg} 0 {tstart+12*tseg+tedge} {vdd} {tstart+13*tseg} {vdd} {tstart+13*tseg+tedge} 0
-+ {tstart+14*tseg} 0 {tstart+14*tseg+tedge} {vdd} {tstart+15*tseg} {vdd} {tstart+15*tseg+tedge} 0)
++ 0 0 {e1} 0 {e1+tedge} {vdd} {e2} {vdd} {e2+tedge} 0
++ {e3} 0 {e3+tedge} {vdd} {e4} {vdd} {e4+tedge} 0
++ {e5} 0 {e5+tedge} {vdd} {e6} {vdd} {e6+tedge} 0
++ {e7} 0 {e7+tedge} {vdd} {e9} {vdd} {e9+tedge} 0
++ {e10} 0 {e10+tedge} {vdd} {e11} {vdd} {e11+tedge} 0
++ {e12} 0 {e12+tedge} {vdd} {e13} {vdd} {e13+tedge} 0
++ {e14} 0 {e14+tedge} {vdd} {e15} {vdd} {e15+tedge} 0)
 vb1src b1src 0 pwl(
-+ 0 0 {tstart+2*tseg} 0 {tstart+2*tseg+tedge} {vdd} {tstart+4*tseg} {vdd} {tstart+4*tseg+tedge} 0
-+ {tstart+6*tseg} 0 {tstart+6*tseg+tedge} {vdd} {tstart+10*tseg} {vdd} {tstart+10*tseg+tedge} 0
-+ {tstart+12*tseg} 0 {tstart+12*tseg+tedge} {vdd} {tstart+14*tseg} {vdd} {tstart+14*tseg+tedge} 0)
++ 0 0 {e2} 0 {e2+tedge} {vdd} {e4} {vdd} {e4+tedge} 0
++ {e6} 0 {e6+tedge} {vdd} {e10} {vdd} {e10+tedge} 0
++ {e12} 0 {e12+tedge} {vdd} {e14} {vdd} {e14+tedge} 0)
 vb2src b2src 0 pwl(
-+ 0 0 {tstart+4*tseg} 0 {tstart+4*tseg+tedge} {vdd} {tstart+12*tseg} {vdd} {tstart+12*tseg+tedge} 0)
++ 0 0 {e4} 0 {e4+tedge} {vdd} {e12} {vdd} {e12+tedge} 0)
 vb3src b3src 0 pwl(
-+ 0 {vdd} {tstart+8*tseg} {vdd} {tstart+8*tseg+tedge} 0)
++ 0 {vdd} {e8} {vdd} {e8+tedge} 0)
 xrb0 b0src b0 0 rppd w=2u l=1.4u b=0
 xrb1 b1src b1 0 rppd w=2u l=1.4u b=0
 xrb2 b2src b2 0 rppd w=2u l=1.4u b=0
 xrb3 b3src b3 0 rppd w=2u l=1.4u b=0
 
+.save v(p) v(n) v(xvco.base1) v(xvco.base2)
+
 .control
+compose ends values $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7 $&e8 $&e9 $&e10 $&e11 $&e12 $&e13 $&e14 $&e15 $&e16
 compose bandv values 8 9 10 11 12 13 14 15 7 6 5 4 3 2 1 0
 compose runv values 0.35 0.575 0.8 0.525 0.625
 let nband = length(bandv)
@@ -103,8 +145,8 @@ while r < nrun
   if r > 2
     let nseg = 1
   end
-  let tstop = tstart + nseg*tseg
-  tran 1p $&tstop 0 1.8p
+  let tstop = ends[nseg - 1]
+  tran 1p $&tstop 0 2p
   let vd = v(p) - v(n)
   let vbc1 = v(xvco.base1) - v(p)
   let vbc2 = v(xvco.base2) - v(n)
@@ -112,7 +154,7 @@ while r < nrun
 * The frequency counts whole periods between the first and last rising zero crossings of each window.
   let k = 0
   while k < nseg
-    let tb = tstart + (k + 1)*tseg
+    let tb = ends[k]
     let ta = tb - tmeas
     let t1 = -1
     let t2 = -1
