@@ -424,6 +424,51 @@ Base-collector forward voltage at ff_hv_cold (open)
    The oscillator keeps 4.6 um until the tail reference changes, because 4.4 um on the present bias
    leaves a loop gain of 1.23 at ss_lv_hot. Row ``osc_vbc_fwd`` holds the figure and stays open.
 
+Bank sweep held every band for the slowest step
+   The osc bench held each band for 1.6 ns, which only the b3 step needs, and started each of its
+   five runs from a 15 fC kick on one side of the tank, which took 2.5 ns to grow. The runs covered
+   92.5 ns at a 1.8 ps step. We read the bands in 0.4 ns windows at 0.2 ns intervals through longer
+   holds (scratch decks at tt) and compared them with the old bench. A step of b0 alone was within
+   0.012 % after 0.4 ns, b1 with b0 within 0.005 % after 0.8 ns, b2 with b1 and b0 within 0.004 %
+   after 1.0 ns, and b3 within 0.007 % after 1.0 ns. Band 8 was within 0.001 % 0.2 ns after a
+   1.5 ns start from the larger kick below.
+
+   Fix:
+
+   - each band is held for 0.8, 1.1, 1.3 or 1.5 ns, set by the highest bit that changes into it,
+     and is read over the last 0.4 ns;
+   - a differential kick of 90 fC starts the tank, so band 8 is read from 1.7 ns;
+   - the step is 2 ps, the deck saves only the four nets that it reads, and it uses KLU.
+
+   The five runs now cover 55.2 ns. Results (osc bench, ``signoff sim`` one corner at a time,
+   schematic). Before is cd178ec (tt from the team's base run), after is 062677d.
+
+   ==========  ======  =============  ==============  ===============  ==========  ==========  ========
+   Corner      Run     fmin (GHz)     fmax (GHz)      Overlap (%)      Reach (%)   Vbc (mV)    CPU (s)
+   ==========  ======  =============  ==============  ===============  ==========  ==========  ========
+   tt          before  9.0340         11.103          78.78            1.977       358.2       219
+   tt          after   9.0314         11.098          78.95            1.988       359.8       88
+   ss_lv_hot   before  8.7562         10.806          75.59            1.513       226.7       192
+   ss_lv_hot   after   8.7543         10.801          75.66            1.506       223.0       110
+   ff_hv_cold  before  9.3666         11.372          79.74            1.744       464.8       200
+   ff_hv_cold  after   9.3655         11.368          79.91            1.747       467.5       155
+   ==========  ======  =============  ==============  ===============  ==========  ==========  ========
+
+   - The 2 ps step lowers every frequency by about 0.02 %, because the phase error of the
+     trapezoidal rule grows with the square of the step. The shorter b0 holds take up to 0.02 %
+     more off the bands that follow a b0 step. No band frequency moved by more than 0.056 %.
+   - The window must hold three rising crossings at the lowest band (8.75 GHz at ss_lv_hot). A
+     0.3 ns window left three windows dead at tt.
+   - Amplitudes moved by up to -14 mV at ss_lv_hot and +7 mV at ff_hv_cold, and the base-collector
+     voltage with them. Every band is now read earlier in its run, and the tail gate (40 ns) and the
+     varactor gates (25 and 60 ns) are still moving then. We have not separated this from the
+     slower amplitude settling after a band step.
+   - KLU gave the same figures as the default solver at tt and cut the factor time by 40 %. At
+     ff_hv_cold the base-collector voltage differs by 0.9 mV between the two solvers.
+   - The CPU times were taken on a shared machine, where the same deck varied by up to 35 % between
+     runs. Run back to back at ff_hv_cold, the old deck took 269 s and the new one 150 s, with
+     181 000 and 101 000 Newton iterations.
+
 Bias and follower
 -----------------
 
@@ -894,6 +939,36 @@ Output swing short of 400 mV (open)
    - The swing at ss_lv_hot is still about half of 400 mV. More of it needs more gain-bandwidth
      ahead of the output pair, which costs current in every stage, or a lighter halver load on
      ``buf1``.
+
+iq bench read at a 1 ps step
+   One seed of the iq bench took 35 to 40 s of CPU, 4.2 ns at a 1 ps step. A 2 ps step moved the
+   worst lag of a seed by at most 0.016 degrees, its mean lag by 0.008 degrees and its duty by
+   0.006 %, and the last edge that the bench reads falls before 3.8 ns at every corner. Fix: a 2 ps
+   step and a stop at 3.9 ns.
+
+   The lag of most seeds still drifts through the window, by up to 0.45 degrees over the eight
+   cycles (seed 6 at ss_lv_hot, 0.88 to 1.33 degrees), and the drift decays with a time constant
+   near 0.5 ns. A shorter window changes the mean lag of a seed by up to 0.1 degrees (seed 5 at tt,
+   the first four cycles against all eight), so the start at 2 ns and the eight cycles are kept.
+   Read from 6 ns instead, the same ten seeds at ff_hv_cold give a worst error of 1.734 degrees,
+   a mean of +0.538 and a mean + 3 sigma of 2.373 degrees, against 1.678, +0.419 and 2.225 from
+   2 ns (from 4 ns, 2.351). These come from a scratch copy of the iq deck run to 7.9 ns. The rows
+   keep the 2 ns window, so the settled spread at ff_hv_cold is about 0.15 degrees nearer the
+   limit than the row shows.
+
+   Results (iq bench, ten seeds, ``signoff sim --samples 10`` one corner at a time, schematic).
+   Before is cd178ec, after is 33b502c, whose iq deck 062677d keeps. The CPU is a seed's average.
+
+   ==========  ======  ===========  ============  ============  ==========  ===========  ============  =======
+   Corner      Run     Worst (deg)  Duty min (%)  Duty max (%)  Mean (deg)  Sigma (deg)  Mean+3 sigma  CPU (s)
+   ==========  ======  ===========  ============  ============  ==========  ===========  ============  =======
+   tt          before  1.459        49.487        50.445        +0.453      0.514        1.996         39.4
+   tt          after   1.464        49.487        50.445        +0.454      0.514        1.994         17.0
+   ss_lv_hot   before  1.346        49.440        50.639        +0.471      0.490        1.942         40.3
+   ss_lv_hot   after   1.346        49.441        50.637        +0.472      0.491        1.943         14.3
+   ff_hv_cold  before  1.672        49.480        50.419        +0.420      0.600        2.221         34.8
+   ff_hv_cold  after   1.678        49.477        50.413        +0.419      0.602        2.225         14.1
+   ==========  ======  ===========  ============  ============  ==========  ===========  ============  =======
 
 Charge pump
 -----------
