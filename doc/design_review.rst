@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second review of the plan added five cases.
-The first closed loop was then reviewed in the same way, which gave the third table.
+The first closed loop was then reviewed in the same way, which gave the third table, and the loop
+built at every corner gave the fourth.
 Each finding below is fixed in the design, or kept open with its reason, and names the bench or test
 that covers it. A bench that is written but whose figure is not yet judged says so in the last
 column. Severity is the effect on the specification if the fault were left in.
@@ -354,3 +355,84 @@ Review of the first loop
        delay on ``pfd`` at their corner, and ``model/digital.sp`` takes its delays from them.
      - model bench ``pfd_reset_pulse_ps`` and ``pfd_wide_delay_ps`` and ``lock_time_us``;
        ``tests/test_model.py``
+
+Review of the loop at every corner
+----------------------------------
+
+The loop, the calibration, the logic and the model were reviewed once built and met at tt,
+ss_lv_hot and ff_hv_cold, from a clean-clone CI run of cd178ec. Cases R16 to R20 are those of the
+second review of the plan. Every case except the first two waits for a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R21
+     - The sign-off took 38.3 minutes of wall time and 257 CPU minutes on 8 cores (spec check
+       1918 s, planted faults 360 s). A 2-core machine would need over two hours, more than CI
+       allows, before the jitter budget, the drawn cells and the monitor rows add their runs.
+     - blocks CI
+     - SIGNOFF_COST_FIX
+     - SIGNOFF_COST_COVER
+   * - R22
+     - Run 1's ``settle_ns`` moved from 118.4 to 144.0 ns when its maximum step grew, and every
+       run 1 and run 2 log printed a convergence message at its first stop point, so run 1's figures
+       were not shown converged in the time step.
+     - degrades the settling figures
+     - RUN1_STEP_FIX
+     - RUN1_STEP_COVER
+   * - R16
+     - At ss_lv_hot the detector's 380 ps reset pulse makes each 1 % of UP and DN mismatch cost
+       about 3.8 ps, so with 11.1 ps of static phase error without mismatch a random mismatch above
+       about 2.3 % breaks 20 ps, and no row measured it.
+     - blocks static phase error under mismatch
+     - Not built yet. A row of the project's own on the main pump's held UP and DN mismatch over
+       the ten seeds, from a DC deck at VCTRL 0.35, 0.575 and 0.80 V, with the limit that keeps the
+       static phase error under 20 ps at the measured reset pulse.
+     - listed as ``pump_seeds`` in ``signoff/pending``
+   * - R20
+     - The I/Q sizes were judged on CI's ten seeds, whose sigma of the mean lag (0.74 degrees at
+       ff_hv_cold) is below another draw's (about 1.07 degrees at ss_lv_hot, mean plus three sigma
+       3.2 degrees), and larger clock pairs would load the tank, where ``band_reach`` has 5 % of
+       margin.
+     - degrades I/Q error
+     - Not built yet. The sigma is to be judged over 40 seeds at ss_lv_hot and ff_hv_cold, mean plus
+       three sigma under 2.2 degrees on the schematic at both, with the clock pairs' area held or the
+       bank rows rerun.
+     - listed as ``iq_spread`` in ``signoff/pending``; the bank rows and ``iq_error_3sigma`` in CI
+   * - R18
+     - The reversal of POL cancels only charge that follows the phase. With MON high the calibration
+       pump's sink moved VC 9.6 mV and its source 1.2 mV in 16 cycles at tt, and a 128-cycle
+       reversed measurement at zero error ended 52 to 53 mV below VPRE, so -0.5 % reads about
+       -120 mV against the -133 mV window before pump mismatch.
+     - blocks "no trip under 0.5 %"
+     - Not built yet. The calibration pump at one sixteenth of its current is to be mended until the
+       reading at zero error in monitor mode is within 20 mV at the three corners.
+     - listed as ``monitor_offset`` and ``monitor_pump_balance`` in ``signoff/pending``
+   * - R17
+     - The detector deck costs about 2.6 CPU seconds a reference cycle at the calibration rows'
+       accuracy, so a 160-cycle watch is about 7 minutes a case, and four cases at ten seeds and
+       three corners about 14 CPU hours.
+     - blocks the monitor rows in CI
+     - Not built yet. One transient a seed and corner with the cases in sequence, slip-decided cases
+       ended at SLIP2 at a coarse tolerance, reading cases at the loosest tolerance shown inside a
+       tenth of the decision margin, DIV from a source, 80 CPU minutes in all.
+     - listed as ``monitor_mode`` and the two monitor rows in ``signoff/pending``
+   * - R19
+     - The band search visits band 0 and band 15, and a loop that fails upward rails near 10.8 GHz
+       at ss_lv_hot and 11.4 GHz at ff_hv_cold, while the divider and iq benches run near 10 GHz
+       only. A dropped pulse reads as too slow, so calibration would end failed and the monitor
+       would miss its trip. Every corner's run 2 also counted 31 oscillator cycles in the first DIV
+       period after its release, and two of eight releases at ss_lv_hot come a whole ``c2c`` period
+       late.
+     - blocks calibration and the monitor
+     - Not built yet. The chain's DIV periods are to be counted at each corner's band-0 low and
+       band-15 high frequencies, and DIV_RESET driven in the benches from the logic's output stage.
+     - listed as ``divider_range``, ``divider_release_errors`` and ``div_reset_drive`` in
+       ``signoff/pending``
+
