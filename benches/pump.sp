@@ -6,6 +6,8 @@ pump bench: static phase error of the phase detector and main pump, locked at VC
 .param lev1 = 0.35
 .param lev2 = 0.575
 .param lev3 = 0.8
+.param nacq = 5 $ reference cycles with VCTRL held
+.param trel = {0.2n + nacq * tref + 0.8n}
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -17,16 +19,20 @@ bref refsrc 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9)
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * v(delayN) is DIV's lag behind REF in ns and integrates the copy's VCTRL error with the
 * oscillator gain, so each loop settles where the pump's net charge per reference cycle is zero.
-* A VCTRL above the copy's lock level speeds the oscillator and moves DIV earlier.
+* A VCTRL above the copy's lock level speeds the oscillator and moves DIV earlier. vshiftN adds
+* the lag read while VCTRL is held, and is set once, at the pause before the filter is released.
+vshift1 shift1 0 0
+vshift2 shift2 0 0
+vshift3 shift3 0 0
 cdelay1 delay1 0 1p
 cdelay2 delay2 0 1p
 cdelay3 delay3 0 1p
 bdelay1 0 delay1 i = -{kdelay} * (v(vctrl1) - {lev1})
 bdelay2 0 delay2 i = -{kdelay} * (v(vctrl2) - {lev2})
 bdelay3 0 delay3 i = -{kdelay} * (v(vctrl3) - {lev3})
-bdiv1 divsrc1 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay1) * 1e-9) / {tref})))
-bdiv2 divsrc2 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay2) * 1e-9) / {tref})))
-bdiv3 divsrc3 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - v(delay3) * 1e-9) / {tref})))
+bdiv1 divsrc1 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - (v(delay1) + v(shift1)) * 1e-9) / {tref})))
+bdiv2 divsrc2 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - (v(delay2) + v(shift2)) * 1e-9) / {tref})))
+bdiv3 divsrc3 0 v = {vdd / 2} * (1 + tanh({kedge} * sin(6.283185 * (time - 0.2e-9 - (v(delay3) + v(shift3)) * 1e-9) / {tref})))
 
 * REF AND DIV DRIVERS
 * One pair for each detector, so both pins of every copy see the same driver and load.
@@ -73,11 +79,20 @@ xrstn1 resetb rstsrc 0 0 sg13_lv_nmos w=1u l=0.13u
 xrstp2 reset resetb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrstn2 reset resetb 0 0 sg13_lv_nmos w=1u l=0.13u
 
+* FILTER PRESET
+* PRESET holds every VCTRL at its level through the first nacq cycles, while the detectors and
+* pumps settle from the operating point, and falls 0.8 ns after a REF rising edge, clear of edges.
+vpresrc presrc 0 pwl(0 {vdd} {trel - 0.05n} {vdd} {trel} 0)
+xprep1 presetb presrc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpren1 presetb presrc 0 0 sg13_lv_nmos w=1u l=0.13u
+xprep2 preset presetb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpren2 preset presetb 0 0 sg13_lv_nmos w=1u l=0.13u
+
 * LEVELS
 vlev1 lev1 0 {lev1}
 vlev2 lev2 0 {lev2}
 vlev3 lev3 0 {lev3}
-vstatic slew 0 pwl(0 {lev1} 5n {lev1} 35n {lev3} 50n {lev3} 80n {lev1})
+vstatic slew 0 {lev1}
 voffset static slew 0
 
 * BIAS
@@ -123,7 +138,7 @@ xpfd1 vdd 0 ref1 div1 reset low low up1 upb1 dn1 dnb1 wide1 slipup1 slipdn1 slip
 xcp1 vdd 0 up1 upb1 dn1 dnb1 high iref1 out1 dump1 cp
 vout1 out1 vctrl1 0
 xfol1 vdd 0 vctrl1 dump1 ifol1 follower
-xlf1 vdd 0 vctrl1 lev1 low loop_filter
+xlf1 vdd 0 vctrl1 lev1 preset loop_filter
 xvar1 vctrl1 0 cap_cmim w=15.3u l=15.3u
 xcal1 vdd 0 up1 upb1 dn1 dnb1 low low low ical1 lev1 lev1 calpump
 
@@ -131,7 +146,7 @@ xpfd2 vdd 0 ref2 div2 reset low low up2 upb2 dn2 dnb2 wide2 slipup2 slipdn2 slip
 xcp2 vdd 0 up2 upb2 dn2 dnb2 high iref2 out2 dump2 cp
 vout2 out2 vctrl2 0
 xfol2 vdd 0 vctrl2 dump2 ifol2 follower
-xlf2 vdd 0 vctrl2 lev2 low loop_filter
+xlf2 vdd 0 vctrl2 lev2 preset loop_filter
 xvar2 vctrl2 0 cap_cmim w=15.3u l=15.3u
 xcal2 vdd 0 up2 upb2 dn2 dnb2 low low low ical2 lev2 lev2 calpump
 
@@ -139,13 +154,12 @@ xpfd3 vdd 0 ref3 div3 reset low low up3 upb3 dn3 dnb3 wide3 slipup3 slipdn3 slip
 xcp3 vdd 0 up3 upb3 dn3 dnb3 high iref3 out3 dump3 cp
 vout3 out3 vctrl3 0
 xfol3 vdd 0 vctrl3 dump3 ifol3 follower
-xlf3 vdd 0 vctrl3 lev3 low loop_filter
+xlf3 vdd 0 vctrl3 lev3 preset loop_filter
 xvar3 vctrl3 0 cap_cmim w=15.3u l=15.3u
 xcal3 vdd 0 up3 upb3 dn3 dnb3 low low low ical3 lev3 lev3 calpump
 
 * STATIC COPIES
 * One pump with UP held and one with DN held, read at the operating point at each voltage.
-* Through the locked run their level slews at 15 mV/ns, as VCTRL does in the first correction.
 xcpup vdd 0 high low low high high irefup wup static cp
 vup wup static 0
 xcpdn vdd 0 low high high low high irefdn wdn static cp
@@ -157,10 +171,13 @@ vdn wdn static 0
 .ic v(vctrl2)={lev2} v(xlf2.nz)={lev2} v(delay2)=0
 .ic v(vctrl3)={lev3} v(xlf3.nz)={lev3} v(delay3)=0
 
+.csparam nacq = {nacq}
+.csparam trel = {trel}
+
 .control
 set num_threads=1
 let tcycle = 3.2e-9
-let ncycles = 30
+let ncycles = 12
 
 * DC CURRENTS
 * One operating point for each level of the static copies, since a moving level shifts the
@@ -179,15 +196,43 @@ meas tran idnk find i(vdn) at=0
 set iuphigh = "$&iupk"
 set idnhigh = "$&idnk"
 
-* LOCKED RUN
-* The step stays at a fixed 10 ps. A 40 ps ceiling, or 20 ps at trtol = 1, moved a copy's static
-* phase error at tt by more than 5 %.
+* HELD CYCLES
+* The run pauses just before PRESET falls. The net charge of each copy over the last two held
+* cycles, over the UP current, moves its DIV to the lag where that charge is zero, so the loop
+* starts near lock. Without this, the first correction and its 64 ns filter tail needed 30 cycles.
 alter voffset dc = 0
-tran 10p 96.2n
+let tpause = trel - 0.2e-9
+let tfinal = 0.2e-9 + ncycles * tcycle
+stop when time > $&tpause
+tran 10p $&tfinal
 meas tran iupk find i(vup) at=0
 meas tran idnk find i(vdn) at=0
 set iuplow = "$&iupk"
 set idnlow = "$&idnk"
+let iupheld = vector(3)
+let iupheld[0] = $iuplow
+let iupheld[1] = $iupmid
+let iupheld[2] = $iuphigh
+let shift = vector(3)
+foreach copy 1 2 3
+  let k = $copy - 1
+  let q = integ(i(vout$copy))
+  let tsta = 0.2e-9 + (nacq - 2) * tcycle
+  let tend = tsta + 2 * tcycle
+  meas tran qa find q at=$&tsta
+  meas tran qb find q at=$&tend
+  let shift[k] = -(qb - qa) / 2 / iupheld[k]
+  let shiftns = shift[k] * 1e9
+  alter vshift$copy dc = $&shiftns
+end
+let preset_035_ps = shift[0] * 1e12
+let preset_0575_ps = shift[1] * 1e12
+let preset_080_ps = shift[2] * 1e12
+
+* LOCKED RUN
+delete all
+resume
+
 let iup = vector(3)
 let idn = vector(3)
 let iup[0] = $iuplow
@@ -207,19 +252,6 @@ let mismatch_035_pct = mm[0]
 let mismatch_0575_pct = mm[1]
 let mismatch_080_pct = mm[2]
 let mismatch_pct = vecmax(mm)
-
-* CURRENT UNDER SLEW
-* The largest excursion of either static copy outside its own DC range, in % of Icp.
-meas tran upmax max i(vup) from=5n to=96n
-meas tran upmin min i(vup) from=5n to=96n
-meas tran dnmax max i(vdn) from=5n to=96n
-meas tran dnmin min i(vdn) from=5n to=96n
-let excess = vector(4)
-let excess[0] = upmax - vecmax(iup)
-let excess[1] = vecmin(iup) - upmin
-let excess[2] = -dnmin - vecmax(idn)
-let excess[3] = vecmin(idn) + dnmax
-let icp_slew_pct = 200 * vecmax(excess) / (mean(iup) + mean(idn))
 
 * LOCK POINT
 * For each of the last two cycles, the DIV lag at the detector pins and the net charge over the
@@ -275,6 +307,9 @@ echo "spe_035_ps = $&spe_035_ps"
 echo "spe_0575_ps = $&spe_0575_ps"
 echo "spe_080_ps = $&spe_080_ps"
 echo "spe_res_ps = $&spe_res_ps"
+echo "preset_035_ps = $&preset_035_ps"
+echo "preset_0575_ps = $&preset_0575_ps"
+echo "preset_080_ps = $&preset_080_ps"
 echo "icp_up_035_ua = $&icp_up_035_ua"
 echo "icp_up_0575_ua = $&icp_up_0575_ua"
 echo "icp_up_080_ua = $&icp_up_080_ua"
@@ -285,7 +320,6 @@ echo "mismatch_035_pct = $&mismatch_035_pct"
 echo "mismatch_0575_pct = $&mismatch_0575_pct"
 echo "mismatch_080_pct = $&mismatch_080_pct"
 echo "mismatch_pct = $&mismatch_pct"
-echo "icp_slew_pct = $&icp_slew_pct"
 echo "vdp_035_max_v = $&xp1max"
 echo "vdp_035_min_v = $&xp1min"
 echo "vdp_0575_max_v = $&xp2max"
