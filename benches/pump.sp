@@ -177,7 +177,7 @@ vdn wdn static 0
 .control
 set num_threads=1
 let tcycle = 3.2e-9
-let ncycles = 12
+let ncycles = 11
 
 * DC CURRENTS
 * One operating point for each level of the static copies, since a moving level shifts the
