@@ -1086,6 +1086,58 @@ Pump bench CPU time
 
    An 80 ps ceiling on the open deck was no faster than 40 ps and moved the charges by up to 0.4 fC.
 
+Locked pump deck CPU time
+   The locked deck ran 30 reference cycles at a fixed 10 ps step and took 374, 285 and 291 s of
+   CPU at tt, ss_lv_hot and ff_hv_cold. Most of that was start-up. While the pumps settle from
+   the operating point, the first pulses of each pump carry a few fC more than in lock, so the
+   loop's first correction reached 6 ps at 0.80 V and its tail through C1 (R C1 = 64 ns) still
+   moved the estimate at cycle 29. A scratch run at tt with every DIV started at its 30-cycle lag
+   saw a first correction of 3.5 ps, so the start-up charge sets the length and not the starting
+   lag. Fix:
+
+   - PRESET holds every VCTRL at its level for the first five cycles (``nacq``) and falls at
+     17.0 ns. The bench drives it through two inverters, as it does RST.
+   - The run pauses at 16.8 ns. The net charge of the last two held cycles over the UP current at
+     that level gives the lag offset of each copy (``preset_035_ps``, ``preset_0575_ps`` and
+     ``preset_080_ps``), and ``vshiftN`` moves that copy's DIV by it while REF and DIV are high.
+   - The loop then runs closed, and the estimate is taken as before over the last two of 11
+     cycles. The run ends at 35.4 ns, still at a fixed 10 ps step.
+   - The static copies stay at 0.35 V through the locked run. Their 15 mV/ns slew moved to
+     ``pump_slew`` (``benches/pump_slew.sp``) with the bias block and the ICP mirror alone. No row
+     uses ``icp_slew_pct``, so CI does not run that deck.
+
+   After the release the estimate settles by itself and not through the bench loop. In 14-cycle
+   scratch runs at tt the 0.80 V estimate read 5.15, 5.10 and 5.08 ps at cycles 10 to 12 with the
+   bench gain of 1.2 GHz/V, and 5.14, 5.10 and 5.08 ps with twice that gain. An 18-cycle run
+   reached 5.02 ps at cycle 17 with a correction of 0.04 ps. Fewer held cycles give a poorer
+   start. With three, the 0.80 V offset read 2.8 ps and the estimate was still 5.22 ps at cycle 17.
+   ``.options klu`` gave the same figures in the same time.
+
+   CPU in seconds (``signoff sim``, one deck at a time, schematic). Before is the 30-cycle deck of
+   480c451, after is 795bcbe (``pump``) and 2a62d0a (``pump_slew``, which CI does not run):
+
+   ============ ====== ========= ==========
+   Deck         tt     ss_lv_hot ff_hv_cold
+   ============ ====== ========= ==========
+   pump before  374    285       291
+   pump after   131    133       147
+   pump_slew    26     39        39
+   ============ ====== ========= ==========
+
+   Figures before and after (same runs, schematic):
+
+   ============================ =============== =============== ===============
+   Figure                       tt              ss_lv_hot       ff_hv_cold
+   ============================ =============== =============== ===============
+   SPE at 0.35 V, ps            -3.94, -3.97    -11.13, -11.23  -2.37, -2.37
+   SPE at 0.575 V, ps           0.32, 0.46      -1.00, -0.88    1.36, 1.42
+   SPE at 0.80 V, ps            5.04, 5.19      6.46, 6.64      3.66, 3.78
+   static_phase_error, ps       5.04, 5.19      11.13, 11.23    3.66, 3.78
+   spe_res_ps                   1.14, 0.18      1.45, 0.66      0.78, 0.15
+   pump_mismatch, %             2.13, 2.13      2.87, 2.87      3.12, 3.12
+   icp_slew_pct                 4.44, 4.44      4.94, 4.94      4.19, 4.18
+   ============================ =============== =============== ===============
+
 Icp followed the VCTRL slew
    A 225 mV step of the static copies' level in 1 ns left UP at 614 uA against 539 uA at DC 14 ns
    later (tt), and a 15 mV/ns ramp at ss_lv_hot moved DN by up to 26 % and UP by up to 13 % (hand
