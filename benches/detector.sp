@@ -105,33 +105,45 @@ cvar vctrl 0 0.6p
 * CASES
 compose level values 0 0 0.6 (-0.6) 0.9 0.9 (-0.9) (-0.9) 5 (-5)
 compose phase values (-0.4) 0.4 (-0.4) 0.4 (-0.4) 0.4 (-0.4) 0.4 0 0
+compose fine values 1 1 1 1 1 1 1 1 0 1
 let ncase = length(level)
 
 * TOLERANCE SCHEDULE
-* Each case runs at trtol = 1 from half a cycle before the precharge switch opens until just after
+* A fine case runs at trtol = 1 from half a cycle before the precharge switch opens until just after
 * the reading, and power-up and the precharge run at the default of 7, as no charge is measured there.
 * stop and resume carry the new trtol into the running transient. The change moved no reading by
 * more than 0.12 mV at tt, while the integration windows at trtol = 3 moved readings by up to 2.9 mV.
+* The +5 % case runs at trtol = 7 throughout, because its decision comes from the slip flags and no
+* figure uses its reading. The -5 % case must stay fine. The taps are read at its end, 0.1 ns after a
+* REF falling edge, and with that case at trtol = 7 the selected low tap moved by 0.5 mV there.
 * Every stop must fall before tstop. A resume after the transient has ended starts a new run.
-let k = 0
-let fine_start = tstart + 7.5 * tref
 option trtol=$&trtol_coarse
-stop when time > $&fine_start
-run
+let started = 0
+let k = 0
 while k lt ncase
-  delete all
-  option trtol=$&trtol_fine
-  let fine_end = tstart + k * tmeas + 42.6 * tref + 0.5e-9
-  stop when time > $&fine_end
-  resume
-  delete all
-  option trtol=$&trtol_coarse
-  let k = k + 1
-  if k lt ncase
+  if fine[k] gt 0
     let fine_start = tstart + k * tmeas + 7.5 * tref
     stop when time > $&fine_start
+    if started gt 0
+      resume
+    else
+      run
+    end
+    let started = 1
+    delete all
+    option trtol=$&trtol_fine
+    let fine_end = tstart + k * tmeas + 42.6 * tref + 0.5e-9
+    stop when time > $&fine_end
+    resume
+    delete all
+    option trtol=$&trtol_coarse
   end
+  let k = k + 1
+end
+if started gt 0
   resume
+else
+  run
 end
 
 * READINGS

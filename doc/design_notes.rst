@@ -1378,6 +1378,87 @@ Calibration deck CPU time (open)
    rows need. At about 2.6 s a fine cycle, ten seeds take about 2.5 hours a corner, and a 160-cycle
    monitor watch on the same blocks would cost about 7 minutes a case at the same step.
 
+   We then looked at where the steps go inside a window. A scratch deck (ngspice by hand on the tt
+   deck of cd178ec with a 20-cycle wait and the +0.9 % case at -0.4 ns, schematic) took 137 accepted
+   and 42 rejected points, 690 iterations and 2.7 s for each integration cycle at trtol = 1, and 72
+   and 11 points, 408 iterations and 1.4 s at trtol = 7. Counted by sixteenths of the cycle from the
+   REF rising edge, the extra points at trtol = 1 sit in the first eighth (27 against 13), where
+   screfi connects Cs to its hold node, and in the 2 ns around the REF falling edge, where the
+   detector and the pump switch (97 against 49). The quiet part between them takes 5 points either
+   way.
+
+   To see which nodes set the step, we saved every node voltage over four integration cycles of the
+   same deck and took, at each accepted step, the node with the largest third-difference error
+   against 1e-3 of its voltage plus 1 uV. This is only an estimate, since ngspice judges the devices'
+   charges. The detector's internal nodes set 49 % of the steps, screfi's phase logic 24 % and the
+   pump's switch drivers 20 %, and no single node set more than 5 %. The step follows the switching
+   whose charge the reading measures, not a slow node.
+
+   The eight cases that the rows read and the -5 % case keep about 315 cycles at trtol = 1, so
+   4 CPU minutes a corner cannot be reached without changing the numerics of those windows. That is
+   also where the figures are most sensitive. A shift of 0.1 mV in every reading moves a window edge by 0.0008 %,
+   which is 5 % of the window error at tt.
+
+   Three smaller changes were tried at tt:
+
+   * The +5 % slip case at trtol = 7 throughout. Its decision comes from the slip flags and no figure
+     uses its reading, which moved from 134.64 to 131.87 mV. The schedule before it is unchanged, so
+     the first eight readings are exactly as before. This is built.
+   * The -5 % case at trtol = 7 as well. The taps are read at its end, 0.1 ns after a REF falling
+     edge, and the selected low tap moved by 0.5 mV there, so this case stays fine.
+   * Each window ending 0.4 cycles after the pump stops instead of just after the reading. The e = 0
+     case at +0.4 ns then read 0.43 against 0.58 mV, so the pump's turn-off belongs to the
+     measurement and the windows keep their end.
+
+   ``signoff sim`` of the calibration bench (schematic, no mismatch) gave the figures below at each
+   corner, before on cd178ec and after with the +5 % case at trtol = 7. The first eight readings and
+   every decision are the same in both. CPU is user time with ``-j 1`` on a machine shared with other
+   runs, so it carries the load as well as the change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, before and after
+        - tt
+        - ss_lv_hot
+        - ff_hv_cold
+      * - Start-phase spread (mV)
+        - 4.898, 4.898
+        - 5.503, 5.503
+        - 4.957, 4.957
+      * - Reading at zero error (mV)
+        - 2.658, 2.658
+        - 3.948, 3.948
+        - 3.215, 3.215
+      * - Window error (%)
+        - 0.01694, 0.01696
+        - 0.04762, 0.04761
+        - 0.02036, 0.02036
+      * - Wrong decisions
+        - 0, 0
+        - 0, 0
+        - 0, 0
+      * - Threshold error at R9 (mV)
+        - 0.330, 0.332
+        - 0.637, 0.638
+        - 0.328, 0.328
+      * - VCTRL error at R9 (mV)
+        - 2.112, 2.112
+        - 3.505, 3.505
+        - 1.877, 1.877
+      * - Reading at +5 % (mV)
+        - 134.64, 131.87
+        - 191.60, 200.33
+        - 94.05, 99.13
+      * - Reading at -5 % (mV)
+        - -70.12, -70.13
+        - -99.26, -99.12
+        - -22.31, -22.31
+      * - CPU (s)
+        - 794, 608
+        - 765, 602
+        - 906, 792
+
 First sample after power-up
    VCTRL was 6.35 mV from VPRESET at the first comparator sample at ss_lv_hot, against 5 mV,
    because REF was held low for 30 cycles and the first sample came at 0.37 us. Holding REF low for
