@@ -1413,7 +1413,9 @@ Calibration deck CPU time (open)
    ``signoff sim`` of the calibration bench (schematic, no mismatch) gave the figures below at each
    corner, before on cd178ec and after with the +5 % case at trtol = 7. The first eight readings and
    every decision are the same in both. CPU is user time with ``-j 1`` on a machine shared with other
-   runs, so it carries the load as well as the change.
+   runs, so it carries the load as well as the change. The two tt decks run by hand one after the
+   other took 244,842 and 236,368 iterations (51,093 and 49,128 accepted points), 3.5 % fewer, and
+   759 and 768 s, so the saving is about 3.5 % and the rest of the CPU row is the load.
 
    .. list-table::
       :header-rows: 1
