@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/larkpll.toml
 export MPLCONFIGDIR ?= /tmp/larkpll-matplotlib
 
-.PHONY: all deps tables test loop plots swaps logic signoff sim-% calibration-seeds clean
+.PHONY: all deps tables test typical settle loop-step plots swaps logic signoff sim-% calibration-seeds clean
 
-all: loop
+all: typical
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -16,12 +16,27 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# CALIBRATION AND LOCK IN THE MODEL, RUN 1 AND THE PLOTS AT TYPICAL
+typical:
+	mkdir -p build/typical
+	$(PYTHON) -m pll.model --corner tt --folder build/typical/model > build/typical/model.out
+	@echo "typical: calibration and lock in the model done, figures in build/typical/model.out"
+	$(PYTHON) -m pll.loopbench --run1 --corner tt --folder build/typical/loop > build/typical/loop.out
+	@echo "typical: oscillator fit and run 1 done, figures in build/typical/loop.out"
+	$(PYTHON) -m pll.plots --tuning build/typical/loop/tuning_fit.csv --loop build/typical/loop \
+	  --loop-title "300 ps phase step, run 1 (behavioural oscillator and dividers), tt" --out build/typical/plots
+	@echo "typical: tuning curves and lock transient in build/typical/plots"
+
 # WHOLE TRANSISTOR SETTLING AT TYPICAL AND ITS PLOTS
-loop:
+settle:
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(PYTHON) -m pll.plots --tuning build/signoff/larkpll.sim.osc/spec/osc/tt/osc_table.csv --out doc/plots
 	$(PYTHON) -m pll.loopbench --whole --folder build/loop
 	$(PYTHON) -m pll.plots --loop build/loop --out doc/plots
+
+# RUN 1 AT HALF ITS TIME STEP AND WITHOUT ITS EARLY-STOP CHECKS, AT TYPICAL
+loop-step:
+	$(PYTHON) -m pll.loopbench --step-check --corner tt --folder build/loop-step
 
 # CALIBRATION DETECTOR OVER THE TEN MISMATCH SEEDS, OUTSIDE CI
 # About 15 CPU minutes a seed and corner; SEED_CORNERS picks the corners.

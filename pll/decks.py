@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -73,7 +74,8 @@ class Setup:
         """Start a deck in pipe mode. Its control block ends at a stop, and later commands go to Session.send."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"{name}\n{self.header}{self.netlist}{body}\n.end\n")
-        return Session(deck, self.folder / f"{name}.log", self.env)
+        env = dict(self.env, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), self.env.get("PYTHONPATH")])))
+        return Session(deck, self.folder / f"{name}.log", env)
 
 
 def checked(deck, log, returncode):
@@ -84,13 +86,17 @@ def checked(deck, log, returncode):
 
 
 class Session:
-    """One ngspice process in pipe mode, which reads each command from stdin once its last run has stopped."""
+    """One ngspice in pipe mode (pll.pipe), which reads each command from stdin once its last run has stopped.
+
+    A look-ahead is a copy of the stopped run, forked with the same state, which takes its own commands and
+    log and leaves the run itself where it was.
+    """
 
     def __init__(self, deck, log, env):
         self.deck, self.log = deck, log
         with open(log, "w") as stream:
-            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=env, stdout=stream,
-                                            stderr=subprocess.STDOUT, stdin=subprocess.PIPE, text=True)
+            self.process = subprocess.Popen([sys.executable, "-m", "pll.pipe", deck.name], cwd=deck.parent, env=env,
+                                            stdout=subprocess.PIPE, stderr=stream, stdin=subprocess.PIPE, text=True)
 
     def send(self, *commands):
         try:
@@ -99,6 +105,17 @@ class Session:
         except (OSError, ValueError):
             self.process.wait()
             checked(self.deck, self.log, self.process.returncode or 1)
+
+    def ahead(self, name, *commands):
+        """Run `commands` on a copy of the run as it stands, wait for it and return its checked log."""
+        self.send(f"@ahead {name}", *commands, "@end")
+        reply = self.process.stdout.readline().split()
+        log = self.deck.parent / f"{name}.log"
+        if len(reply) != 2 or reply[0] != name:
+            self.process.wait()
+            checked(self.deck, self.log, self.process.returncode or 1)
+            raise RuntimeError(f"the look-ahead {name} of {self.deck} gave no answer; see {self.log}")
+        return checked(self.deck.with_name(f"{name}.sp"), log, int(reply[1]))
 
     def finish(self, *commands):
         """Send the last commands and quit, then wait for the process and check its log."""
@@ -114,10 +131,11 @@ class Session:
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
-        try:
-            self.process.stdin.close()
-        except OSError:
-            pass
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except OSError:
+                pass
 
 
 def side_by_side(tasks):

@@ -36,7 +36,7 @@ TRANSISTOR_STEP = 100e-12     # run 2
 SETTLE_BAND = 5e-12
 SIGN_DEADBAND = 20e-12
 T_RELEASE = 6e-9
-T_TIMED = T_RELEASE + 2.4e-9       # the first timed run's stop; the first DIV fall comes before it
+T_TIMED = T_RELEASE + 2.4e-9       # end of the run that finds the first DIV fall, which comes before it
 T_REF_PROBE = T_TIMED - 0.3e-9      # REF's only fall in that run, which gives the driver's delay
 FIRST_PAUSE = T_RELEASE + 0.3e-9    # REF's first fall came 0.70 to 1.36 ns after the release
 SECOND_PAUSE = 0.7                  # periods after REF's first fall; place_step holds the step's fall beyond 0.75
@@ -256,7 +256,7 @@ def falling(data, name, vdd, after):
 
 
 def timed_settings(settings):
-    """A timed run is the real run up to the first DIV fall: PUMP_EN rises at once and REF stays high.
+    """Run 1's timed run is the real run up to the first DIV fall: PUMP_EN rises at once and REF stays high.
 
     REF falls once after that DIV fall, late enough to leave the run identical until then, which matters
     at ss_lv_hot, where the first DIV period after the release takes 29 to 33 oscillator cycles
@@ -308,64 +308,66 @@ def step_alter(vdd, first, step):
 def stepped_run(setup, name, vdd, settings, initial, hints, probes, error, length, tsave=T_RELEASE):
     """The whole deck through a quiet pair and a step of `error`, for `length` after the step.
 
-    The real run starts with REF held high and gets REF's falls by alter at two stops, from two timed runs
-    beside it. The first timed run is the real run up to the first DIV fall. The second takes the same
-    first REF fall and holds REF high after, so it is the real run up to the second DIV fall and gives that
-    fall exactly. The first DIV period after the release holds 27 to 33 oscillator cycles and its first
-    fall lands up to 0.4 of a cycle off the running phase, so neither timed run can stand in for the other.
+    The run starts with REF held high and gets REF's falls by alter at two stops. At each stop a look-ahead
+    (a forked copy of the stopped run) goes on to the next DIV fall, so the placement comes from the run
+    itself. The first look-ahead takes a single REF fall after the first DIV fall, which gives the driver's
+    delay. The first DIV period after the release holds 27 to 33 oscillator cycles and its first fall lands
+    up to 0.4 of a cycle off the running phase, so neither fall can be taken from the other.
 
-    Every run stops where the real run does. A stop and resume just after the release moved the first DIV
-    fall by 1.5 ps at ss_lv_hot, so a timed run without that stop is not the real run.
+    An altered source gets no breakpoint at its corners, so each placement is tried once more on a copy and
+    moved by what that copy missed.
 
-    Returns the real run's record and analysis seconds, the quiet pair's DIV fall, the step's REF fall and
-    the first timed run's milliseconds a step.
+    Returns the run's record and analysis seconds, the quiet pair's DIV fall, the step's REF fall and the
+    run's milliseconds a step.
     """
     held = {**settings, "pump_on": 1, "t_pump": "1p", "ref_first": "1", "ref_step": "0"}
     bound = T_RELEASE + 3 / F_REF + length
-    sessions = []
+    real = setup.start(name, loop_body(held, bound, tsave, probes, initial=initial, hints=hints, pause=FIRST_PAUSE))
     try:
-        real = setup.start(name, loop_body(held, bound, tsave, probes, initial=initial, hints=hints,
-                                           pause=FIRST_PAUSE))
-        sessions.append(real)
-        second = setup.start(f"{name}_timed_2", loop_body(held, bound, 0, probes, initial=initial, hints=hints,
-                                                          pause=FIRST_PAUSE))
-        sessions.append(second)
-        first_run = setup.start(f"{name}_timed_1", loop_body(timed_settings(settings), T_TIMED, 0, probes,
-                                                             initial=initial, hints=hints, pause=FIRST_PAUSE))
-        sessions.append(first_run)
-
         # FIRST DIV FALL
-        text = first_run.finish("delete all", "resume", *recording(f"{name}_timed_1", probes))
-        path = setup.folder / f"{name}_timed_1.dat"
-        data, seconds, points = wave.read_wrdata(path), analysis_seconds(text), timepoints(path)
-        placed, quiet, _ = place_step(data, vdd, error, 1 / F_REF)
-        first = float(placed["ref_first"])
+        data = look_ahead(real, f"{name}_ahead_1", probes, quiet_alter(vdd, T_REF_PROBE), T_TIMED)
+        div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
+        ref = falling(data, "v(ref)", vdd, T_RELEASE)
+        if ref.size != 1 or div.size == 0 or not div[0] < T_REF_PROBE:
+            raise RuntimeError(f"the first look-ahead gave {ref.size} REF and {div.size} DIV falls before "
+                               "its REF fall, needs 1 and 1")
+        first = div[0] - (ref[0] - T_REF_PROBE)
+        data = look_ahead(real, f"{name}_ahead_2", probes, quiet_alter(vdd, first), div[0] + 0.1 / F_REF)
+        first += quiet_error(data, vdd, div[0])
         if first < FIRST_PAUSE + 20e-12:
-            raise RuntimeError("REF's first fall is due before the real run's first stop")
-        quiet_pair = ["delete all", quiet_alter(vdd, first),
-                      f"stop when time > {first + SECOND_PAUSE / F_REF:.6e}", "resume", "delete all"]
-        real.send(*quiet_pair)
+            raise RuntimeError("REF's first fall is due before the run's first stop")
+        real.send("delete all", quiet_alter(vdd, first), f"stop when time > {first + SECOND_PAUSE / F_REF:.6e}",
+                  "resume", "delete all")
 
         # SECOND DIV FALL
-        second.finish(*quiet_pair, f"stop when time > {quiet + 1.15 / F_REF:.6e}", "resume",
-                      *recording(f"{name}_timed_2", probes))
-        data = wave.read_wrdata(setup.folder / f"{name}_timed_2.dat")
-        div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
-        if div.size < 2 or abs(div[0] - quiet) > 2e-12:
-            raise RuntimeError("the second timed run did not repeat the first DIV fall and give the second")
-        placed, quiet, start = place_step(data, vdd, error, div[1] - div[0], driver=first)
+        data = look_ahead(real, f"{name}_ahead_3", probes, None, div[0] + 1.15 / F_REF)
+        later = falling(data, "v(xdut.div)", vdd, T_RELEASE)
+        if later.size < 2 or abs(later[0] - div[0]) > 2e-12:
+            raise RuntimeError("the second look-ahead did not keep the first DIV fall and give the second")
+        placed, quiet, start = place_step(data, vdd, error, later[1] - later[0], driver=first)
+        step = float(placed["ref_step"])
+        data = look_ahead(real, f"{name}_ahead_4", probes, step_alter(vdd, first, step), later[1] + 0.1 / F_REF)
+        times, errors, _ = cycle_errors(data, vdd, start)
+        step -= errors[0] - error
 
         # STEP
         stop = start + length
         if stop > bound:
-            raise RuntimeError("the step came later than the real run's length allows")
-        text = real.finish(step_alter(vdd, first, float(placed["ref_step"])), f"stop when time > {stop:.6e}",
-                           "resume", *recording(name, probes))
+            raise RuntimeError("the step came later than the run's length allows")
+        text = real.finish(step_alter(vdd, first, step), f"stop when time > {stop:.6e}", "resume",
+                           *recording(name, probes))
     finally:
-        for session in sessions:
-            session.stop()
-    data = wave.read_wrdata(setup.folder / f"{name}.dat")
-    return data, analysis_seconds(text), quiet, start, 1e3 * seconds / points
+        real.stop()
+    path = setup.folder / f"{name}.dat"
+    seconds = analysis_seconds(text)
+    return wave.read_wrdata(path), seconds, quiet, start, 1e3 * seconds / timepoints(path)
+
+
+def look_ahead(session, name, probes, alter, until):
+    """Record of a copy of the stopped run, with `alter` applied, from its stop to `until`."""
+    commands = ["delete all"] + ([alter] if alter else []) + [f"stop when time > {until:.6e}", "resume"]
+    session.ahead(name, *commands, *recording(name, probes))
+    return wave.read_wrdata(session.deck.parent / f"{name}.dat")
 
 
 # MEASUREMENTS
@@ -490,17 +492,22 @@ def fit_oscillator(setup, target):
     return params, band, vstart
 
 
-def settling_run(setup, vdd, params, band, vstart):
-    """Run 1: settle from a 300 ps step on the fitted oscillator, with transistors elsewhere."""
-    model.build_oscillator(setup)
+RUN1_PROBES = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) i(vdd)"
+
+
+def settling_run(setup, vdd, params, band, vstart, step=T_MODEL_STEP, name="run1", until=None):
+    """Run 1: settle from a 300 ps step on the fitted oscillator, with transistors elsewhere.
+
+    model/osc.va must be built in the run's folder first. `step` is the largest time step. With `until`
+    the run goes on to that time without the early stop.
+    """
     card = oscfit.model_card(params, "oscillator", vdd=vdd, ratio=RATIO)
     top = settling_top(card)
-    probes = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) i(vdd)"
     settings = {"vstart": f"{vstart:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
     initial = {"xdut.vctrl": f"{vstart:.5f}", "xdut.xlf.nz": f"{vstart:.5f}"}
 
-    data, _, _ = simulate(setup, "run1_timed", loop_body(timed_settings(settings), T_TIMED, 0, probes, T_MODEL_STEP,
-                                                         top, initial))
+    data, _, _ = simulate(setup, f"{name}_timed", loop_body(timed_settings(settings), T_TIMED, 0, RUN1_PROBES, step,
+                                                            top, initial))
     at = falling(data, "v(xdut.div)", vdd, T_RELEASE)[:1]
     if at.size == 0:
         raise RuntimeError("run 1's timed run gave no DIV fall after the release")
@@ -508,14 +515,17 @@ def settling_run(setup, vdd, params, band, vstart):
     period = RATIO / float(oscfit.model_frequency(params, band, vctrl))
     placed, _, start = place_step(data, vdd, PHASE_STEP, period)
     settings.update(placed)
-    stop = start + T_LIMIT + 0.5 / F_REF
-    body = loop_body(settings, stop, T_RELEASE, probes, T_MODEL_STEP, top, initial, early=True)
-    data, seconds, points = simulate(setup, "run1_settle", body)
+    if until is None:
+        body = loop_body(settings, start + T_LIMIT + 0.5 / F_REF, T_RELEASE, RUN1_PROBES, step, top, initial,
+                         early=True)
+    else:
+        body = loop_body(settings, until, T_RELEASE, RUN1_PROBES, step, top, initial)
+    data, seconds, points = simulate(setup, f"{name}_settle", body)
     figures = measure_settling(data, vdd, start)
     figures["spur_dbc"] = model_spur(data, params, band)
     figures["run1_window_ns"] = (data["time"][-1] - start) * 1e9
     end = {"vctrl": float(data["v(xdut.vctrl)"][-1]), "nz": float(data["v(xdut.xlf.nz)"][-1])}
-    return end, figures, seconds
+    return end, figures, seconds, data, start
 
 
 def model_spur(data, params, band):
@@ -563,7 +573,7 @@ def whole_run(setup, vdd, settle_ns):
     hints = operating_hints(setup)
     data, seconds, _, start, ms_per_step = stepped_run(setup, "loop_settle", vdd, settings, None, hints, probes,
                                                        PHASE_STEP, settle_ns * 1e-9 + 0.5 / F_REF)
-    print(f"timed_ms_per_step = {ms_per_step:.3f}")
+    print(f"settle_ms_per_step = {ms_per_step:.3f}")
     shutil.copy(setup.folder / "loop_settle.dat", setup.folder / "loop.dat")
     (setup.folder / "step_time.txt").write_text(f"{start:.6e}\n")
     figures = measure_whole(data, vdd, start)
@@ -582,6 +592,107 @@ def start_point(setup, target):
     return oscfit.lock_point(params, target)
 
 
+# RUN 1 ON ITS OWN
+
+def print_run1(end, settled, seconds):
+    print("# run 1 (behavioural oscillator and dividers, transistors elsewhere, 300 ps step)")
+    for name, value in settled.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run1_end_vctrl_v = {end['vctrl']:.5f}")
+    print(f"run1_cpu_min = {seconds / 60:.3g}")
+
+
+def write_lock_transient(folder, data, start):
+    """loop.dat and step_time.txt for pll.plots, from run 1's record."""
+    names = list(data)
+    table = np.column_stack([data[name] for name in names])
+    np.savetxt(folder / "loop.dat", table, fmt="%.9e", header=" ".join(names), comments="")
+    (folder / "step_time.txt").write_text(f"{start:.6e}\n")
+
+
+def write_tuning(path, params, volts=np.linspace(0.2, 1.0, 17)):
+    """Tuning curves of every band from the fitted oscillator, as the osc bench's table lays them out."""
+    lines = ["# fitted model/osc.va, not a simulation of the tank", "band,vctrl,f_ghz"]
+    for band in range(16):
+        lines += [f"{band},{v:.3f},{float(oscfit.model_frequency(params, band, v)) / 1e9:.5f}" for v in volts]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TIME STEP AND STOP CHECK
+
+STEP_FIGURES = ("settle_ns", "overshoot_ps", "final_error_ps", "spur_dbc")
+STEP_TOLERANCE = 0.05
+STOP_DIV_PS = 0.1
+STOP_VOLTS = 0.1e-3
+
+
+def step_check(setup, vdd, target):
+    """Run 1 at T_MODEL_STEP against half of it, and its early-stop checks against a run without them.
+
+    Returns 1 when a figure moves by more than STEP_TOLERANCE or a stop moves the state by more than
+    STOP_VOLTS on VCTRL or the zero node or STOP_DIV_PS on the next DIV fall.
+    """
+    params, band, vstart = fit_oscillator(setup, target)
+    model.build_oscillator(setup)
+    plain_end = FIRST_CHECK + FLAT_WINDOW + 2 / F_REF
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {
+            "full": pool.submit(settling_run, setup, vdd, params, band, vstart),
+            "half": pool.submit(settling_run, setup, vdd, params, band, vstart, T_MODEL_STEP / 2, "run1_half"),
+            "plain": pool.submit(settling_run, setup, vdd, params, band, vstart, T_MODEL_STEP, "run1_plain",
+                                 plain_end),
+        }
+        runs = {name: future.result() for name, future in runs.items()}
+    full, half = runs["full"][1], runs["half"][1]
+    failed = 0
+    print(f"# run 1 at {T_MODEL_STEP * 1e12:.0f} and {T_MODEL_STEP * 0.5e12:.0f} ps largest step")
+    for name in STEP_FIGURES:
+        change = step_change(full[name], half[name])
+        failed |= change > STEP_TOLERANCE
+        print(f"{name}: {full[name]:.6g} {half[name]:.6g} ({100 * change:.2f} %)")
+    print(f"run1_cpu_min: {runs['full'][2] / 60:.3g} {runs['half'][2] / 60:.3g}")
+
+    # STOPS
+    stops = stop_times((setup.folder / "run1_settle.log").read_text())
+    stops = stops[stops < plain_end - 1 / F_REF]
+    if stops.size == 0:
+        raise RuntimeError("run 1 made no early-stop check inside the run without them")
+    print("# run 1 at each early-stop check, against the same run without the checks")
+    for stop in stops:
+        moved = stop_moves(runs["full"][3], runs["plain"][3], vdd, stop)
+        failed |= max(moved["vctrl_mv"], moved["zero_mv"]) > STOP_VOLTS * 1e3 or moved["div_ps"] > STOP_DIV_PS
+        print(f"stop at {stop * 1e9:.3f} ns: " + ", ".join(f"{key} {value:.4g}" for key, value in moved.items()))
+    print("loop_step = " + ("failed" if failed else "held"))
+    return int(failed)
+
+
+def step_change(before, after):
+    if before == 0:
+        raise ValueError("a figure of the reference step is zero, so its change has no scale")
+    return abs(after - before) / abs(before)
+
+
+def stop_times(log):
+    """Times at which run 1's control block stopped the run, from its log."""
+    found = re.findall(r"condition met: stop\s+when time > (\S+)", log)
+    if not found:
+        raise RuntimeError("the run 1 log holds no stop")
+    return np.array([float(value) for value in found])
+
+
+def stop_moves(stopped, plain, vdd, at):
+    """How far VCTRL, the zero node and the next DIV fall of `stopped` lie from `plain` at a stop at `at`."""
+    moved = {}
+    for key, node in (("vctrl_mv", "v(xdut.vctrl)"), ("zero_mv", "v(xdut.xlf.nz)")):
+        values = [float(np.interp(at, data["time"], data[node])) for data in (stopped, plain)]
+        moved[key] = 1e3 * abs(values[0] - values[1])
+    falls = [falling(data, "v(xdut.div)", vdd, at) for data in (stopped, plain)]
+    if min(fall.size for fall in falls) == 0:
+        raise RuntimeError(f"no DIV fall after the stop at {at:.4e} in both runs")
+    moved["div_ps"] = 1e12 * abs(falls[0][0] - falls[1][0])
+    return moved
+
+
 # BENCH
 
 def main(argv=None):
@@ -591,6 +702,9 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
     parser.add_argument("--settle-ns", type=float, default=T_SETTLE * 1e9)
+    parser.add_argument("--run1", action="store_true", help="the oscillator fit and run 1 alone, with the plot data")
+    parser.add_argument("--step-check", action="store_true",
+                        help="run 1 at its time step and at half of it, and with and without its early-stop checks")
     args = parser.parse_args(argv)
     began = time.monotonic()
     stand_ins = [name for name in args.stand_in.split(",") if name]
@@ -609,17 +723,24 @@ def main(argv=None):
         print(f"loop_wall_min = {(time.monotonic() - began) / 60:.3g}")
         return 0
 
+    if args.step_check:
+        return step_check(setup, vdd, target)
+
     # RUN 1
     params, band, vstart = fit_oscillator(setup, target)
+    model.build_oscillator(setup)
+    if args.run1:
+        end, settled, seconds, data, start = settling_run(setup, vdd, params, band, vstart)
+        print_run1(end, settled, seconds)
+        write_lock_transient(setup.folder, data, start)
+        write_tuning(setup.folder / "tuning_fit.csv", params)
+        print(f"loop_wall_min = {(time.monotonic() - began) / 60:.3g}")
+        return 0
     with ThreadPoolExecutor(max_workers=1) as pool:
         hinted = pool.submit(operating_hints, setup)
-        end, settled, seconds = settling_run(setup, vdd, params, band, vstart)
+        end, settled, seconds, _, _ = settling_run(setup, vdd, params, band, vstart)
         hints = hinted.result()
-    print("# run 1 (behavioural oscillator and dividers, transistors elsewhere, 300 ps step)")
-    for name, value in settled.items():
-        print(f"{name} = {value:.6g}")
-    print(f"run1_end_vctrl_v = {end['vctrl']:.5f}")
-    print(f"run1_cpu_min = {seconds / 60:.3g}")
+    print_run1(end, settled, seconds)
 
     # RUN 2, WITH THE MODEL'S BLOCKS MEASURED BESIDE IT
     model_setup = Setup(setup.folder / "model", setup.corner)
@@ -627,17 +748,17 @@ def main(argv=None):
         measured = pool.submit(model.measure_step_blocks, model_setup)
         figures, errors, seconds, state, ms_per_step = transistor_run(setup, vdd, band, end, hints)
         blocks = measured.result()
-    print(f"run2_timed_ms_per_step = {ms_per_step:.3f}")
+    print(f"run2_ms_per_step = {ms_per_step:.3f}")
     print(f"# run 2 (whole transistor deck, {TRANSISTOR_CYCLES} reference cycles from run 1's lock point, 100 ps step)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("# run 2 per-cycle phase error, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    print("# run 2 per-cycle phase error, ps: " + " ".join(f"{e * 1e12:.2f}" for e in errors))
     print(f"run2_cpu_min = {seconds / 60:.3g}")
 
     # MODEL AGAINST TRANSISTORS
     model_errors = model_step(model_setup, blocks, params, band, state, float(errors[0]), errors.size)
     print("# model from run 2's state at the step (behavioural loop, run 1's oscillator fit), against run 2")
-    print("# model per-cycle phase error, ps: " + " ".join(f"{e * 1e12:.1f}" for e in model_errors))
+    print("# model per-cycle phase error, ps: " + " ".join(f"{e * 1e12:.2f}" for e in model_errors))
     print(f"step_error_pct = {step_error_pct(model_errors, errors, TRANSISTOR_STEP):.4g}")
     print(f"loop_wall_min = {(time.monotonic() - began) / 60:.3g}")
     return 0

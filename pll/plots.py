@@ -33,7 +33,7 @@ def tuning(table, out):
     figure.savefig(out, dpi=90)
 
 
-def lock(folder, out, vdd=1.2):
+def lock(folder, out, title, vdd=1.2):
     data = wave.read_wrdata(Path(folder) / "loop.dat")
     start = float((Path(folder) / "step_time.txt").read_text())
     t = data["time"]
@@ -45,7 +45,7 @@ def lock(folder, out, vdd=1.2):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
     top.plot((times - times[0]) * 1e9, errors * 1e12, marker=".", linewidth=1)
     top.set_ylabel("DIV - REF (ps)")
-    top.set_title("300 ps phase step, whole loop on transistors, tt")
+    top.set_title(title)
     keep = t >= times[0]
     step = max(1, keep.sum() // 4000)
     bottom.plot((t[keep][::step] - times[0]) * 1e9, data["v(xdut.vctrl)"][keep][::step], linewidth=0.8)
@@ -59,12 +59,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", help="folder of a loop bench run")
     parser.add_argument("--tuning", help="osc_table.csv of an osc bench run")
+    parser.add_argument("--loop-title", default="300 ps phase step, whole loop on transistors, tt")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     if args.loop:
-        lock(args.loop, out / "lock_transient.png")
+        lock(args.loop, out / "lock_transient.png", args.loop_title)
     if args.tuning:
         tuning(args.tuning, out / "tuning_curves.png")
     return 0

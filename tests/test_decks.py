@@ -1,8 +1,7 @@
-import os
-
+import numpy as np
 import pytest
 
-from pll import decks
+from pll import decks, wave
 
 
 def test_kit_header_follows_each_corner():
@@ -43,45 +42,76 @@ def test_side_by_side_passes_a_failure_on():
         decks.side_by_side({"good": lambda: 1, "bad": broken})
 
 
-def fake_ngspice(folder, monkeypatch, failing=""):
-    """An ngspice stand-in on PATH that echoes each command from stdin, until quit."""
-    tools = folder / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(f"""#!/bin/sh
-while read -r line; do
-  echo "ngspice -> $line"
-  case "$line" in {failing or "never-matched"}) echo "Error: $line";; quit) exit 0;; esac
-done
-exit 3
-""")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+RC_BODY = """v1 a 0 pulse(0 1 1n 50p 50p 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 10n
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > 3e-9
+run
+.endc"""
 
 
-def test_session_sends_commands_in_order_and_quits(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch)
-    setup = decks.Setup(tmp_path / "run", "tt")
-    session = setup.start("paused", "* body")
-    session.send("delete all", "resume")
-    text = session.finish("wrdata paused.dat v(ref)")
-    lines = [line for line in text.splitlines() if line.startswith("ngspice ->")]
-    assert lines == ["ngspice -> delete all", "ngspice -> resume", "ngspice -> wrdata paused.dat v(ref)",
-                     "ngspice -> quit"]
-    assert (tmp_path / "run" / "paused.sp").read_text().startswith("paused\n")
+def rc_setup(folder):
+    setup = decks.Setup(folder, "tt")
+    setup.header = setup.netlist = ""
+    return setup
 
 
-def test_session_fails_on_an_error_or_an_early_end(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, failing="resume")
-    setup = decks.Setup(tmp_path / "run", "tt")
-    session = setup.start("broken", "* body")
+def settled(path, at):
+    data = wave.read_wrdata(path)
+    return float(np.interp(at, data["time"], data["v(b)"])), float(data["time"][-1])
+
+
+def test_look_ahead_goes_on_from_the_stop_and_leaves_the_run_alone(tmp_path):
+    setup = rc_setup(tmp_path / "run")
+    session = setup.start("rc", RC_BODY)
+    try:
+        session.ahead("rc_ahead", "delete all", "stop when time > 6e-9", "resume", "wrdata rc_ahead.dat v(b)")
+        text = session.finish("alter v1 pulse = [ 0 1 3.5e-9 50p 50p 1n 1 ]", "delete all", "resume",
+                              "wrdata rc.dat v(b)")
+    finally:
+        session.stop()
+    assert "condition met" in text
+
+    # The copy keeps the first pulse alone and ends at its own stop.
+    ahead, ahead_end = settled(tmp_path / "run" / "rc_ahead.dat", 5.9e-9)
+    assert 6e-9 < ahead_end < 6.1e-9
+    assert ahead == pytest.approx((1 - np.exp(-1)) * np.exp(-(5.9e-9 - 2.075e-9) / 1e-9), rel=0.05)
+
+    # The run itself takes the altered pulse from its stop on.
+    before, _ = settled(tmp_path / "run" / "rc.dat", 2.9e-9)
+    later, end = settled(tmp_path / "run" / "rc.dat", 4.5e-9)
+    assert end == pytest.approx(10e-9)
+    assert before == pytest.approx(settled(tmp_path / "run" / "rc_ahead.dat", 2.9e-9)[0], abs=1e-6)
+    assert later > 0.5
+
+
+def test_session_fails_on_a_failed_command_or_an_early_end(tmp_path):
+    setup = rc_setup(tmp_path / "run")
+    session = setup.start("broken", RC_BODY)
     with pytest.raises(RuntimeError):
-        session.finish("resume")
+        session.finish("source no_such_deck.sp", "resume")
     session.stop()
 
-    ended = setup.start("ended", "* body")
+    failing = setup.start("failing", RC_BODY)
+    with pytest.raises(RuntimeError):
+        failing.ahead("failing_ahead", "source no_such_deck.sp")
+    failing.stop()
+
+    ended = setup.start("ended", RC_BODY)
     ended.process.stdin.close()
     ended.process.wait()
     with pytest.raises(RuntimeError):
         ended.send("resume")
     ended.stop()
+
+
+def test_session_fails_on_a_deck_that_does_not_run(tmp_path):
+    setup = rc_setup(tmp_path / "run")
+    session = setup.start("garbled", "v1 a 0 pulse(0 1\n.tran 1p\n")
+    with pytest.raises(RuntimeError):
+        session.finish("resume")
+    session.stop()

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from pll import loopbench
+from pll import loopbench, wave
 
 
 def test_step_error_is_largest_difference_over_step():
@@ -170,3 +170,61 @@ def test_paused_deck_leaves_recording_to_the_session():
     assert "wrdata" not in control and "rusage" not in control
     whole = loopbench.loop_body({"pump_on": 1}, 50e-9, 6e-9, "v(ref)")
     assert "wrdata loop.dat v(ref)" in whole and "stop when" not in whole
+
+
+def test_step_change_is_relative_to_the_reference_step():
+    assert loopbench.step_change(200.0, 210.0) == pytest.approx(0.05)
+    assert loopbench.step_change(-0.8, -0.9) == pytest.approx(0.125)
+    assert loopbench.step_change(-52.0, -50.0) == pytest.approx(2 / 52)
+    with pytest.raises(ValueError):
+        loopbench.step_change(0.0, 1.0)
+
+
+def test_stop_times_come_from_the_log_in_order():
+    log = ("6 : condition met: stop  when time > 1.92e-07\ndoAnalyses: pause requested\n"
+           "7 : condition met: stop  when time > 2.56003e-07\n")
+    assert loopbench.stop_times(log) == pytest.approx([1.92e-7, 2.56003e-7])
+    with pytest.raises(RuntimeError):
+        loopbench.stop_times("Total analysis time (seconds) = 1.0\n")
+
+
+def test_stop_moves_give_each_distance_once():
+    plain = timed_record([7e-9, 10.2e-9, 13.4e-9])
+    plain["v(xdut.vctrl)"] = 0.6 + 1e6 * plain["time"] * 1e-3
+    plain["v(xdut.xlf.nz)"] = np.full_like(plain["time"], 0.59)
+    stopped = timed_record([7e-9, 10.2e-9 + 3e-12, 13.4e-9])
+    stopped["v(xdut.vctrl)"] = plain["v(xdut.vctrl)"] + 0.2e-3
+    stopped["v(xdut.xlf.nz)"] = plain["v(xdut.xlf.nz)"] - 0.05e-3
+    moved = loopbench.stop_moves(stopped, plain, 1.2, 9e-9)
+    assert moved["vctrl_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert moved["zero_mv"] == pytest.approx(0.05, abs=1e-6)
+    assert moved["div_ps"] == pytest.approx(3.0, abs=0.01)
+    assert loopbench.stop_moves(plain, stopped, 1.2, 9e-9)["div_ps"] == pytest.approx(3.0, abs=0.01)
+    with pytest.raises(RuntimeError):
+        loopbench.stop_moves(stopped, plain, 1.2, 15e-9)
+
+
+def test_lock_transient_files_read_back(tmp_path):
+    data = timed_record([7e-9, 10.2e-9], ref_fall=7e-9, stop=12e-9)
+    data = {"time": data["time"], "v(ref)": data["v(ref)"], "v(xdut.div)": data["v(xdut.div)"]}
+    loopbench.write_lock_transient(tmp_path, data, 10.1e-9)
+    back = wave.read_wrdata(tmp_path / "loop.dat")
+    assert list(back) == list(data)
+    assert back["v(xdut.div)"] == pytest.approx(data["v(xdut.div)"])
+    assert float((tmp_path / "step_time.txt").read_text()) == pytest.approx(10.1e-9)
+
+
+def test_fitted_tuning_table_has_every_band(tmp_path):
+    params = {"c0": 1}
+    rising = lambda params, band, v: 9.4e9 + 0.1e9 * band + 1.2e9 * (v - 0.575)
+    original = loopbench.oscfit.model_frequency
+    loopbench.oscfit.model_frequency = rising
+    try:
+        loopbench.write_tuning(tmp_path / "tuning_fit.csv", params)
+    finally:
+        loopbench.oscfit.model_frequency = original
+    lines = (tmp_path / "tuning_fit.csv").read_text().splitlines()
+    assert lines[0].startswith("#") and lines[1] == "band,vctrl,f_ghz"
+    rows = [line.split(",") for line in lines[2:]]
+    assert sorted({int(row[0]) for row in rows}) == list(range(16))
+    assert [float(row[2]) for row in rows if row[0] == "8" and row[1] == "0.600"] == [pytest.approx(10.23)]
