@@ -662,6 +662,10 @@ def step_check(setup, vdd, target):
         moved = stop_moves(runs["full"][3], runs["plain"][3], vdd, stop)
         failed |= max(moved["vctrl_mv"], moved["zero_mv"]) > STOP_VOLTS * 1e3 or moved["div_ps"] > STOP_DIV_PS
         print(f"stop at {stop * 1e9:.3f} ns: " + ", ".join(f"{key} {value:.4g}" for key, value in moved.items()))
+    errors = [cycle_errors(runs[name][3], vdd, runs[name][4])[1] for name in ("full", "plain")]
+    length = min(errors[0].size, errors[1].size)
+    print(f"largest per-cycle error moved, ps: {1e12 * np.max(np.abs(errors[0][:length] - errors[1][:length])):.4g}"
+          f" over {length} cycles")
     print("loop_step = " + ("failed" if failed else "held"))
     return int(failed)
 
