@@ -35,8 +35,10 @@ settle:
 	$(PYTHON) -m pll.plots --loop build/loop --out doc/plots
 
 # RUN 1 AT HALF ITS TIME STEP AND WITHOUT ITS EARLY-STOP CHECKS, AT TYPICAL
+RUN1_STEP_PS ?= 100
+
 loop-step:
-	$(PYTHON) -m pll.loopbench --step-check --corner tt --folder build/loop-step
+	$(PYTHON) -m pll.loopbench --step-check --step-ps $(RUN1_STEP_PS) --corner tt --folder build/loop-step-$(RUN1_STEP_PS)
 
 # CALIBRATION DETECTOR OVER THE TEN MISMATCH SEEDS, OUTSIDE CI
 # About 15 CPU minutes a seed and corner; SEED_CORNERS picks the corners.
