@@ -347,8 +347,7 @@ def stepped_run(setup, name, vdd, settings, initial, hints, probes, error, lengt
         placed, quiet, start = place_step(data, vdd, error, later[1] - later[0], driver=first)
         step = float(placed["ref_step"])
         data = look_ahead(real, f"{name}_ahead_4", probes, step_alter(vdd, first, step), later[1] + 0.1 / F_REF)
-        times, errors, _ = cycle_errors(data, vdd, start)
-        step -= errors[0] - error
+        step -= cycle_errors(data, vdd, start)[1][0] - error
 
         # STEP
         stop = start + length
