@@ -23,8 +23,8 @@ typical:
 	@echo "typical: calibration and lock in the model done, figures in build/typical/model.out"
 	$(PYTHON) -m pll.loopbench --run1 --corner tt --folder build/typical/loop > build/typical/loop.out
 	@echo "typical: oscillator fit and run 1 done, figures in build/typical/loop.out"
-	$(PYTHON) -m pll.plots --tuning build/typical/loop/tuning_fit.csv --loop build/typical/loop \
-	  --loop-title "300 ps phase step, run 1 (behavioural oscillator and dividers), tt" --out build/typical/plots
+	$(PYTHON) -m pll.plots --tuning build/typical/loop/tuning_fit.csv --tuning-title "Fitted tuning curves, tt" \
+	  --loop build/typical/loop --loop-title "300 ps phase step, run 1, tt" --out build/typical/plots
 	@echo "typical: tuning curves and lock transient in build/typical/plots"
 
 # WHOLE TRANSISTOR SETTLING AT TYPICAL AND ITS PLOTS

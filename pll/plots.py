@@ -15,7 +15,7 @@ from pll import edges, phase, wave
 from pll.loopbench import F_REF, T_RELEASE
 
 
-def tuning(table, out):
+def tuning(table, out, title=None):
     rows = list(csv.DictReader(line for line in open(table) if not line.startswith("#")))
     if not rows:
         raise ValueError(f"{table} holds no rows")
@@ -27,7 +27,7 @@ def tuning(table, out):
     axes.axhspan(9.76, 10.24, color="0.9", zorder=0)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title(f"Bank tuning curves, schematic ({Path(table).parent.name})")
+    axes.set_title(title or f"Bank tuning curves, schematic ({Path(table).parent.name})")
     axes.legend(title="band", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
@@ -59,6 +59,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", help="folder of a loop bench run")
     parser.add_argument("--tuning", help="osc_table.csv of an osc bench run")
+    parser.add_argument("--tuning-title", help="title of the tuning plot; default names the osc bench's corner")
     parser.add_argument("--loop-title", default="300 ps phase step, whole loop on transistors, tt")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
@@ -67,7 +68,7 @@ def main(argv=None):
     if args.loop:
         lock(args.loop, out / "lock_transient.png", args.loop_title)
     if args.tuning:
-        tuning(args.tuning, out / "tuning_curves.png")
+        tuning(args.tuning, out / "tuning_curves.png", args.tuning_title)
     return 0
 
 
