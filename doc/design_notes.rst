@@ -25,31 +25,32 @@ Two runs a corner
 
    Both runs step REF's phase from lock. PUMP_EN rises 1 ps into the transient, the first REF fall is
    placed on the first DIV fall after the release (a quiet pair, ``quiet_error_ps``), and every later
-   REF fall comes early by the step against the running DIV falls. Timed runs that repeat the real run
-   up to the first and the second DIV fall give that placement (Phase step from a quiet pair). Run 1
+   REF fall comes early by the step against the running DIV falls. In run 2 the run itself gives that
+   placement through look-aheads ("Timed runs repeated the whole deck"). Run 1
    stops early once the zero node has moved less than 0.3 mV over 64 ns, checked every 64 ns from
-   192 ns on. The whole-transistor settling run at typical stays ``make loop``.
+   192 ns on. The whole-transistor settling run at typical is ``make settle``.
 
-   Run 1's timed run costs seconds, so it comes first. In run 2 and in ``make loop`` the real run
-   starts beside its two timed runs, with REF held high and ngspice in pipe mode (``Setup.start``). It
-   stops 0.3 ns after the release, before REF's first fall is due, and takes that fall by ``alter``
-   once the first timed run has found the first DIV fall. The second timed run takes the same fall,
-   so it stays the real run up to the second DIV fall. The real run stops again 0.7 of a period after
-   REF's first fall and takes the step once the second timed run has found that fall. Every timed run
-   stops and resumes where the real run does, because a stop just after the release moved the first
-   DIV fall by 1.5 ps at ss_lv_hot, where a first version without that stop in its first timed run
-   read a quiet pair of 1.48 ps and a step of 101.5 ps. Run 2 ends a tenth of a period after its last REF fall, which leaves every
-   figure as it was over the CI records of f186ba3.
+   Run 1's timed run costs seconds, so it comes first. Run 2 and ``make settle`` run ngspice's shared
+   library in pipe mode (``pll/pipe.py`` through ``Setup.start``), with REF held high. The run stops
+   0.3 ns after the release, before REF's first fall is due. A look-ahead is a copy of the stopped
+   run, forked with its whole state, which goes on under its own log while the run waits. The first
+   look-ahead gives REF one fall after the first DIV fall, which gives that DIV fall and the REF
+   driver's delay. The second tries REF's first fall on that DIV fall, and the run takes the fall by
+   ``alter``, moved by what the second missed. The run stops again 0.7 of a period after REF's first
+   fall, where two more look-aheads find the second DIV fall with REF held high and then try the step.
+   A stop just after the release moved the first DIV fall by 1.5 ps at ss_lv_hot, so a separate run
+   does not give the real run's falls, while a look-ahead shares every stop of the run up to its fork.
+   Run 2 ends a tenth of a period after its last REF fall, which leaves every figure as it was over the
+   CI records of f186ba3.
 
    An altered source gets no breakpoint at its corners, so REF's falls land slightly off the times
-   asked for. The quiet pair read -0.025, -0.025 and -0.018 ps at tt, ss_lv_hot and ff_hv_cold against
-   at most 0.0006 ps with the times known from the start, and no per-cycle error moved by more than
-   0.1 ps.
+   asked for. With the old timed runs the quiet pair read -0.025, -0.025 and -0.018 ps at tt,
+   ss_lv_hot and ff_hv_cold, and trying each placement once on a look-ahead takes that offset out.
 
    To hold the CI time, the runs that do not depend on each other go side by side, each on one ngspice
    thread: the oscillator fit's bank (in four parts), seven curve points and step response; the bias
-   operating point for run 2's hints beside run 1; run 2's timed runs and the model's pump and filter
-   measurements beside run 2. The model takes run 1's oscillator fit instead of fitting again. The
+   operating point for run 2's hints beside run 1; the model's pump and filter measurements beside
+   run 2. The model takes run 1's oscillator fit instead of fitting again. The
    bench prints its own wall time (``loop_wall_min``).
 
 Loop bench wall time (open)
@@ -94,6 +95,78 @@ Loop bench wall time (open)
    back while the main pump's mirrors took 25 ns to settle after PUMP_EN. The pump is now ready within
    a nanosecond (Charge pump, "Pump slow to start after EN"), so the 6 ns before the release could be
    cut once the tank's amplitude is shown settled earlier.
+
+Timed runs repeated the whole deck
+   Run 2's two timed runs repeated the whole transistor deck from time zero up to the first and the
+   second DIV fall, only to place REF's falls. They simulated 8.4 and about 10.7 ns of the deck beside
+   run 2's own 42 ns, and took 143 and 171 s of analysis against 611 s for run 2 at tt on cd178ec.
+   Fix: run 2 takes the placement from look-aheads forked off its own stops (Two runs a corner). The
+   four look-aheads cover 5.3 to 6.5 ns of the deck, about 70, 88 and 82 s at tt, ss_lv_hot and
+   ff_hv_cold.
+
+   Runs of ``signoff sim signoff/larkpll.toml loop --corner X -j 1``, schematic, on 1e7d9da at tt and
+   ss_lv_hot and on 86d11a2 at ff_hv_cold (the same bench). The tt run before is the baseline of
+   cd178ec. At ss_lv_hot and ff_hv_cold the before column is cd178ec's run 2 with its timed runs,
+   started by a script outside the bench from the run 1 of the run after, since run 1 did not change.
+
+   ========== ================ ================ ============= ============= ======== =============
+   Corner     Quiet pair, ps   Step, ps         Power, mW     Step error, % Largest  Run 2
+              before, after    before, after    before, after before, after cycle    analysis, s
+                                                                            move, ps before, after
+   ========== ================ ================ ============= ============= ======== =============
+   tt         -0.0048, 0.0000  99.995, 100.000  29.70, 29.70  13.79, 13.79  0.005    925, 529
+   ss_lv_hot  -0.0019, -0.0019 100.004, 100.000 24.06, 24.06  8.15, 8.15    0.004    835, 586
+   ff_hv_cold -0.0006, -0.0016 100.001, 100.000 35.91, 35.91  16.66, 16.66  0.015    929, 628
+   ========== ================ ================ ============= ============= ======== =============
+
+   Counts and signs were clean in every run (no count error, no sign error, seven cycles judged).
+   Run 2's analysis time adds up its decks, the timed runs or the look-aheads included. The whole
+   bench took 1478 s of CPU and 17.4 minutes at tt before, and 988, 1017 and 1148 s and 13.7, 14.1
+   and 15.3 minutes at tt, ss_lv_hot and ff_hv_cold after. The machine carried other work in every
+   run, and a step of the deck cost 33.6 ms in the tt run before against 25.5 ms after, so part of
+   the drop is load. At one cost a step the saving is the timed runs' 19 ns of the deck less the
+   look-aheads' 5.5 ns, about 4 of the 24.6 minutes at tt.
+
+Run 1 in its time step (open)
+   Run 1 takes steps of at most 100 ps. ``make loop-step RUN1_STEP_PS=100`` runs the fit once and then
+   run 1 at that step and at half of it, side by side, with the figures printed next to each other,
+   and fails if one of ``settle_ns``, ``overshoot_ps``, ``final_error_ps`` and ``spur_dbc`` moves by
+   more than 5 %. A third run at the first step goes without the early-stop checks to 262 ns, and
+   the target prints VCTRL, the zero node and the next DIV fall at each check against it. Outside
+   signoff the bench makes its own kit header, and ``settle_ns`` at 100 ps read 176.0 ns there
+   against 172.8 ns under ``signoff sim``, one reference cycle apart.
+
+   Runs of ``make loop-step`` at tt, schematic transistors around the fitted ``model/osc.va``, on
+   86d11a2 (100 against 50 ps) and a80a8bd (50 against 25 ps and 25 against 12.5 ps):
+
+   ==================== ====== ====== ====== ======
+   Largest step, ps     100    50     25     12.5
+   ==================== ====== ====== ====== ======
+   ``settle_ns``        176.0  169.6  195.2  169.6
+   ``overshoot_ps``     59.93  59.13  61.46  59.72
+   ``final_error_ps``   -1.67  -1.34  -1.12  -1.92
+   ``spur_dbc``         -51.86 -51.92 -51.95 -51.92
+   Run 1, CPU min       3.21   3.10   2.71   4.61
+   ==================== ====== ====== ====== ======
+
+   The 50 and 25 ps columns are the same in both runs that made them. ``overshoot_ps`` and
+   ``spur_dbc`` hold within 4 %, but ``settle_ns`` and ``final_error_ps`` do not converge, and every
+   halving failed the target. Past 150 ns the error creeps through the last 10 ps at about 0.3 ps a
+   cycle, so a shift of a fraction of a picosecond in the trace moves the entry into the 5 ps band
+   by several cycles. At 25 ps the error held near -9 ps for
+   about ten cycles longer than at 50 ps. ``settle_ns`` stays under a fifth of its 1000 ns limit at
+   every step, so the bench keeps 100 ps, and ``settle_ns`` carries a spread of about 15 % from the
+   step alone.
+
+   Every run 1 and run 2 log prints "Too many iterations without convergence" once, at the first
+   stop, and "pause requested" at the later ones. Each of those decks needed dynamic gmin stepping at
+   its operating point. In ngspice's source an operating point that hits its iteration limit sets
+   that message, and only the next error report clears it, so the first pause prints it in place of
+   "pause requested". Against the run without checks, the check at 192 ns moved VCTRL by less than
+   1e-5 mV and the next DIV fall by 0.027 ps at 100 ps (0.19 ps at 50 ps). By the check at 256 ns
+   VCTRL had moved 0.12 mV (0.45 mV at 50 ps) and the next DIV fall 0.07 ps (0.30 ps), and no cycle
+   moved by more than 0.66 ps (0.78 ps) up to 262 ns. These moves are of the size of those between
+   the steps and below a fifth of the 5 ps band.
 
 Slower settling with the rebuilt pump drive
    The make-before-break drive of the main pump (Charge pump, "Switch pairs off together in lock")
