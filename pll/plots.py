@@ -15,7 +15,7 @@ from pll import edges, phase, wave
 from pll.loopbench import F_REF, T_RELEASE
 
 
-def tuning(table, out):
+def tuning(table, out, title=None):
     rows = list(csv.DictReader(line for line in open(table) if not line.startswith("#")))
     if not rows:
         raise ValueError(f"{table} holds no rows")
@@ -27,13 +27,13 @@ def tuning(table, out):
     axes.axhspan(9.76, 10.24, color="0.9", zorder=0)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title(f"Bank tuning curves, schematic ({Path(table).parent.name})")
+    axes.set_title(title or f"Bank tuning curves, schematic ({Path(table).parent.name})")
     axes.legend(title="band", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
-def lock(folder, out, vdd=1.2):
+def lock(folder, out, title, vdd=1.2):
     data = wave.read_wrdata(Path(folder) / "loop.dat")
     start = float((Path(folder) / "step_time.txt").read_text())
     t = data["time"]
@@ -45,7 +45,7 @@ def lock(folder, out, vdd=1.2):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
     top.plot((times - times[0]) * 1e9, errors * 1e12, marker=".", linewidth=1)
     top.set_ylabel("DIV - REF (ps)")
-    top.set_title("300 ps phase step, whole loop on transistors, tt")
+    top.set_title(title)
     keep = t >= times[0]
     step = max(1, keep.sum() // 4000)
     bottom.plot((t[keep][::step] - times[0]) * 1e9, data["v(xdut.vctrl)"][keep][::step], linewidth=0.8)
@@ -59,14 +59,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", help="folder of a loop bench run")
     parser.add_argument("--tuning", help="osc_table.csv of an osc bench run")
+    parser.add_argument("--tuning-title", help="title of the tuning plot; default names the osc bench's corner")
+    parser.add_argument("--loop-title", default="300 ps phase step, whole loop on transistors, tt")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     if args.loop:
-        lock(args.loop, out / "lock_transient.png")
+        lock(args.loop, out / "lock_transient.png", args.loop_title)
     if args.tuning:
-        tuning(args.tuning, out / "tuning_curves.png")
+        tuning(args.tuning, out / "tuning_curves.png", args.tuning_title)
     return 0
 
 
