@@ -36,6 +36,7 @@ module larkpll_analog (
   localparam real MON_WINDOW = 0.133;
   localparam real CCAL_SWING = 0.5;          // CCAL clips this far either side of VPRE
   localparam real RATIO      = 32.0;
+  localparam real TAU        = R_ZERO * C_SERIES * C_SHUNT / (C_SERIES + C_SHUNT);
 
   // MODEL TIMING (ps)
   localparam real WIDE_PS    = 300.0;
@@ -44,6 +45,7 @@ module larkpll_analog (
   localparam real CMP_PS     = 1500.0;
   localparam real START_PS   = 400.0;        // release spread either side of the REF edge
   localparam real NEVER      = 1.0e30;
+  localparam int  AT_RISE = 0, AT_CONTROL = 1, AT_FALL = 2;
 
   // SETTINGS FROM THE CASES
   real ref_hz        = 312.5e6;
@@ -63,6 +65,8 @@ module larkpll_analog (
 
   // STATE
   real period_ps, last_rise, next_rise, next_fall, next_control, next_div, next_wide;
+  real next_ref;                 // next rise, control read or fall of REF
+  int  ref_step;
   int  rise_count;
   real t_last, t_enable;
   real v_series, v_ctrl, v_cal;
@@ -75,10 +79,19 @@ module larkpll_analog (
   int  pol_high_count, pol_low_count;
   bit  wide_latch, slip_up_latch, slip_dn_latch, slip2_latch;
   bit  hi_now, lo_now;
+  real table_volts[OSC_POINTS];
+  real table_ghz[16][OSC_POINTS];
+  real table_step[16][OSC_POINTS - 1];   // to the next point
+  real table_span[OSC_POINTS - 1];
+  bit  [3:0] cached_band;
+  real cached_volts, cached_scale, cached_hz;
 
   // controls as last read from the logic
   bit       c_en, c_preset, c_div_reset, c_pump_en, c_cal_en, c_pol, c_precharge, c_mon, c_clr, c_sclr;
   bit [3:0] c_band;
+  bit [13:0] controls, control_inputs;
+
+  assign control_inputs = {en, band, preset, div_reset, pump_en, cal_en, pol, precharge, mon, clr, sclr};
 
   assign #(CMP_PS) cmp_hi = hi_now;
   assign #(CMP_PS) cmp_lo = lo_now;
@@ -88,63 +101,64 @@ module larkpll_analog (
   assign slip2   = slip2_latch;
 
   // HELPERS
-  function automatic real random_unit();
+  // Tasks and functions are static, because Icarus builds a frame for each call of an automatic one
+  // and only the event loop calls them.
+  function real random_unit();
     seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
     return seed / 2147483648.0;
   endfunction
 
-  function automatic real band_hz(input int b, input real volts);
+  // The band frequency is looked up again only when band, VCTRL or drift has changed.
+  function real div_hz();
     real v;
     int  point;
-    v = volts < osc_volts(0) ? osc_volts(0) : volts;
-    v = v > osc_volts(OSC_POINTS - 1) ? osc_volts(OSC_POINTS - 1) : v;
-    point = 0;
-    while (point < OSC_POINTS - 2 && v > osc_volts(point + 1))
-      point++;
-    return 1.0e9 * osc_scale * (osc_ghz(b, point) + (osc_ghz(b, point + 1) - osc_ghz(b, point))
-           * (v - osc_volts(point)) / (osc_volts(point + 1) - osc_volts(point)));
-  endfunction
-
-  function automatic real div_hz();
     if (forced)
       return ref_hz * (1.0 + forced_error);
-    return band_hz(c_band, v_ctrl) / RATIO;
+    if (c_band != cached_band || v_ctrl != cached_volts || osc_scale != cached_scale) begin
+      cached_band  = c_band;
+      cached_volts = v_ctrl;
+      cached_scale = osc_scale;
+      v = v_ctrl < table_volts[0] ? table_volts[0] : v_ctrl;
+      v = v > table_volts[OSC_POINTS - 1] ? table_volts[OSC_POINTS - 1] : v;
+      point = 0;
+      while (point < OSC_POINTS - 2 && v > table_volts[point + 1])
+        point++;
+      cached_hz = 1.0e9 * osc_scale * (table_ghz[c_band][point] + table_step[c_band][point]
+                  * (v - table_volts[point]) / table_span[point]);
+    end
+    return cached_hz / RATIO;
   endfunction
 
-  function automatic bit bias_ready(input real t);
+  function bit bias_ready(input real t);
     return c_en && t - t_enable >= BIAS_PS;
   endfunction
 
-  task automatic flag(input string text);
+  task flag(input string text);
     violations++;
     violation = text;
   endtask
 
   // INTEGRATION
   // The filter is C1 in series with R, C2 across both, solved exactly for a constant pump current.
-  task automatic filter_step(input real amps, input real seconds);
-    real total, tau, diff, diff_end;
-    total    = C_SERIES * v_series + C_SHUNT * v_ctrl + amps * seconds;
-    tau      = R_ZERO * C_SERIES * C_SHUNT / (C_SERIES + C_SHUNT);
-    diff_end = amps * R_ZERO * C_SERIES / (C_SERIES + C_SHUNT);
-    diff     = diff_end + (v_ctrl - v_series - diff_end) * $exp(-seconds / tau);
-    v_series = (total - C_SHUNT * diff) / (C_SERIES + C_SHUNT);
-    v_ctrl   = v_series + diff;
-    if (v_ctrl > VDD) v_ctrl = VDD;
-    if (v_ctrl < 0.0) v_ctrl = 0.0;
-    if (v_series > VDD) v_series = VDD;
-    if (v_series < 0.0) v_series = 0.0;
-  endtask
-
-  task automatic advance(input real t);
-    real seconds, gain;
+  task advance(input real t);
+    real seconds, amps, total, diff, diff_end, gain;
     seconds = (t - t_last) * 1.0e-12;
     if (seconds > 0.0) begin
       if (c_preset) begin
         v_series = VPRESET;
         v_ctrl   = VPRESET;
-      end else
-        filter_step((c_pump_en && !c_div_reset) ? pfd * ICP : 0.0, seconds);
+      end else begin
+        amps     = (c_pump_en && !c_div_reset) ? pfd * ICP : 0.0;
+        total    = C_SERIES * v_series + C_SHUNT * v_ctrl + amps * seconds;
+        diff_end = amps * R_ZERO * C_SERIES / (C_SERIES + C_SHUNT);
+        diff     = diff_end + (v_ctrl - v_series - diff_end) * $exp(-seconds / TAU);
+        v_series = (total - C_SHUNT * diff) / (C_SERIES + C_SHUNT);
+        v_ctrl   = v_series + diff;
+        if (v_ctrl > VDD) v_ctrl = VDD;
+        if (v_ctrl < 0.0) v_ctrl = 0.0;
+        if (v_series > VDD) v_series = VDD;
+        if (v_series < 0.0) v_series = 0.0;
+      end
       if (pfd != 0 && !c_div_reset && c_cal_en && bias_ready(t)) begin
         gain  = CS_RATIO * VDD / 2.0 * ref_hz * (c_mon ? 1.0 / 16.0 : 1.0);
         v_cal = v_cal + pfd * (c_pol ? -(1.0 + imbalance) : 1.0) * gain * seconds;
@@ -158,7 +172,7 @@ module larkpll_analog (
   endtask
 
   // A change of frequency keeps the phase reached so far.
-  task automatic retune(input real t);
+  task retune(input real t);
     real f_new;
     f_new = div_hz();
     if (running && next_div > t)
@@ -166,14 +180,7 @@ module larkpll_analog (
     f_div = f_new;
   endtask
 
-  task automatic comparators(input real t);
-    real window;
-    window = c_mon ? MON_WINDOW : CAL_WINDOW;
-    hi_now = bias_ready(t) && v_cal + offset_volts > window;
-    lo_now = bias_ready(t) && v_cal + offset_volts < -window;
-  endtask
-
-  task automatic slip(input int direction);
+  task slip(input int direction);
     if (c_sclr || c_div_reset)
       return;
     slip_count++;
@@ -183,7 +190,7 @@ module larkpll_analog (
   endtask
 
   // EVENTS
-  task automatic ref_rise(input real t);
+  task ref_rise(input real t);
     last_rise  = t;
     rise_count = rise_count + 1;
     if (rise_count % 4 == 0) clk = 1'b1;
@@ -193,7 +200,7 @@ module larkpll_analog (
     next_control = t + CONTROL_PS;
   endtask
 
-  task automatic ref_fall(input real t);
+  task ref_fall(input real t);
     next_fall = NEVER;
     if (!running || c_div_reset)
       return;
@@ -215,7 +222,7 @@ module larkpll_analog (
     end
   endtask
 
-  task automatic div_edge(input real t);
+  task div_edge(input real t);
     if (pfd > 0)
       pfd = 0;
     else begin
@@ -236,13 +243,13 @@ module larkpll_analog (
     phase_jump = 0.0;
   endtask
 
-  task automatic wide_check(input real t);
+  task wide_check(input real t);
     next_wide = NEVER;
     if (pfd == wide_dir && t - pulse_start >= WIDE_PS - 1.0 && !c_clr)
       wide_latch = 1'b1;
   endtask
 
-  task automatic control(input real t);
+  task control(input real t);
     bit was_div_reset, was_cal_en;
     next_control  = NEVER;
     was_div_reset = c_div_reset;
@@ -262,6 +269,7 @@ module larkpll_analog (
     c_mon       = mon;
     c_clr       = clr;
     c_sclr      = sclr;
+    controls    = control_inputs;
 
     if (c_clr)
       wide_latch = 1'b0;
@@ -301,13 +309,24 @@ module larkpll_analog (
     end
   endtask
 
+  // A REF rise without a CLK_LOGIC edge changes nothing outside the model, so it is booked at the
+  // fall before it and its control read is dropped. The logic and the testbench act only on
+  // CLK_LOGIC edges, which the fall after that rise checks.
+  task quiet_rise();
+    period_ps = 1.0e12 / ref_hz;
+    ref_rise(next_rise);
+    next_control = NEVER;
+  endtask
+
   // EVENT LOOP
   initial begin
-    real t, t_next;
+    real t, t_next, now, window;
     clk          = 1'b0;
     period_ps    = 1.0e12 / ref_hz;
     rise_count   = -1;
     next_rise    = period_ps;
+    next_ref     = next_rise;
+    ref_step     = AT_RISE;
     next_fall    = NEVER;
     next_control = NEVER;
     next_div     = NEVER;
@@ -329,34 +348,86 @@ module larkpll_analog (
     c_div_reset  = 1'b1;
     c_preset     = 1'b1;
     c_precharge  = 1'b1;
+    controls     = {c_en, c_band, c_preset, c_div_reset, c_pump_en, c_cal_en, c_pol, c_precharge, c_mon, c_clr, c_sclr};
+
+    // band table
+    for (int point = 0; point < OSC_POINTS; point++) begin
+      table_volts[point] = osc_volts(point);
+      for (int b = 0; b < 16; b++)
+        table_ghz[b][point] = osc_ghz(b, point);
+    end
+    for (int point = 0; point < OSC_POINTS - 1; point++) begin
+      table_span[point] = table_volts[point + 1] - table_volts[point];
+      for (int b = 0; b < 16; b++)
+        table_step[b][point] = table_ghz[b][point + 1] - table_ghz[b][point];
+    end
+    cached_band  = 4'd0;
+    cached_volts = -1.0;
     f_div        = div_hz();
 
     forever begin
-      t_next = next_rise;
-      if (next_fall < t_next) t_next = next_fall;
-      if (next_control < t_next) t_next = next_control;
-      if (next_div < t_next) t_next = next_div;
-      if (next_wide < t_next) t_next = next_wide;
+      t_next = next_ref < next_div ? next_ref : next_div;
       // The event keeps its own time, because the wait is rounded to the time precision.
-      if (t_next > $realtime)
-        #(t_next - $realtime);
+      now = $realtime;
+      if (t_next > now)
+        #(t_next - now);
       t = t_next;
-      advance(t);
+      if (next_wide < t)
+        wide_check(next_wide);
 
-      if (next_control <= t)
-        control(t);
-      else if (next_rise <= t) begin
-        period_ps = 1.0e12 / ref_hz;
-        ref_rise(t);
-      end else if (next_fall <= t)
-        ref_fall(t);
-      else if (next_div <= t)
+      // Only edges that switch a pump or a control advance the filter and retune DIV, so the DIV
+      // frequency is held from one such edge to the next. REF goes before DIV at the same time.
+      if (next_ref <= t) begin
+        case (ref_step)
+          AT_RISE: begin
+            period_ps = 1.0e12 / ref_hz;
+            ref_rise(t);
+            ref_step = AT_CONTROL;
+            next_ref = next_control;
+          end
+          AT_CONTROL: begin
+            if (control_inputs != controls) begin
+              advance(t);
+              control(t);
+              retune(t);
+            end else
+              next_control = NEVER;
+            ref_step = AT_FALL;
+            next_ref = next_fall;
+          end
+          default: begin
+            advance(t);
+            ref_fall(t);
+            retune(t);
+            if (rise_count % 2 == 0) begin
+              quiet_rise();
+              next_ref = next_fall;
+            end else begin
+              if (control_inputs != controls)
+                flag("control changed away from a CLK_LOGIC edge");
+              ref_step = AT_RISE;
+              next_ref = next_rise;
+            end
+          end
+        endcase
+      end else begin
+        advance(t);
         div_edge(t);
-      else if (next_wide <= t)
+        retune(t);
+      end
+
+      if (next_wide <= t)
         wide_check(t);
 
-      retune(t);
-      comparators(t);
+      // comparators
+      if (!c_en || t - t_enable < BIAS_PS) begin
+        hi_now = 1'b0;
+        lo_now = 1'b0;
+      end else begin
+        window = c_mon ? MON_WINDOW : CAL_WINDOW;
+        hi_now = v_cal + offset_volts > window;
+        lo_now = v_cal + offset_volts < -window;
+      end
     end
   end
 
