@@ -89,7 +89,7 @@ module larkpll_analog (
   // controls as last read from the logic
   bit       c_en, c_preset, c_div_reset, c_pump_en, c_cal_en, c_pol, c_precharge, c_mon, c_clr, c_sclr;
   bit [3:0] c_band;
-  bit [13:0] controls, control_inputs;
+  bit [13:0] controls, control_inputs;   // CLR and SCLR in the two low bits
 
   assign control_inputs = {en, band, preset, div_reset, pump_en, cal_en, pol, precharge, mon, clr, sclr};
 
@@ -375,8 +375,9 @@ module larkpll_analog (
       if (next_wide < t)
         wide_check(next_wide);
 
-      // Only edges that switch a pump or a control advance the filter and retune DIV, so the DIV
-      // frequency is held from one such edge to the next. REF goes before DIV at the same time.
+      // Only edges that switch a pump or an analog control advance the filter and retune DIV, so
+      // the DIV frequency is held from one such edge to the next. CLR and SCLR act on the latches
+      // alone. REF goes before DIV at the same time.
       if (next_ref <= t) begin
         case (ref_step)
           AT_RISE: begin
@@ -386,19 +387,24 @@ module larkpll_analog (
             next_ref = next_control;
           end
           AT_CONTROL: begin
-            if (control_inputs != controls) begin
+            if (control_inputs[13:2] != controls[13:2]) begin
               advance(t);
               control(t);
               retune(t);
-            end else
+            end else if (control_inputs != controls)
+              control(t);
+            else
               next_control = NEVER;
             ref_step = AT_FALL;
             next_ref = next_fall;
           end
           default: begin
-            advance(t);
-            ref_fall(t);
-            retune(t);
+            if (running) begin
+              advance(t);
+              ref_fall(t);
+              retune(t);
+            end else
+              ref_fall(t);
             if (rise_count % 2 == 0) begin
               quiet_rise();
               next_ref = next_fall;
