@@ -1550,6 +1550,44 @@ Zero-width glitches on the controls
    shows as a glitch. Fix: the controls are decoded in a combinational block and each flop is
    assigned once a cycle. The bench also finds MON edges by reading it once a cycle.
 
+Logic bench CPU time
+   On cd178ec the logic bench took 119 s of CPU at tt, nearly all of it in the event loop of the
+   behavioural analog side. Every REF rise, control read, REF fall, DIV edge and WIDE check (about
+   five a reference cycle) advanced the loop filter and retuned DIV, and Icarus spends about a
+   thousand instructions on each read of a module-level real and several thousand on a task call.
+   Fix:
+
+   - The analog side's tasks are static, the band table is read from arrays filled once, and the
+     band frequency is looked up again only when the band, VCTRL or drift changes. This step kept
+     every event time bit for bit, and a standalone run of it took 56 s.
+   - Only REF falls with the divider running, DIV edges and control reads that change an analog
+     control advance the filter and retune DIV. CLR and SCLR changes only clear the latches.
+   - A REF rise without a CLK_LOGIC edge is booked at the fall before it, and its control read is
+     dropped, because the logic and the testbench act only on CLK_LOGIC edges. The fall after that
+     rise flags a control that changed in between, which fails the case.
+
+   REF, CLK_LOGIC, control read and release times are as before. DIV edges move, because the DIV
+   frequency is now held from one pump or control edge to the next. Every case keeps its verdict,
+   and three take a different number of logic cycles in the whole run: search_preset12_target3 two
+   fewer, loss_of_lock_slow1pct and recalibrate_after_drift one more. Run alone,
+   search_preset12_target3 ends at the same femtosecond as before, so the difference comes from the
+   state that the earlier cases leave behind.
+
+   ==========  ========  ========  =====  ==============  ===========  =======
+   Corner      Commit    Failures  Cases  Reset unknowns  Worst lock   CPU (s)
+   ==========  ========  ========  =====  ==============  ===========  =======
+   tt          cd178ec   0         327    0               2.41 us      119.7
+   tt          3e64b41   0         327    0               2.41 us      24.2
+   ss_lv_hot   3e64b41   0         327    0               2.41 us      23.7
+   ff_hv_cold  3e64b41   0         327    0               2.41 us      22.4
+   ==========  ========  ========  =====  ==============  ===========  =======
+
+   The figures come from ``signoff sim signoff/larkpll.toml logic --corner X -j 1`` (RTL with the
+   behavioural analog side) on the shared machine, and CPU is user plus system time. The bench has
+   no corner of its own, so cd178ec was timed at tt alone. With tests/faults/logic_early_lock.patch
+   applied to 3e64b41, logic_bench read 320 failures of 327 cases at tt in 18 s of CPU, and the
+   reset test still ran.
+
 Behavioural model
 -----------------
 
