@@ -114,7 +114,7 @@ module larkpll_analog (
     int  point;
     if (forced)
       return ref_hz * (1.0 + forced_error);
-    if (c_band != cached_band || v_ctrl != cached_volts || osc_scale != cached_scale) begin
+    if (v_ctrl != cached_volts || c_band != cached_band || osc_scale != cached_scale) begin
       cached_band  = c_band;
       cached_volts = v_ctrl;
       cached_scale = osc_scale;
@@ -418,8 +418,7 @@ module larkpll_analog (
         endcase
       end else begin
         advance(t);
-        div_edge(t);
-        retune(t);
+        div_edge(t);   // sets the DIV frequency itself
       end
 
       if (next_wide <= t)
