@@ -64,7 +64,7 @@ module larkpll_analog (
   string violation    = "";
 
   // STATE
-  real period_ps, last_rise, next_rise, next_fall, next_control, next_div, next_wide;
+  real period_ps, next_rise, next_fall, next_control, next_div, next_wide;
   real next_ref;                 // next rise, control read or fall of REF
   int  ref_step;
   int  rise_count;
@@ -162,11 +162,11 @@ module larkpll_analog (
       if (pfd != 0 && !c_div_reset && c_cal_en && bias_ready(t)) begin
         gain  = CS_RATIO * VDD / 2.0 * ref_hz * (c_mon ? 1.0 / 16.0 : 1.0);
         v_cal = v_cal + pfd * (c_pol ? -(1.0 + imbalance) : 1.0) * gain * seconds;
+        if (v_cal > CCAL_SWING) v_cal = CCAL_SWING;
+        if (v_cal < -CCAL_SWING) v_cal = -CCAL_SWING;
       end
       if (c_precharge)
         v_cal = 0.0;
-      if (v_cal > CCAL_SWING) v_cal = CCAL_SWING;
-      if (v_cal < -CCAL_SWING) v_cal = -CCAL_SWING;
     end
     t_last = t;
   endtask
@@ -191,7 +191,6 @@ module larkpll_analog (
 
   // EVENTS
   task ref_rise(input real t);
-    last_rise  = t;
     rise_count = rise_count + 1;
     if (rise_count % 4 == 0) clk = 1'b1;
     if (rise_count % 4 == 2) clk = 1'b0;
@@ -249,6 +248,21 @@ module larkpll_analog (
       wide_latch = 1'b1;
   endtask
 
+  // CLR and SCLR act on the latches alone
+  task clear_latches();
+    c_clr    = clr;
+    c_sclr   = sclr;
+    controls = control_inputs;
+    if (c_clr)
+      wide_latch = 1'b0;
+    if (c_sclr || c_div_reset) begin
+      slip_up_latch = 1'b0;
+      slip_dn_latch = 1'b0;
+      slip2_latch   = 1'b0;
+      slip_count    = 0;
+    end
+  endtask
+
   task control(input real t);
     bit was_div_reset, was_cal_en;
     next_control  = NEVER;
@@ -267,18 +281,7 @@ module larkpll_analog (
     c_pol       = pol;
     c_precharge = precharge;
     c_mon       = mon;
-    c_clr       = clr;
-    c_sclr      = sclr;
-    controls    = control_inputs;
-
-    if (c_clr)
-      wide_latch = 1'b0;
-    if (c_sclr || c_div_reset) begin
-      slip_up_latch = 1'b0;
-      slip_dn_latch = 1'b0;
-      slip2_latch   = 1'b0;
-      slip_count    = 0;
-    end
+    clear_latches();
 
     // divider held and released
     if (c_div_reset) begin
@@ -376,8 +379,8 @@ module larkpll_analog (
         wide_check(next_wide);
 
       // Only edges that switch a pump or an analog control advance the filter and retune DIV, so
-      // the DIV frequency is held from one such edge to the next. CLR and SCLR act on the latches
-      // alone. REF goes before DIV at the same time.
+      // the DIV frequency is held from one such edge to the next. REF goes before DIV at the same
+      // time.
       if (next_ref <= t) begin
         case (ref_step)
           AT_RISE: begin
@@ -392,9 +395,8 @@ module larkpll_analog (
               control(t);
               retune(t);
             end else if (control_inputs != controls)
-              control(t);
-            else
-              next_control = NEVER;
+              clear_latches();
+            next_control = NEVER;
             ref_step = AT_FALL;
             next_ref = next_fall;
           end
