@@ -1565,6 +1565,7 @@ Logic bench CPU time
    - A REF rise without a CLK_LOGIC edge is booked at the fall before it, and its control read is
      dropped, because the logic and the testbench act only on CLK_LOGIC edges. The fall after that
      rise flags a control that changed in between, which fails the case.
+   - A DIV edge sets the DIV frequency itself and is not retuned again.
 
    REF, CLK_LOGIC, control read and release times are as before. DIV edges move, because the DIV
    frequency is now held from one pump or control edge to the next. Every case keeps its verdict,
@@ -1573,20 +1574,22 @@ Logic bench CPU time
    search_preset12_target3 ends at the same femtosecond as before, so the difference comes from the
    state that the earlier cases leave behind.
 
-   ==========  ========  ========  =====  ==============  ===========  =======
+   ==========  ========  ========  =====  ==============  ===========  ============
    Corner      Commit    Failures  Cases  Reset unknowns  Worst lock   CPU (s)
-   ==========  ========  ========  =====  ==============  ===========  =======
+   ==========  ========  ========  =====  ==============  ===========  ============
    tt          cd178ec   0         327    0               2.41 us      119.7
-   tt          3e64b41   0         327    0               2.41 us      24.2
-   ss_lv_hot   3e64b41   0         327    0               2.41 us      23.7
-   ff_hv_cold  3e64b41   0         327    0               2.41 us      22.4
-   ==========  ========  ========  =====  ==============  ===========  =======
+   tt          6cefc59   0         327    0               2.41 us      33.6, 22.2
+   ss_lv_hot   6cefc59   0         327    0               2.41 us      22.6
+   ff_hv_cold  6cefc59   0         327    0               2.41 us      19.1
+   ==========  ========  ========  =====  ==============  ===========  ============
 
    The figures come from ``signoff sim signoff/larkpll.toml logic --corner X -j 1`` (RTL with the
-   behavioural analog side) on the shared machine, and CPU is user plus system time. The bench has
-   no corner of its own, so cd178ec was timed at tt alone. With tests/faults/logic_early_lock.patch
-   applied to 3e64b41, logic_bench read 320 failures of 327 cases at tt in 18 s of CPU, and the
-   reset test still ran.
+   behavioural analog side) on the shared machine, and CPU is user plus system time. The two tt runs
+   of the same commit show how much the load of the machine moves it. Run alone under callgrind,
+   search_preset0_target2 takes 23 % of the instructions that it took on cd178ec. The bench has no
+   corner of its own, so cd178ec was timed at tt alone. With tests/faults/logic_early_lock.patch applied to
+   6cefc59, logic_bench read 320 failures of 327 cases at tt in 19 s of CPU, and the reset test
+   still ran.
 
 Behavioural model
 -----------------
