@@ -4,6 +4,55 @@ Design notes
 Each entry is a failure met while designing, with its cause and the fix that was built. The figures come
 from the runs named in each entry.
 
+Sign-off time
+-------------
+
+Sign-off CPU against its shares (open)
+   The architecture gives the whole sign-off 220 CPU minutes, the most that a 2-core machine finishes
+   inside CI's 120 minutes, and 110 of them to what is built today. A clean-clone ``.ci/run`` of
+   cd178ec took 257 CPU minutes and 38.3 minutes of wall time on 8 cores. Each bench was then cut
+   without moving a figure that a row judges (each bench's own entry gives the figures before and
+   after), and ``.ci/run`` now prints its CPU time beside its wall time.
+
+   The table gives each bench's share a corner and its CPU a corner, in user seconds of
+   ``signoff sim signoff/larkpll.toml BENCH --corner X -j 1`` on a machine shared with other runs
+   (schematic, on the commits named in the benches' entries). The same deck varied by up to a third
+   between runs, so the figures are good to about that.
+
+   ===================  =========  ===========  ===========  ===========  ===========
+   Bench                Share, s   cd178ec tt   tt           ss_lv_hot    ff_hv_cold
+   ===================  =========  ===========  ===========  ===========  ===========
+   loop                 720        1478         988          1017         1148
+   calibration          240        794          608          602          792
+   model                180        540          298          293          343
+   pfd                  90         363          233          235          233
+   iq, ten seeds        180        394          170          143          141
+   divider              120        475          130          171          151
+   pump                 90         617          131          133          147
+   pump_open            30                      74           59           74
+   pump_enable          30                      40           34           39
+   osc                  120        219          88           110          155
+   logic, once          30         120          22
+   ===================  =========  ===========  ===========  ===========  ===========
+
+   The loop's figures were taken before the cheaper oscillator fit, which saves about 47 s a corner.
+   The planted fault ``fault_circuit_model`` runs the model bench again at the three corners and
+   ``fault_logic`` the logic bench once, so the model costs six runs. With the shares the sign-off
+   would take about 100 CPU minutes. The benches as built sum to about 160.
+
+   signoff starts the runs in the order of the rows, those of ``signoff/larkpll.limits.toml`` first
+   (osc, iq, pump, model, loop, logic), so the loop corners start once the short osc and iq runs
+   have left room. The project's own rows follow longest first (calibration, pfd, divider, then the
+   pump's open and enable decks).
+
+   Where the remaining time goes:
+
+   * The loop's run 2, the whole transistor deck over ten reference cycles, takes 530 to 630 s of
+     analysis a corner, and the oscillator fit and run 1 another 370 s.
+   * The calibration deck's nine fine integration windows need about 290 reference cycles at
+     trtol = 1 (Calibration deck CPU time).
+   * The model bench runs twice at every corner because of the planted fault.
+
 Loop and benches
 ----------------
 
@@ -1110,6 +1159,11 @@ iq bench read at a 1 ps step
 Charge pump
 -----------
 
+The copies described here now run in four decks side by side: ``pump`` with the locked copies,
+``pump_open``, ``pump_enable`` and ``pump_slew`` (see "Pump bench CPU time" and "Locked pump deck
+CPU time" below, which also give the locked copies' shorter start). The description and the first
+table are those of the single deck of cd178ec.
+
 The pump bench (``benches/pump.sp``) holds three copies of the phase detector, main pump, dump
 follower and loop filter in lock at VCTRL 0.35, 0.575 and 0.80 V. Each copy closes through a
 behavioural oscillator and divider in the bench, whose DIV lag integrates the VCTRL error at
@@ -1229,8 +1283,9 @@ Pump bench CPU time
    - A 40 ps step at the default trtol read 2.20 against 5.04 ps, with a correction of 7.7 ps.
    - trtol = 1 under a 40 ps ceiling read 4.75 ps and took 215 s against 358 s at 10 ps.
    - trtol = 1 under a 20 ps ceiling read 4.87 ps, and -3.65 against -3.94 ps at 0.35 V, in 227 s.
-   - Fewer cycles do not hold. The estimate at 0.80 V still falls by about 0.02 ps a cycle at
-     cycle 29, from 5.47 ps at cycle 16, so 20 cycles would read 5.42 ps.
+   - Fewer cycles did not hold from the old start, which the held start below mends. The estimate
+     at 0.80 V still fell by about 0.02 ps a cycle at cycle 29, from 5.47 ps at cycle 16, so 20
+     cycles would have read 5.42 ps.
 
    An 80 ps ceiling on the open deck was no faster than 40 ps and moved the charges by up to 0.4 fC.
 
@@ -1792,8 +1847,9 @@ First sample after power-up
    and the first precharge starts after 100 cycles, so screfi has 109 cycles before the first
    release and the first sample comes at 0.46 us, still ahead of the sequencer's first. In a
    power-up run at ss_lv_hot (trtol = 7) the gate of screfi's output source and the IREF node of
-   the pump were within 0.5 mV of their final levels by 0.25 us. VCTRL is now 2.09, 3.62 and
-   1.95 mV from VPRESET at tt, ss_lv_hot and ff_hv_cold (row ``r9_vctrl_error``).
+   the pump were within 0.5 mV of their final levels by 0.25 us. VCTRL is now 2.11, 3.50 and
+   1.88 mV from VPRESET at tt, ss_lv_hot and ff_hv_cold (row ``r9_vctrl_error``, calibration bench
+   on cd178ec).
 
    Against the previous deck every reading moved by at most 0.12 mV at tt and 0.09 mV at
    ff_hv_cold. At ss_lv_hot the first case moved from 1.53 to 1.03 mV and the other nine by at most
@@ -1894,7 +1950,8 @@ The ADC bridges that feed the PFD add up to one time step of jitter, so the lock
 to 20 ps and the phase-step run to 1 ps.
 
 The model bench gave these figures, each from ``signoff sim signoff/larkpll.toml model --corner X -j 1``
-on the schematic blocks. They are model figures.
+on the schematic blocks, with the shorter block runs of "Model bench CPU time" (the same figures as
+cd178ec). They are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -1911,25 +1968,26 @@ on the schematic blocks. They are model figures.
      - 5
      - 8
      - 1.377 us
-     - 2.209 us
-     - 355.1 MHz, calibration failed
+     - 2.248 us
+     - 354.7 MHz, calibration failed
    * - ss_lv_hot
      - 0
-     - 4
-     - 10
-     - 1.212 us
-     - 2.082 us
-     - 346.5 MHz, calibration failed
+     - 5
+     - 11
+     - 1.377 us
+     - 2.222 us
+     - 346.0 MHz, calibration failed
    * - ff_hv_cold
      - 14
      - 4
-     - 4
-     - 1.211 us
-     - 2.056 us
-     - 364.4 MHz, calibration failed
+     - 5
+     - 1.377 us
+     - 2.261 us
+     - 364.0 MHz, calibration failed
 
-The band that the logic chose matched the band that the search predicts from the fitted bank at
-every corner. Of the lock time, 0.51 us is the sequencer's wait for the bias and VPRESET, and 0.82 us
+The band that the logic chose matched the band that the search predicts from the fitted bank at tt
+and ss_lv_hot. At ff_hv_cold the search predicts band 4 and the logic ends in band 5, which also
+locks within the control window. Of the lock time, 0.51 us is the sequencer's wait for the bias and VPRESET, and 0.82 us
 is the 64 quiet logic cycles of the lock detector, which leaves 0.7 to 0.9 us for the search and
 the acquisition.
 
@@ -1983,10 +2041,11 @@ Time step too small in the loop filter
 
 Divider release spread (open)
    Five releases of the feedback divider, each a fifth of a tank period later against the tank
-   than the one before, should put the first DIV fall within one tank period (100 ps). At typical
-   the model's divider deck saw a spread of 362 to 618 ps, with one release about 390 ps late and
-   the next about 260 ps early. The model takes the median release delay. This looks like the late
-   release of ``half`` seen at ss_lv_hot in the divider bench.
+   than the one before, should put the first DIV fall within one tank period (100 ps). An earlier
+   deck saw a spread of 362 to 618 ps at typical. The model bench now prints 22, 39 and 35 ps at
+   tt, ss_lv_hot and ff_hv_cold, almost all of it from the first release, which follows a 3 ns
+   hold, against 568 to 569 ps for the others at tt, so the figure measures the start-up more than
+   the tank phase. The model takes the median release delay.
 
 Logic clock held by EN
    The top level reset the logic-clock ``tspc4`` with EN, and the logic raises ``en`` only on a

@@ -108,7 +108,7 @@ First review
      - blocks model agreement
      - Two runs a corner, as case L1 of the review of the first loop describes. The phase detector
        was cut from 156 to 122 MOS.
-     - loop bench, ``run1_cpu_min``, ``run2_timed_ms_per_step`` and ``run2_cpu_min``; run 2 gives the
+     - loop bench, ``run1_cpu_min``, ``run2_ms_per_step`` and ``run2_cpu_min``; run 2 gives the
        transistor phase-step response that row ``model_agreement`` compares with the model
 
 Second review
@@ -182,7 +182,7 @@ Review of the first loop
      - The loop bench runs in two parts a corner. Run 1 settles with ``model/osc.va`` fitted to the
        transistor oscillator at that corner and everything else on transistors. Run 2 runs the whole
        transistor deck for ten reference cycles from run 1's lock point. The whole-transistor
-       settling at typical stays ``make loop``. Runs that do not depend on each other go side by side,
+       settling at typical is ``make settle``. Runs that do not depend on each other go side by side,
        one ngspice thread each (the oscillator fit's runs, the model's block measurements beside run
        2), and the model takes run 1's oscillator fit.
      - loop bench, ``run1_cpu_min``, ``run2_cpu_min`` and ``loop_wall_min``; ``.ci/run`` prints its
@@ -205,9 +205,8 @@ Review of the first loop
        DIV fall lands up to 0.4 tank cycles off the running phase.
      - degrades the count check
      - Run 2 places REF's first fall on the first DIV fall (a quiet pair), steps on the second and
-       counts from there, and takes the second fall from the first period's cycle count in a timed
-       run that is the real run up to the first fall. The calibration integrates with the reversal,
-       which cancels a fixed start offset.
+       counts from there. Both falls are found by look-aheads forked off the run at its stops (R21).
+       The calibration integrates with the reversal, which cancels a fixed start offset.
      - loop bench run 2, ``count_errors`` 0, ``first_period_cycles`` and ``quiet_error_ps`` at every
        corner
    * - L4
@@ -272,7 +271,8 @@ Review of the first loop
        cascodes let Icp follow a 15 mV/ns VCTRL ramp by up to 26 %.
      - blocks static phase error
      - Cascodes of L 0.26u and a stronger pull-up on the UP switch gate.
-     - pump bench, rows ``static_phase_error`` and ``pump_mismatch``, and ``icp_slew_pct`` (under 5 %)
+     - pump bench, rows ``static_phase_error`` and ``pump_mismatch``, and ``icp_slew_pct`` (under 5 %), which
+       ``benches/pump_slew.sp`` prints outside CI, since no row holds it
    * - L12
      - In lock the detector's UPB and DNB pulses never fell below about 0.25 V, so the pump's OUT
        switches got half-height gates while the dump switches turned off, and both switches of a pair
@@ -334,8 +334,8 @@ Review of the first loop
    * - L18
      - A loop corner took about 28 minutes of wall time in series, which set CI's wall time.
      - blocks the CI time aim
-     - Run 2's two timed runs run beside the real run, which pauses and takes REF's falls by
-       ``alter``, and run 2 ends a tenth of a period after its last REF fall.
+     - Run 2 pauses and takes REF's falls by ``alter``, placed by look-aheads forked off the run
+       at its stops (R21), and ends a tenth of a period after its last REF fall.
      - loop bench, ``loop_wall_min`` 23.3, 22.4 and 21.1 min and ``quiet_error_ps``;
        ``tests/test_loopbench.py`` and ``tests/test_decks.py``; ``.ci/run`` wall time 3100 (over the 45-minute limit, ``ci_time``) s
    * - L19
@@ -377,15 +377,34 @@ second review of the plan. Every case except the first two waits for a part that
        1918 s, planted faults 360 s). A 2-core machine would need over two hours, more than CI
        allows, before the jitter budget, the drawn cells and the monitor rows add their runs.
      - blocks CI
-     - SIGNOFF_COST_FIX
-     - SIGNOFF_COST_COVER
+     - Each bench was cut without moving a figure that a row judges. Run 2 takes the
+       placement of REF's falls from look-aheads forked off its own stops in place of two timed
+       runs of the whole deck. The pump runs in four decks, and the locked copies are held at their
+       level for five cycles and started at the lag read there. The oscillator fit reads eight bands
+       in two decks, and the model's block runs and the divider, pfd, osc and iq decks are shorter.
+       The logic bench's analog side advances only at the events that change it. The project's own
+       rows run longest first, and ``.ci/run`` prints its CPU time beside its wall time. The
+       sign-off still takes about 160 CPU minutes against 110, because run 2, the calibration
+       deck's fine windows and the model bench's second run under the planted fault hold at the
+       figures' accuracy (design notes, "Sign-off CPU against its shares").
+     - ``.ci/run`` wall and CPU time CI_FIGURES; the table of each bench's CPU a corner
+       against its share in the design notes; every row at the three corners. Listed as
+       ``ci_time`` in ``signoff/pending``
    * - R22
      - Run 1's ``settle_ns`` moved from 118.4 to 144.0 ns when its maximum step grew, and every
        run 1 and run 2 log printed a convergence message at its first stop point, so run 1's figures
        were not shown converged in the time step.
      - degrades the settling figures
-     - RUN1_STEP_FIX
-     - RUN1_STEP_COVER
+     - Not mended. At 100, 50, 25 and 12.5 ps of maximum step run 1 at tt gave
+       ``settle_ns`` 176.0, 169.6, 195.2 and 169.6 ns and ``final_error_ps`` -1.67, -1.34, -1.12
+       and -1.92 ps, while the overshoot and the spur held within 4 %. Past 150 ns the error creeps
+       through its last 10 ps at about 0.3 ps a cycle, so a fraction of a picosecond moves the entry
+       into the 5 ps band by several cycles. The message at the first stop is left over from the
+       operating point's gmin stepping, and that stop moved VCTRL by under 1e-5 mV and the next DIV
+       fall by 0.027 ps. The bench keeps 100 ps, where ``settle_ns`` stays under a fifth of its
+       limit.
+     - ``make loop-step`` (design notes, "Run 1 in its time step"), listed as
+       ``run1_time_step`` in ``signoff/pending``
    * - R16
      - At ss_lv_hot the detector's 380 ps reset pulse makes each 1 % of UP and DN mismatch cost
        about 3.8 ps, so with 11.1 ps of static phase error without mismatch a random mismatch above

@@ -89,7 +89,7 @@ three corners without mismatch, but its pump's polarities differ by up to 3.95 %
 and at ss_lv_hot two of eight divider releases come a whole c2c period late. Everything not met or
 not built is listed in `signoff/pending`.
 
-The whole-transistor settling at typical (`make loop`, outside CI) ran on commit ec1fd80: from band 8
+The whole-transistor settling at typical (`make settle`, outside CI) ran on commit ec1fd80: from band 8
 and VCTRL 0.592 V with a 300 ps step it settled in 137.6 ns (overshoot 67.9 ps, final error
 -3.7 ps, VCTRL at most 0.738 V), counted 72 reference cycles with no count or sign error, drew
 29.7 mW and gave a reference spur of -55.3 dBc, in 76.5 minutes of CPU (schematic, run beside the CI
@@ -97,14 +97,15 @@ run of ec1fd80).
 
 ![tuning curves](doc/plots/tuning_curves.png) ![lock transient](doc/plots/lock_transient.png)
 
-The two plots are written by `pll/plots.py` through `make loop`: the tuning curves from the osc
+The two plots are written by `pll/plots.py` through `make settle`: the tuning curves from the osc
 bench's table at typical and the lock transient from the whole-transistor settling run at typical,
 both on ec1fd80.
 
 ## Using it
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF (the model's
-Verilog-A oscillator), Verilator (the logic in the model through ngspice's d_cosim), Icarus Verilog
+Verilog-A oscillator), Verilator (the logic in the model through ngspice's d_cosim), ngspice's shared
+library `libngspice.so.0` (run 2 of the loop bench forks it at its stops), Icarus Verilog
 (the logic bench and reset test), Yosys, Python 3.11 with the packages in `requirements.txt`, and
 `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from
 `signoff run signoff/larkpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is
@@ -113,9 +114,16 @@ listed in `signoff/pending`.
 On a fresh machine:
 
 ```
-make deps loop     # whole-transistor settling at typical and the plots (about two hours on one thread)
+make deps all      # calibration and lock in the model, run 1 and the plots, at typical (about 8 minutes)
 make deps test     # the tests of the measurement code and the bench scripts
 ```
+
+The main job (`make all`, the default target `typical`) prints a line as each stage ends and leaves
+its figures in `build/typical/model.out` and `build/typical/loop.out` and its plots in
+`build/typical/plots`. The whole-transistor settling at typical is `make settle` (about 80 CPU
+minutes on one thread), and `make loop-step` runs run 1 at typical at its maximum step
+(`RUN1_STEP_PS`, 100 ps) and at half of it, and with and without its early-stop checks, for the
+time-step comparison in the design notes.
 
 `make calibration-seeds` runs the calibration bench over the ten mismatch seeds (about 15 CPU
 minutes a seed and corner, `SEED_CORNERS=tt` for one corner).
@@ -124,7 +132,7 @@ minutes a seed and corner, `SEED_CORNERS=tt` for one corner).
 typical, `make logic` runs the logic bench and a synthesis check on sg13g2_stdcell, `make tables`
 regenerates the gm/ID and delay tables in `tables/`, and `make swaps` closes the loop on behavioural
 stand-ins and puts each group of blocks back on transistors in turn. `.ci/run` runs the tests and the
-sign-off and prints its wall time.
+sign-off and prints its wall time and CPU time.
 
 ## Layout of the repository
 
