@@ -186,6 +186,11 @@ def loop_body(params, tstop, tsave, probes, tstep=2e-12, top=None, initial=None,
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
     if hints:
         lines.append(hints)
+    if top is None:
+        # From run 1's lock point at ff_hv_cold the whole deck's operating point failed every gmin and
+        # source stepping at the dump follower's sense npn. 1e12 ohm on every node, 1.2 pA at VDD,
+        # lets it converge at once.
+        lines.append(".option rshunt=1e12")
     overrides = "\n".join(f".param {name} = {value}" for name, value in params.items())
     osdi = "pre_osdi osc.osdi" if top is not None else ""
     if early:
