@@ -442,6 +442,21 @@ Whole deck failed its operating point at ss_lv_hot
    have no driver. Node sets from an operating point of the bias alone did not cure it. Fix: the bench's
    REF starts high, which drives every TSPC node, and the node sets stay as a help.
 
+Whole deck failed its operating point at ff_hv_cold
+   In the clean-clone CI run of 4ac4ef0, run 2 at ff_hv_cold found no operating point from run 1's
+   lock point (VCTRL 0.5877 V). Dynamic and true gmin stepping, source stepping and the transient
+   start all stopped at the dump follower's sense npn (``xfolcp.xqs``) after 5 minutes of CPU, and
+   the run went on only because a resume starts a fresh run, whose log then failed the bench. The
+   same deck failed from 0.5870 V as well, with 1e-10 S of gmin, with 400 iterations and with 40
+   gmin or source steps, and node sets for the follower from an operating point of the bias and the
+   follower alone did not cure it. With 1e12 ohm from every node to ground (``rshunt``), 1.2 pA at
+   VDD, the operating point converged at ff_hv_cold and ss_lv_hot but failed at tt, at the bias
+   block's ``xq1`` (CI run of c52e217, stopped once tt had failed). Fix: the whole deck (run 2 and
+   ``make settle``) runs as before, and where its operating point fails it runs once more with the
+   shunt (``shunted_retry``), keeping the failed attempt's logs as ``*.noshunt.log``. Run 1's deck
+   converges as it is. The operating point of the whole deck stays marginal, and a start that
+   converges at every corner without a retry is still to be found.
+
 VC floating at the operating point
    With ``calfollower`` on VC the whole deck found no operating point at ff_hv_cold (the transient
    start stopped at the bias block's ``xq1`` again). PRECHARGE is low through the loop runs, so CCAL

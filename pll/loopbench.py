@@ -186,11 +186,6 @@ def loop_body(params, tstop, tsave, probes, tstep=2e-12, top=None, initial=None,
         lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in initial.items()))
     if hints:
         lines.append(hints)
-    if top is None:
-        # From run 1's lock point at ff_hv_cold the whole deck's operating point failed every gmin and
-        # source stepping at the dump follower's sense npn. 1e12 ohm on every node, 1.2 pA at VDD,
-        # lets it converge at once.
-        lines.append(".option rshunt=1e12")
     overrides = "\n".join(f".param {name} = {value}" for name, value in params.items())
     osdi = "pre_osdi osc.osdi" if top is not None else ""
     if early:
@@ -548,6 +543,32 @@ def model_spur(data, params, band):
     return spur.spur_dbc(grid, np.cos(angle), RATIO * F_REF / 2, F_REF)
 
 
+# The whole deck's operating point is marginal. From run 1's lock point it failed every gmin and source
+# stepping at ff_hv_cold (the dump follower's sense npn), and with 1e12 ohm on every node it converged
+# there and at ss_lv_hot but failed at tt (the bias block's xq1). So the deck runs without the shunt, and
+# once more with it only where its operating point failed.
+SHUNT = "\n.option rshunt=1e12"
+OP_FAILED = "The operating point could not be simulated successfully"
+
+
+def shunted_retry(setup, name, run):
+    """run(""), or run(SHUNT) if the deck `name` or one of its look-aheads found no operating point.
+
+    The failed attempt's logs are kept beside the new ones with .noshunt before .log.
+    """
+    try:
+        return run("")
+    except RuntimeError:
+        failed = [log for log in sorted(setup.folder.glob(f"{name}*.log"))
+                  if OP_FAILED in log.read_text(errors="replace")]
+        if not failed:
+            raise
+    for log in setup.folder.glob(f"{name}*.log"):
+        log.rename(log.with_suffix(".noshunt.log"))
+    print(f"# {name} found no operating point, so it runs again with 1e12 ohm on every node")
+    return run(SHUNT)
+
+
 TRANSISTOR_PROBES = ("v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd) "
                      "v(xdut.divck) v(xdut.h3p) v(xdut.h3n) v(xdut.h1p) v(xdut.h1n)")
 
@@ -557,9 +578,10 @@ def transistor_run(setup, vdd, band, end, hints):
     settings = {"vstart": f"{end['vctrl']:.5f}", "t_release": T_RELEASE, **band_bits(band)}
     initial = {"xdut.vctrl": f"{end['vctrl']:.5f}", "xdut.xlf.nz": f"{end['nz']:.5f}",
                "xdut.p": "{vdd + 0.05}", "xdut.n": "{vdd - 0.05}", "xdut.vc": "{vdd / 2}"}
-    data, seconds, quiet, start, ms_per_step = stepped_run(setup, "run2_transistors", vdd, settings, initial, hints,
-                                                           TRANSISTOR_PROBES, TRANSISTOR_STEP,
-                                                           (TRANSISTOR_CYCLES + RUN2_TAIL) / F_REF)
+    data, seconds, quiet, start, ms_per_step = shunted_retry(
+        setup, "run2_transistors", lambda extra: stepped_run(setup, "run2_transistors", vdd, settings, initial,
+                                                             hints + extra, TRANSISTOR_PROBES, TRANSISTOR_STEP,
+                                                             (TRANSISTOR_CYCLES + RUN2_TAIL) / F_REF))
     figures, times, errors = measure_transistors(data, vdd, start)
     figures["quiet_error_ps"] = quiet_error(data, vdd, quiet) * 1e12
     state = {name: float(np.interp(start - 0.5 / F_REF, data["time"], data[f"v(xdut.{node})"]))
@@ -575,8 +597,9 @@ def whole_run(setup, vdd, settle_ns):
     probes = "v(ref) v(xdut.div) v(xdut.vctrl) v(xdut.xlf.nz) v(xdut.p) v(xdut.n) v(out_ip) v(out_in) i(vdd)"
     settings = {"vstart": f"{vstart:.5f}", "t_release": T_RELEASE, "pump_on": 0, **band_bits(band)}
     hints = operating_hints(setup)
-    data, seconds, _, start, ms_per_step = stepped_run(setup, "loop_settle", vdd, settings, None, hints, probes,
-                                                       PHASE_STEP, settle_ns * 1e-9 + 0.5 / F_REF)
+    data, seconds, _, start, ms_per_step = shunted_retry(
+        setup, "loop_settle", lambda extra: stepped_run(setup, "loop_settle", vdd, settings, None, hints + extra,
+                                                        probes, PHASE_STEP, settle_ns * 1e-9 + 0.5 / F_REF))
     print(f"settle_ms_per_step = {ms_per_step:.3f}")
     shutil.copy(setup.folder / "loop_settle.dat", setup.folder / "loop.dat")
     (setup.folder / "step_time.txt").write_text(f"{start:.6e}\n")

@@ -228,3 +228,42 @@ def test_fitted_tuning_table_has_every_band(tmp_path):
     rows = [line.split(",") for line in lines[2:]]
     assert sorted({int(row[0]) for row in rows}) == list(range(16))
     assert [float(row[2]) for row in rows if row[0] == "8" and row[1] == "0.600"] == [pytest.approx(10.23)]
+
+
+# OPERATING POINT RETRY
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def failing_then(text):
+    """A run that fails once, leaving `text` in a look-ahead's log, and then returns what it was given."""
+    calls = []
+
+    def run(extra, folder):
+        calls.append(extra)
+        if len(calls) == 1:
+            (folder / "deck_ahead_1.log").write_text(text)
+            raise RuntimeError("ngspice failed")
+        return extra
+
+    return calls, run
+
+
+def test_shunted_retry_runs_again_with_the_shunt_after_a_failed_operating_point(tmp_path):
+    calls, run = failing_then(f"Warning: source stepping failed\nError: {loopbench.OP_FAILED}.\n")
+    assert loopbench.shunted_retry(Folder(tmp_path), "deck", lambda extra: run(extra, tmp_path)) == loopbench.SHUNT
+    assert calls == ["", loopbench.SHUNT]
+    assert (tmp_path / "deck_ahead_1.noshunt.log").exists()
+
+
+def test_shunted_retry_passes_other_failures_on(tmp_path):
+    calls, run = failing_then("Error: Timestep too small at 12 ns\n")
+    with pytest.raises(RuntimeError):
+        loopbench.shunted_retry(Folder(tmp_path), "deck", lambda extra: run(extra, tmp_path))
+    assert calls == [""]
+
+
+def test_shunted_retry_leaves_a_good_run_alone(tmp_path):
+    assert loopbench.shunted_retry(Folder(tmp_path), "deck", lambda extra: "done") == "done"
