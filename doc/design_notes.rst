@@ -38,7 +38,10 @@ Sign-off CPU against its shares (open)
    The loop's figures were taken before the cheaper oscillator fit, which saves about 47 s a corner.
    The planted fault ``fault_circuit_model`` runs the model bench again at the three corners and
    ``fault_logic`` the logic bench once, so the model costs six runs. With the shares the sign-off
-   would take about 100 CPU minutes. The benches as built sum to about 160.
+   would take about 100 CPU minutes. The benches as built sum to about 160 as lone runs, but the
+   clean-clone ``.ci/run`` of 4ac4ef0 took 218 CPU minutes and 2058 s of wall time, because a bench
+   under CI's load takes 1.2 to 2.5 times the CPU of a lone run (the calibration deck summed 2793 s
+   of wall time over its three corners there).
 
    signoff starts the runs in the order of the rows, those of ``signoff/larkpll.limits.toml`` first
    (osc, iq, pump, model, loop, logic), so the loop corners start once the short osc and iq runs
