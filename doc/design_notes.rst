@@ -457,7 +457,9 @@ Whole deck failed its operating point at ff_hv_cold
    block's ``xq1`` (CI run of c52e217, stopped once tt had failed). Fix: the whole deck (run 2 and
    ``make settle``) runs as before, and where its operating point fails it runs once more with the
    shunt (``shunted_retry``), keeping the failed attempt's logs as ``*.noshunt.log``. Run 1's deck
-   converges as it is. The operating point of the whole deck stays marginal, and a start that
+   converges as it is. In the CI run of aadb1b2 run 2 at ff_hv_cold took the retry and gave
+   ``step_error_pct`` 17.34 against 16.66 % without the shunt (count, sign and power unchanged),
+   and the loop corner took 37.9 minutes of wall time. The operating point of the whole deck stays marginal, and a start that
    converges at every corner without a retry is still to be found.
 
 VC floating at the operating point
