@@ -29,8 +29,9 @@ datasheet.
 Figures come from schematic netlists (the kit's junction areas and estimated wire loads) or from the
 behavioural model, as the Run column says; none is from an extracted layout, which is not drawn yet.
 "CI run" is `signoff run signoff/larkpll.toml` through `.ci/run` on a clean clone of commit aadb1b2
-(spec check 2738 s on 8 cores, SIGNOFF OPEN with every failed row listed; run 2 at ff_hv_cold ran a
-second time with its node shunt, see the design notes); the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with
+(3050 s of wall time and 237 CPU minutes on 8 cores, SIGNOFF OPEN with every failed row listed and
+both planted faults caught; run 2 at ff_hv_cold ran a second time with its node shunt, see the
+design notes); the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with
 the ten fixed mismatch seeds a corner where the row asks for them. The loop bench runs in two parts a
 corner: run 1 settles from a 300 ps step with the oscillator and dividers behavioural
 (`model/osc.va` fitted to the transistor oscillator at that corner) and every other block on
