@@ -124,7 +124,7 @@ R 3.42 kohm. C2 is 0.83 pF drawn, and the varactors add 0.35 pF at VPRESET. The 
 
 Icp is now about 0.51 mA at tt (pump bench, CI run of ec1fd80), 3 % under the design value. Near
 lock the charge per reference cycle follows the DC current within 2.0, 1.2 and 2.8 % at tt,
-ss_lv_hot and ff_hv_cold (pump bench, row ``pump_charge_gain``, schematic, CI run of ec1fd80),
+ss_lv_hot and ff_hv_cold (pump bench, row ``pump_charge_gain``, schematic, CI run of ec1fd80; the row now runs on the ``pump_open`` deck, which read 1.56, 0.43 and 2.83 % in the CI run of aadb1b2),
 because the phase detector's reset pulse of 195 to 380 ps lets the pump's switches reach full
 current, so the loop crosses over where it was designed. The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
 corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis
