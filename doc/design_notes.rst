@@ -459,8 +459,10 @@ Whole deck failed its operating point at ff_hv_cold
    shunt (``shunted_retry``), keeping the failed attempt's logs as ``*.noshunt.log``. Run 1's deck
    converges as it is. In the CI run of aadb1b2 run 2 at ff_hv_cold took the retry and gave
    ``step_error_pct`` 17.34 against 16.66 % without the shunt (count, sign and power unchanged),
-   and the loop corner took 37.9 minutes of wall time. The operating point of the whole deck stays marginal, and a start that
-   converges at every corner without a retry is still to be found.
+   and the loop corner took 37.9 minutes of wall time, because the failed attempt ran to its end
+   before the retry. The bench now reads the run's log once its first look-ahead returns, which is
+   after the operating point, and retries from there. The operating point of the whole deck stays
+   marginal, and a start that converges at every corner without a retry is still to be found.
 
 VC floating at the operating point
    With ``calfollower`` on VC the whole deck found no operating point at ff_hv_cold (the transient

@@ -326,6 +326,8 @@ def stepped_run(setup, name, vdd, settings, initial, hints, probes, error, lengt
     try:
         # FIRST DIV FALL
         data = look_ahead(real, f"{name}_ahead_1", probes, quiet_alter(vdd, T_REF_PROBE), T_TIMED)
+        if OP_FAILED in real.log.read_text(errors="replace"):
+            raise RuntimeError(f"{name} found no operating point; see {real.log}")
         div = falling(data, "v(xdut.div)", vdd, T_RELEASE)
         ref = falling(data, "v(ref)", vdd, T_RELEASE)
         if ref.size != 1 or div.size == 0 or not div[0] < T_REF_PROBE:
