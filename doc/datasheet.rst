@@ -130,3 +130,10 @@ current, so the loop crosses over where it was designed. The main pump's referen
 corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis
 decks outside signoff). The phase margin is 55 to 62 degrees at every corner, as tabulated in the
 design notes.
+
+The specification's transmission gate sits in the phase detector, not in the pump. Each of UP and DN
+leaves the detector through an inverter, and its complement UPB or DNB through a transmission gate
+from the same node, sized to match the inverter's delay. UP and DN drive the main pump, whose every
+switch gate has its own inverter chain, so the main pump has no transmission gate. UPB and DNB drive
+the calibration pump's polarity multiplexers, which pass every path through one transmission gate,
+and otherwise only load the detector through two inverters in the main pump that balance its outputs.

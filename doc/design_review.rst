@@ -25,8 +25,9 @@ First review
        static phase error at VCTRL 0.35 V.
      - blocks static phase error
      - Idle currents of ``cp`` and ``calpump`` are steered into a dump node held at VCTRL by a
-       ``follower``. The sink steers at its mirror drain under two L 0.26u cascodes, and every switch
-       gate has its own buffer, with a transmission gate on DN. Icp is about 0.5 mA.
+       ``follower``. The sink steers at its mirror drain under two L 0.26u cascodes. Every switch
+       gate of the main pump has its own inverter chain from UP or DN, with no transmission gate,
+       and each pair switches make-before-break. Icp is about 0.5 mA.
      - pump bench (three locked copies at VCTRL 0.35, 0.575 and 0.80 V), row ``static_phase_error``
        (``spe_ps``) and row ``pump_mismatch``, with the source and sink drain voltages printed. The
        drains swing close to the rails during each pulse, which is listed (``pump_drain_swing``)
