@@ -461,7 +461,10 @@ Whole deck failed its operating point at ff_hv_cold
    ``step_error_pct`` 17.34 against 16.66 % without the shunt (count, sign and power unchanged),
    and the loop corner took 37.9 minutes of wall time, because the failed attempt ran to its end
    before the retry. The bench now reads the run's log once its first look-ahead returns, which is
-   after the operating point, and retries from there. The operating point of the whole deck stays
+   after the operating point, and retries from there. In ``signoff sim`` of the loop bench at
+   ff_hv_cold on 7b99ce0 (schematic) the retry started 3 minutes into run 2, and the corner took 23.7
+   minutes of wall time and 1579 CPU seconds, with every figure as in the CI run of aadb1b2
+   (``step_error_pct`` 17.34 %, power 35.91 mW, no count or sign error). The operating point of the whole deck stays
    marginal, and a start that converges at every corner without a retry is still to be found.
 
 VC floating at the operating point
