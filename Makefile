@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/larkpll.toml
 export MPLCONFIGDIR ?= /tmp/larkpll-matplotlib
 
-.PHONY: all deps tables test typical settle loop-step plots swaps logic signoff sim-% calibration-seeds clean
+.PHONY: all deps tables test typical settle loop-step plots swaps logic budget signoff sim-% calibration-seeds clean
 
 all: typical
 
@@ -63,6 +63,13 @@ logic:
 	  read_slang $(LOGIC_RTL) --top larkpll_ctrl; synth -top larkpll_ctrl -flatten; \
 	  dfflegalize -cell \$$_DFF_PN0_ 01; dfflibmap -liberty $(LOGIC_LIB); abc -liberty $(LOGIC_LIB); \
 	  opt_clean; check -assert; stat -liberty $(LOGIC_LIB)"
+
+# JITTER BUDGET AT TYPICAL AND ITS PHASE NOISE PLOT
+budget:
+	mkdir -p build/budget
+	$(PYTHON) -m pll.budget --out build/budget > build/budget/budget.out
+	@echo "budget: figures in build/budget/budget.out"
+	$(PYTHON) -m pll.plots --spectra build/budget/budget_spectra.csv --out doc/plots
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -1,4 +1,4 @@
-"""Datasheet plots: oscillator tuning curves and the lock transient."""
+"""Datasheet plots: oscillator tuning curves, the lock transient and the phase noise budget."""
 
 import argparse
 import csv
@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from pll import edges, phase, wave
+from pll import edges, noise, phase, wave
 from pll.loopbench import F_REF, T_RELEASE
 
 
@@ -55,12 +55,33 @@ def lock(folder, out, title, vdd=1.2):
     figure.savefig(out, dpi=90)
 
 
+def phase_noise(spectra, out, title):
+    freqs, columns = noise.read_spectra(spectra)
+    figure, axes = plt.subplots(figsize=(5.5, 4))
+    axes.axvspan(*noise.BAND, color="0.92", zorder=0)
+    for name, psd in columns.items():
+        if name == "total":
+            continue
+        axes.semilogx(freqs, 10 * np.log10(psd / 2), linewidth=1, label=name)
+    axes.semilogx(freqs, 10 * np.log10(columns["total"] / 2), color="black", linewidth=1.8, label="total")
+    axes.set_xlim(*noise.PLOT_RANGE)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) at 5 GHz (dBc/Hz)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="major", linewidth=0.4)
+    axes.legend(fontsize=7, loc="best")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", help="folder of a loop bench run")
     parser.add_argument("--tuning", help="osc_table.csv of an osc bench run")
     parser.add_argument("--tuning-title", help="title of the tuning plot; default names the osc bench's corner")
     parser.add_argument("--loop-title", default="300 ps phase step, whole loop on transistors, tt")
+    parser.add_argument("--spectra", help="budget_spectra.csv of a budget run")
+    parser.add_argument("--spectra-title", default="Phase noise at the 5 GHz output by source, estimate, tt")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -69,6 +90,8 @@ def main(argv=None):
         lock(args.loop, out / "lock_transient.png", args.loop_title)
     if args.tuning:
         tuning(args.tuning, out / "tuning_curves.png", args.tuning_title)
+    if args.spectra:
+        phase_noise(args.spectra, out / "phase_noise.png", args.spectra_title)
     return 0
 
 
