@@ -68,7 +68,7 @@ def reference_source(floor_dbc=REFERENCE_FLOOR_DBC):
 
 # PRINTOUT
 
-def checked_figures(figures, owner):
+def checked_figures(figures, owner, earlier):
     if not isinstance(figures, dict):
         raise RuntimeError(f"{owner} returned figures of type {type(figures).__name__}")
     for name, value in figures.items():
@@ -77,6 +77,8 @@ def checked_figures(figures, owner):
         if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
                 or not math.isfinite(value):
             raise RuntimeError(f"{owner} returned {name} = {value!r}")
+        if name in earlier:
+            raise RuntimeError(f"{owner} returned {name}, which another module gave as well")
     return figures
 
 
@@ -129,23 +131,22 @@ def main(argv=None):
         found, printed = module.measure(setup, lock)
         cpu[name] = child_cpu() - start
         sources += list(found)
-        for key, value in checked_figures(printed, module.__name__).items():
-            if key in figures:
-                raise RuntimeError(f"{module.__name__} and another module both print {key}")
-            figures[key] = value
+        figures.update(checked_figures(printed, module.__name__, figures))
 
     result = noise.combine(lock, sources, reference=reference_source())
     loop = noise.loop_figures(lock)
     noise.write_spectra(setup.folder / "budget_spectra.csv", result)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("\n".join(result_lines(result, loop, sources)))
-    print("# assumed reference floor, not in jitter_rms_ps")
-    print(f"reference_floor_assumed_dbc_hz = {REFERENCE_FLOOR_DBC:g}")
-    print(f"reference_jitter_assumed_fs = {result['reference_jitter_s'] * 1e15:.4g}")
-    for name, seconds in cpu.items():
-        print(f"{name}_cpu_s = {seconds:.4g}")
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()] + result_lines(result, loop, sources)
+    lines += ["# assumed reference floor, not in jitter_rms_ps",
+              f"reference_floor_assumed_dbc_hz = {REFERENCE_FLOOR_DBC:g}",
+              f"reference_jitter_assumed_fs = {result['reference_jitter_s'] * 1e15:.4g}"]
+    lines += [f"{name}_cpu_s = {seconds:.4g}" for name, seconds in cpu.items()]
+    names = [line.split(" = ")[0] for line in lock_lines(lock, fit_error) + lines if not line.startswith("#")]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise RuntimeError(f"figures printed twice: {', '.join(repeated)}")
+    print("\n".join(lines))
     return 0
 
 
