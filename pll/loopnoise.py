@@ -1,0 +1,324 @@
+import os
+
+import numpy as np
+
+from pll import edges, wave
+from pll.decks import CORNERS
+from pll.model import BIAS, echo_rows, figures, vector_rows
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+NOISE_SWEEP = "dec 10 10k 1g"
+STAGE_SWEEP = "dec 10 100k 20g"     # the next stage removes what lies above twice the oscillator frequency
+SLOPE_SPAN = 2e-12
+CROSSING_HYST = 0.05
+IQ_RUN = 3e-9
+IQ_SETTLE = 1.5e-9
+IQ_RELEASE = 0.4e-9
+TANK_PEAK = 0.325
+LOCK_KEYS = ("vctrl", "r", "reset_pulse", "f_ref", "f_osc")
+
+BIAS_LOADS = {
+    "itail": "w=4u l=0.5u", "icp": "w=2u l=0.5u", "ifol_cp": "w=1u l=0.5u", "ifol_cal": "w=1u l=0.5u",
+    "ifol_pre": "w=1u l=0.5u", "iwin": "w=1u l=0.5u", "icml_iq": "w=4u l=0.5u", "icml_bi": "w=4u l=0.5u",
+    "icml_bq": "w=4u l=0.5u", "icml_oi": "w=4u l=0.5u", "icml_oq": "w=4u l=0.5u", "icml_h1": "w=4u l=0.5u",
+    "icml_h2": "w=4u l=0.5u", "icml_h3": "w=8u l=0.5u", "icml_c2c": "w=4u l=0.5u",
+}
+
+
+# CONVERSIONS
+
+def pump_duty(reset_pulse, f_ref):
+    """Fraction of the reference period in which both pump switches conduct at lock."""
+    duty = float(reset_pulse) * float(f_ref)
+    if not (np.isfinite(duty) and 0 < duty < 1):
+        raise ValueError(f"reset pulse {reset_pulse} s at {f_ref} Hz gives a duty of {duty}")
+    return duty
+
+
+def resistor_psd(ohms, celsius):
+    """Thermal voltage noise 4 k T R in V^2/Hz."""
+    ohms, kelvin = float(ohms), float(celsius) + KELVIN
+    if not (np.isfinite(ohms) and ohms > 0 and np.isfinite(kelvin) and kelvin > 0):
+        raise ValueError(f"no thermal noise for {ohms} ohm at {celsius} C")
+    return 4 * BOLTZMANN * kelvin * ohms
+
+
+def edge_phase_psd(sigma_t, f_out, edges_per_second):
+    """One-sided phase noise floor in rad^2/Hz of independent edge jitter sigma_t.
+
+    The edges sample the phase at edges_per_second, so the variance (2 pi f_out sigma_t)^2 spreads
+    evenly up to half that rate.
+    """
+    sigma_t, f_out, rate = float(sigma_t), float(f_out), float(edges_per_second)
+    if not (np.isfinite(sigma_t) and sigma_t >= 0 and f_out > 0 and rate > 0):
+        raise ValueError(f"no phase noise for {sigma_t} s at {f_out} Hz and {rate} edges/s")
+    return (2 * np.pi * f_out * sigma_t) ** 2 / (rate / 2)
+
+
+def chain_jitter(sigmas):
+    """Jitter of a chain of stages whose edge noise is independent."""
+    sigmas = wave.numbers(sigmas, "stage jitter")
+    if np.any(sigmas < 0):
+        raise ValueError("a stage jitter is negative")
+    return float(np.sqrt(np.sum(sigmas ** 2)))
+
+
+def crossing_slew(t, vp, vn, start):
+    """Mean |d(vp - vn)/dt| at the differential crossings after start, and the common mode there."""
+    t, vp, vn = wave.series(t, vp, vn)
+    times = np.sort(np.concatenate([edges.differential_crossings(t, vp, vn, edge, CROSSING_HYST)
+                                    for edge in ("rise", "fall")]))
+    times = times[(times >= start) & (times - SLOPE_SPAN > t[0]) & (times + SLOPE_SPAN < t[-1])]
+    if times.size < 4:
+        raise ValueError(f"{times.size} crossings after {start:.3g} s, needs at least 4")
+    difference = vp - vn
+    slopes = (np.interp(times + SLOPE_SPAN, t, difference) - np.interp(times - SLOPE_SPAN, t, difference))
+    slopes /= 2 * SLOPE_SPAN
+    common = np.interp(times, t, (vp + vn) / 2)
+    return float(np.mean(np.abs(slopes))), float(np.mean(common))
+
+
+def at_frequency(freqs, psd, frequency):
+    """PSD at one frequency, interpolated on log axes."""
+    freqs, psd = wave.numbers(freqs, "frequencies", 2), wave.numbers(psd, "spectrum", 2)
+    if freqs.size != psd.size or np.any(np.diff(freqs) <= 0) or np.any(psd <= 0):
+        raise ValueError("the spectrum is not positive on increasing frequencies")
+    if not freqs[0] <= frequency <= freqs[-1]:
+        raise ValueError(f"{frequency} Hz is outside the spectrum")
+    return float(np.exp(np.interp(np.log(frequency), np.log(freqs), np.log(psd))))
+
+
+def run_temperature(setup):
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(CORNERS[setup.corner][2])
+
+
+def checked_lock(lock):
+    missing = [key for key in LOCK_KEYS if key not in lock]
+    if missing:
+        raise ValueError(f"the lock point lacks {', '.join(missing)}")
+    values = {key: float(lock[key]) for key in LOCK_KEYS}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f"the lock point holds a value that is not positive: {values}")
+    return values
+
+
+# DECK PARTS
+
+def bias_block(used):
+    """The bias cell with a diode on each output that the deck leaves unused."""
+    loads = [f"xload_{net} {net} {net} 0 0 sg13_lv_nmos {size}" for net, size in BIAS_LOADS.items() if net not in used]
+    return f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{BIAS}
+""" + "\n".join(loads) + "\ncvbase vbase 0 1p\n"
+
+
+def spectrum(text, name):
+    try:
+        freqs, psd = vector_rows(text, f"{name}_freq"), vector_rows(text, f"{name}_psd")
+    except ValueError as error:
+        raise RuntimeError(f"the {name} spectrum is garbled: {error}") from None
+    if freqs.size != psd.size or freqs.size < 2:
+        raise RuntimeError(f"the {name} spectrum has {freqs.size} frequencies and {psd.size} values")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0) and np.all(np.diff(freqs) > 0)):
+        raise RuntimeError(f"the {name} spectrum holds values that are not positive")
+    return freqs, psd
+
+
+# MAIN PUMP
+
+def pump_noise(setup, vctrl):
+    """Noise current into VCTRL in A^2/Hz of the main pump with both switches on, its dump follower and the bias."""
+    # hsense turns the current of the 0 V source vsense into a voltage, so that .noise reads it.
+    body = f"""
+{bias_block({"icp", "ifol_cp"})}
+vup up 0 {{vdd}}
+vupb upb 0 0
+vdn dn 0 {{vdd}}
+vdnb dnb 0 0
+xcp vdd 0 up upb dn dnb en icp vctrl dumpcp cp
+xfolcp vdd 0 vctrl dumpcp ifol_cp follower
+vhold hold 0 dc {vctrl:.5f} ac 1
+vsense vctrl hold 0
+hsense sense 0 vsense 1
+.control
+op
+let pump_net_ua = 1e6 * i(vsense)
+echo "pump_net_ua = $&pump_net_ua"
+noise v(sense) vhold {NOISE_SWEEP}
+setplot noise1
+let spectrum = onoise_spectrum * onoise_spectrum
+{echo_rows("pump_freq", "frequency")}{echo_rows("pump_psd", "spectrum")}.endc
+"""
+    text = setup.run("loop_noise_pump", body)
+    figures(text, ["pump_net_ua"])
+    return spectrum(text, "pump")
+
+
+# I/Q PATH
+
+def iq_transient(setup, f_osc):
+    """Slew and common mode at the crossings of the I outputs of iqdiv, buf1 and obuf, driven from a tank-like source."""
+    body = f"""
+{bias_block({"itail", "icml_iq", "icml_bi", "icml_bq", "icml_oi", "icml_oq", "icml_h1", "icml_h2", "icml_h3", "icml_c2c"})}
+* TANK-LIKE SOURCE
+vtankp tanksrcp 0 sin({{vdd}} {TANK_PEAK} {f_osc:.6e})
+vtankn tanksrcn 0 sin({{vdd}} {-TANK_PEAK} {f_osc:.6e})
+xrtankp tanksrcp p 0 rppd w=2u l=0.9u b=0
+xrtankn tanksrcn n 0 rppd w=2u l=0.9u b=0
+
+* DIVIDER RESET
+vrstsrc rstsrc 0 pwl(0 {{vdd}} {IQ_RELEASE:.4e} {{vdd}} {IQ_RELEASE + 30e-12:.4e} 0)
+xrstp1 div_resetb rstsrc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrstn1 div_resetb rstsrc 0 0 sg13_lv_nmos w=1u l=0.13u
+xrstp2 div_reset div_resetb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrstn2 div_reset div_resetb 0 0 sg13_lv_nmos w=2u l=0.13u
+
+* I/Q PATH AND FEEDBACK DIVIDER AS AT THE TOP LEVEL
+xiq vdd 0 p n ip in qp qn icml_iq iqdiv
+xbufi vdd 0 ip in bip bin icml_bi buf1
+xbufq vdd 0 qp qn bqp bqn icml_bq buf1
+xobufi vdd 0 bip bin out_ip out_in icml_oi obuf
+xobufq vdd 0 bqp bqn out_qp out_qn icml_oq obuf
+cloadip out_ip 0 100f
+cloadin out_in 0 100f
+cloadqp out_qp 0 100f
+cloadqn out_qn 0 100f
+xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
+xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
+xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
+xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
+xc2c vdd 0 h3p h3n divck icml_c2c c2c
+xdiv vdd 0 divck div_resetb div tspc4
+cpfd div 0 10f
+.control
+tran 0.5p {IQ_RUN:.4e} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata loop_noise_iq.dat v(ip) v(in) v(bip) v(bin) v(out_ip) v(out_in)
+.endc
+"""
+    setup.run("loop_noise_iq", body)
+    try:
+        data = wave.read_wrdata(setup.folder / "loop_noise_iq.dat")
+        found = {}
+        for stage, (plus, minus) in {"iqdiv": ("ip", "in"), "buf1": ("bip", "bin"), "obuf": ("out_ip", "out_in")}.items():
+            found[stage] = crossing_slew(data["time"], data[f"v({plus})"], data[f"v({minus})"], IQ_SETTLE)
+    except (KeyError, ValueError) as error:
+        raise RuntimeError(f"the I/Q transient gave no slew: {error}") from None
+    return found
+
+
+def stage_decks(common):
+    """Each stage at its crossing with its next stage as load. The inputs of buf1 and obuf are held at the
+    driving stage's crossing level through its output resistance, made noiseless so that the driving
+    stage's noise, counted in its own deck, is not counted again."""
+    return {
+        "iqdiv": ("ip", "in", "vtankp", {"icml_iq", "icml_bi", "icml_bq"}, f"""
+vtankp tanksrcp 0 dc {{vdd}} ac 1
+vtankn tanksrcn 0 {{vdd}}
+xrtankp tanksrcp p 0 rppd w=2u l=0.9u b=0
+xrtankn tanksrcn n 0 rppd w=2u l=0.9u b=0
+xiq vdd 0 p n ip in qp qn icml_iq iqdiv
+xbufi vdd 0 ip in bip bin icml_bi buf1
+xbufq vdd 0 qp qn bqp bqn icml_bq buf1
+cobip bip 0 50f
+cobin bin 0 50f
+cobqp bqp 0 50f
+cobqn bqn 0 50f
+"""),
+        "buf1": ("bip", "bin", "vinp", {"icml_bi", "icml_oi", "icml_h1"}, f"""
+vinp srcp 0 dc {common['iqdiv']:.5f} ac 1
+vinn srcn 0 {common['iqdiv']:.5f}
+rinp srcp ip 300 noisy=0
+rinn srcn in 300 noisy=0
+xbufi vdd 0 ip in bip bin icml_bi buf1
+xobufi vdd 0 bip bin out_ip out_in icml_oi obuf
+cloadip out_ip 0 100f
+cloadin out_in 0 100f
+vrst div_reset 0 0
+xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
+ch1p h1p 0 20f
+ch1n h1n 0 20f
+"""),
+        "obuf": ("out_ip", "out_in", "vinp", {"icml_oi"}, f"""
+vinp srcp 0 dc {common['buf1']:.5f} ac 1
+vinn srcn 0 {common['buf1']:.5f}
+rinp srcp bip 600 noisy=0
+rinn srcn bin 600 noisy=0
+xobufi vdd 0 bip bin out_ip out_in icml_oi obuf
+cloadip out_ip 0 100f
+cloadin out_in 0 100f
+"""),
+    }
+
+
+def stage_noise(setup, stage, plus, minus, source, used, circuit):
+    """Differential output noise in V rms over STAGE_SWEEP, and the output offset at the bias point."""
+    body = f"""
+{bias_block(used)}{circuit}
+.control
+op
+let offset_v = v({plus}) - v({minus})
+echo "offset_v = $&offset_v"
+noise v({plus}, {minus}) {source} {STAGE_SWEEP}
+setplot noise2
+echo "noise_v = $&onoise_total"
+.endc
+"""
+    return figures(setup.run(f"loop_noise_{stage}", body), ["noise_v", "offset_v"])
+
+
+def iq_path(setup, f_osc):
+    slews = iq_transient(setup, f_osc)
+    common = {stage: level for stage, (_, level) in slews.items()}
+    found = {}
+    for stage, deck in stage_decks(common).items():
+        noise = stage_noise(setup, stage, *deck)
+        slew = slews[stage][0]
+        found[stage] = {"noise_v": noise["noise_v"], "offset_v": noise["offset_v"], "slew": slew,
+                        "jitter": noise["noise_v"] / slew}
+    return found
+
+
+# BUDGET SOURCES
+
+def measure(setup, lock):
+    """Noise sources of the main pump, the loop filter's zero resistor and the I/Q path at the lock point."""
+    lock = checked_lock(lock)
+    duty = pump_duty(lock["reset_pulse"], lock["f_ref"])
+    f_out = lock["f_osc"] / 2
+
+    freqs, pump = pump_noise(setup, lock["vctrl"])
+    if freqs[0] > 10e3 * 1.001 or freqs[-1] < 1e9 * 0.999:
+        raise RuntimeError(f"the pump spectrum runs from {freqs[0]:.3g} to {freqs[-1]:.3g} Hz")
+    resistor = resistor_psd(lock["r"], run_temperature(setup))
+    stages = iq_path(setup, lock["f_osc"])
+    sigma_t = chain_jitter([stage["jitter"] for stage in stages.values()])
+    floor = edge_phase_psd(sigma_t, f_out, 2 * f_out)
+
+    sources = [
+        {"name": "pump", "kind": "pump_current", "freqs": freqs, "psd": pump * duty,
+         "note": f"Noise current into VCTRL by .noise of the main pump with UP and DN on, its dump follower and the "
+                 f"bias at VCTRL {lock['vctrl']:.4f} V, times the duty {duty:.4f} of the detector's reset pulse."},
+        {"name": "filter_resistor", "kind": "filter_voltage", "freqs": freqs, "psd": np.full(freqs.size, resistor),
+         "note": f"Thermal noise 4kTR of the {lock['r']:.4g} ohm zero resistor at {run_temperature(setup):g} C."},
+        {"name": "iq_path", "kind": "output_phase", "freqs": freqs, "psd": np.full(freqs.size, floor),
+         "note": f"White floor of {sigma_t * 1e15:.3g} fs independent jitter on both edges of the {f_out / 1e9:g} GHz "
+                 f"output, from .noise of iqdiv, buf1 and obuf at their crossings over their transient slew."},
+    ]
+    figures_out = {
+        "pump_noise_pa_per_rthz_1mhz": 1e12 * np.sqrt(at_frequency(freqs, pump, 1e6)),
+        "pump_duty": duty,
+        "filter_noise_nv_per_rthz": 1e9 * np.sqrt(resistor),
+        "iq_edge_jitter_fs": 1e15 * sigma_t,
+    }
+    for stage, found in stages.items():
+        figures_out[f"{stage}_noise_uv"] = 1e6 * found["noise_v"]
+        figures_out[f"{stage}_slew_mv_per_ps"] = 1e3 * found["slew"] * 1e-12
+        figures_out[f"{stage}_edge_jitter_fs"] = 1e15 * found["jitter"]
+    return sources, figures_out

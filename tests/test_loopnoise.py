@@ -1,0 +1,201 @@
+import numpy as np
+import pytest
+from conftest import uneven_time
+from scipy.signal import welch
+
+from pll import loopnoise
+
+
+class FakeSetup:
+    """Stands in for pll.decks.Setup: run returns a stored log and writes no data."""
+
+    def __init__(self, folder, text="", corner="tt"):
+        self.folder, self.text, self.corner = folder, text, corner
+        self.decks = []
+
+    def run(self, name, body):
+        self.decks.append((name, body))
+        return self.text
+
+
+LOCK = {"band": 8, "vctrl": 0.5917, "kvco": 1229e6, "icp": 512e-6, "r": 3367, "c1": 18.63e-12, "c2": 0.8518e-12,
+        "c_vctrl": 0.588e-12, "reset_pulse": 270e-12, "f_osc": 10e9, "f_ref": 312.5e6, "ratio": 32}
+
+
+# PUMP DUTY
+
+def test_duty_is_reset_pulse_over_reference_period():
+    assert loopnoise.pump_duty(270e-12, 312.5e6) == pytest.approx(0.084375, rel=1e-12)
+    assert loopnoise.pump_duty(540e-12, 312.5e6) == pytest.approx(0.16875, rel=1e-12)
+
+
+def test_duty_outside_zero_to_one_fails():
+    for pulse in (0.0, -270e-12, 3.2e-9, float("nan")):
+        with pytest.raises(ValueError):
+            loopnoise.pump_duty(pulse, 312.5e6)
+
+
+# THERMAL NOISE
+
+def test_resistor_noise_against_hand_figure():
+    # 1 kohm at 27 C is 4.071 nV/rtHz.
+    assert np.sqrt(loopnoise.resistor_psd(1e3, 27)) == pytest.approx(4.071e-9, rel=1e-3)
+    assert loopnoise.resistor_psd(3367, 27) == pytest.approx(5.581e-17, rel=1e-3)
+    assert loopnoise.resistor_psd(1e3, 125) / loopnoise.resistor_psd(1e3, 27) == pytest.approx(398.15 / 300.15)
+
+
+def test_resistor_noise_rejects_bad_values():
+    for ohms, celsius in ((0, 27), (-1e3, 27), (1e3, -300), (float("nan"), 27)):
+        with pytest.raises(ValueError):
+            loopnoise.resistor_psd(ohms, celsius)
+
+
+# EDGE JITTER TO PHASE NOISE
+
+def test_edge_phase_floor_hand_figure():
+    # 100 fs on both edges of 5 GHz: (2 pi 5e9 1e-13)^2 / 5e9 = 1.974e-15 rad^2/Hz.
+    both = loopnoise.edge_phase_psd(100e-15, 5e9, 10e9)
+    rising = loopnoise.edge_phase_psd(100e-15, 5e9, 5e9)
+    assert both == pytest.approx(1.9739e-15, rel=1e-4)
+    assert rising == pytest.approx(2 * both, rel=1e-12)
+
+
+def test_edge_phase_floor_matches_a_sampled_sequence():
+    rate, f_out, sigma_t = 10e9, 5e9, 100e-15
+    rng = np.random.default_rng(3)
+    phase = 2 * np.pi * f_out * sigma_t * rng.standard_normal(2 ** 16)
+    freqs, psd = welch(phase, fs=rate, nperseg=1024, detrend=False)
+    measured = np.mean(psd[1:-1])
+    assert measured == pytest.approx(loopnoise.edge_phase_psd(sigma_t, f_out, rate), rel=0.05)
+
+
+def test_edge_phase_floor_rejects_bad_values():
+    for args in ((-1e-15, 5e9, 10e9), (1e-15, 0, 10e9), (1e-15, 5e9, 0), (float("nan"), 5e9, 10e9)):
+        with pytest.raises(ValueError):
+            loopnoise.edge_phase_psd(*args)
+
+
+def test_chain_adds_in_power():
+    assert loopnoise.chain_jitter([30e-15, 40e-15]) == pytest.approx(50e-15)
+    assert loopnoise.chain_jitter([40e-15, 30e-15]) == pytest.approx(50e-15)
+    with pytest.raises(ValueError):
+        loopnoise.chain_jitter([30e-15, -40e-15])
+    with pytest.raises(ValueError):
+        loopnoise.chain_jitter([])
+
+
+# CROSSING SLEW
+
+def sine_pair(amplitude, common=0.9, frequency=5e9, stop=2e-9):
+    t = uneven_time(stop, 0.5e-12)
+    half = amplitude / 2 * np.sin(2 * np.pi * frequency * t + 0.3)
+    return t, common + half, common - half
+
+
+def test_slew_of_a_sine_is_two_pi_f_a():
+    slew, common = loopnoise.crossing_slew(*sine_pair(0.4), start=0.5e-9)
+    assert slew == pytest.approx(2 * np.pi * 5e9 * 0.4, rel=0.01)
+    assert common == pytest.approx(0.9, abs=1e-6)
+
+
+def test_slew_follows_amplitude_and_not_polarity():
+    t, vp, vn = sine_pair(0.4)
+    small, _ = loopnoise.crossing_slew(t, vp, vn, 0.5e-9)
+    swapped, _ = loopnoise.crossing_slew(t, vn, vp, 0.5e-9)
+    large, _ = loopnoise.crossing_slew(*sine_pair(0.8), start=0.5e-9)
+    assert swapped == pytest.approx(small, rel=1e-9)
+    assert large == pytest.approx(2 * small, rel=0.01)
+
+
+def test_slew_needs_crossings():
+    t, vp, vn = sine_pair(0.4)
+    with pytest.raises(ValueError):
+        loopnoise.crossing_slew(t, vp, vn, 1.9e-9)
+    with pytest.raises(ValueError):
+        loopnoise.crossing_slew(t, vp, vp, 0.5e-9)
+
+
+def test_log_interpolation_is_exact_on_a_power_law():
+    freqs = np.array([1e4, 1e5, 1e7, 1e9])
+    assert loopnoise.at_frequency(freqs, 1e-12 / freqs, 1e6) == pytest.approx(1e-18, rel=1e-9)
+    with pytest.raises(ValueError):
+        loopnoise.at_frequency(freqs, 1e-12 / freqs, 2e9)
+
+
+# LOGS
+
+def test_pump_spectrum_is_read(cases, tmp_path):
+    setup = FakeSetup(tmp_path, (cases / "loop_noise_pump_good.log").read_text())
+    freqs, psd = loopnoise.pump_noise(setup, 0.5917)
+    assert np.array_equal(freqs, [1e4, 1e6, 1e9])
+    assert psd == pytest.approx([1.03852e-19, 3.1e-21, 1.67107e-22])
+    assert "vhold hold 0 dc 0.59170 ac 1" in setup.decks[0][1]
+
+
+@pytest.mark.parametrize("case", ["garbled", "no_psd", "negative", "short"])
+def test_bad_pump_log_fails(cases, tmp_path, case):
+    setup = FakeSetup(tmp_path, (cases / f"loop_noise_pump_{case}.log").read_text())
+    with pytest.raises(RuntimeError):
+        loopnoise.pump_noise(setup, 0.5917)
+
+
+def test_stage_noise_is_read(cases, tmp_path):
+    setup = FakeSetup(tmp_path, (cases / "loop_noise_stage_good.log").read_text())
+    found = loopnoise.stage_noise(setup, "obuf", "out_ip", "out_in", "vinp", {"icml_oi"}, "")
+    assert found["noise_v"] == pytest.approx(442.288e-6)
+
+
+def test_stage_without_total_fails(cases, tmp_path):
+    setup = FakeSetup(tmp_path, (cases / "loop_noise_stage_no_total.log").read_text())
+    with pytest.raises(RuntimeError):
+        loopnoise.stage_noise(setup, "obuf", "out_ip", "out_in", "vinp", {"icml_oi"}, "")
+
+
+def test_iq_transient_without_data_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        loopnoise.iq_transient(FakeSetup(tmp_path), 10e9)
+
+
+# SOURCES
+
+def fake_measure(monkeypatch, tmp_path, lock):
+    freqs = np.logspace(4, 9, 51)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setattr(loopnoise, "pump_noise", lambda setup, vctrl: (freqs, np.full(freqs.size, 4e-20)))
+    stages = {"iqdiv": (300e-6, 3e-15), "buf1": (200e-6, 4e-15), "obuf": (100e-6, 12e-15)}
+    found = {stage: {"noise_v": jitter * 1e10, "offset_v": 0.0, "slew": 1e10, "jitter": jitter}
+             for stage, (_, jitter) in stages.items()}
+    monkeypatch.setattr(loopnoise, "iq_path", lambda setup, f_osc: found)
+    return loopnoise.measure(FakeSetup(tmp_path), lock)
+
+
+def test_measure_scales_the_pump_by_its_duty(monkeypatch, tmp_path):
+    sources, figures = fake_measure(monkeypatch, tmp_path, LOCK)
+    pump = {source["name"]: source for source in sources}["pump"]
+    assert pump["kind"] == "pump_current"
+    assert np.allclose(pump["psd"], 4e-20 * 0.084375)
+    assert figures["pump_noise_pa_per_rthz_1mhz"] == pytest.approx(200.0)
+    assert figures["pump_duty"] == pytest.approx(0.084375)
+
+
+def test_measure_gives_every_source(monkeypatch, tmp_path):
+    sources, figures = fake_measure(monkeypatch, tmp_path, LOCK)
+    by_name = {source["name"]: source for source in sources}
+    assert {name: source["kind"] for name, source in by_name.items()} == {
+        "pump": "pump_current", "filter_resistor": "filter_voltage", "iq_path": "output_phase"}
+    assert np.allclose(by_name["filter_resistor"]["psd"], 5.581e-17, rtol=1e-3)
+    assert figures["iq_edge_jitter_fs"] == pytest.approx(13.0)
+    assert np.allclose(by_name["iq_path"]["psd"], loopnoise.edge_phase_psd(13e-15, 5e9, 10e9))
+    for source in sources:
+        assert source["freqs"][0] <= 10e3 and source["freqs"][-1] >= 1e9
+        assert source["freqs"].size == source["psd"].size and np.all(source["psd"] > 0)
+        assert source["note"]
+
+
+def test_measure_needs_the_lock_point(monkeypatch, tmp_path):
+    for key in ("vctrl", "r", "reset_pulse", "f_osc"):
+        lock = {name: value for name, value in LOCK.items() if name != key}
+        with pytest.raises(ValueError):
+            fake_measure(monkeypatch, tmp_path, lock)
+    with pytest.raises(ValueError):
+        fake_measure(monkeypatch, tmp_path, dict(LOCK, r=-3367))
