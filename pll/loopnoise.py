@@ -12,6 +12,7 @@ NOISE_SWEEP = "dec 10 10k 1g"
 STAGE_SWEEP = "dec 10 100k 20g"     # the next stage removes what lies above twice the oscillator frequency
 SLOPE_SPAN = 2e-12
 CROSSING_HYST = 0.05
+CROSSING_OFFSET = 0.01               # largest output offset of a stage held at its crossing
 IQ_RUN = 3e-9
 IQ_SETTLE = 1.5e-9
 IQ_RELEASE = 0.4e-9
@@ -270,7 +271,10 @@ setplot noise2
 echo "noise_v = $&onoise_total"
 .endc
 """
-    return figures(setup.run(f"loop_noise_{stage}", body), ["noise_v", "offset_v"])
+    found = figures(setup.run(f"loop_noise_{stage}", body), ["noise_v", "offset_v"])
+    if abs(found["offset_v"]) > CROSSING_OFFSET or found["noise_v"] <= 0:
+        raise RuntimeError(f"{stage} rests {found['offset_v']:.3g} V off its crossing with {found['noise_v']:.3g} V of noise")
+    return found
 
 
 def iq_path(setup, f_osc):

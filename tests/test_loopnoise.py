@@ -199,3 +199,9 @@ def test_measure_needs_the_lock_point(monkeypatch, tmp_path):
             fake_measure(monkeypatch, tmp_path, lock)
     with pytest.raises(ValueError):
         fake_measure(monkeypatch, tmp_path, dict(LOCK, r=-3367))
+
+
+def test_stage_off_its_crossing_fails(cases, tmp_path):
+    setup = FakeSetup(tmp_path, (cases / "loop_noise_stage_latched.log").read_text())
+    with pytest.raises(RuntimeError):
+        loopnoise.stage_noise(setup, "iqdiv", "ip", "in", "vtankp", {"icml_iq"}, "")
