@@ -18,6 +18,7 @@ IQ_SETTLE = 1.5e-9
 IQ_RELEASE = 0.4e-9
 TANK_PEAK = 0.325
 LOCK_KEYS = ("vctrl", "r", "reset_pulse", "f_ref", "f_osc")
+I_OUTPUTS = {"iqdiv": ("ip", "in"), "buf1": ("bip", "bin"), "obuf": ("out_ip", "out_in")}
 
 BIAS_LOADS = {
     "itail": "w=4u l=0.5u", "icp": "w=2u l=0.5u", "ifol_cp": "w=1u l=0.5u", "ifol_cal": "w=1u l=0.5u",
@@ -147,25 +148,20 @@ vhold hold 0 dc {vctrl:.5f} ac 1
 vsense vctrl hold 0
 hsense sense 0 vsense 1
 .control
-op
-let pump_net_ua = 1e6 * i(vsense)
-echo "pump_net_ua = $&pump_net_ua"
 noise v(sense) vhold {NOISE_SWEEP}
 setplot noise1
 let spectrum = onoise_spectrum * onoise_spectrum
 {echo_rows("pump_freq", "frequency")}{echo_rows("pump_psd", "spectrum")}.endc
 """
-    text = setup.run("loop_noise_pump", body)
-    figures(text, ["pump_net_ua"])
-    return spectrum(text, "pump")
+    return spectrum(setup.run("loop_noise_pump", body), "pump")
 
 
 # I/Q PATH
 
 def iq_transient(setup, f_osc):
-    """Slew and common mode at the crossings of the I outputs of iqdiv, buf1 and obuf, driven from a tank-like source."""
+    """Slew and common mode at the I output crossings of iqdiv, buf1 and obuf, driven by a tank-like source."""
     body = f"""
-{bias_block({"itail", "icml_iq", "icml_bi", "icml_bq", "icml_oi", "icml_oq", "icml_h1", "icml_h2", "icml_h3", "icml_c2c"})}
+{bias_block(set(BIAS_LOADS) - {"icp", "ifol_cp", "ifol_cal", "ifol_pre", "iwin"})}
 * TANK-LIKE SOURCE
 vtankp tanksrcp 0 sin({{vdd}} {TANK_PEAK} {f_osc:.6e})
 vtankn tanksrcn 0 sin({{vdd}} {-TANK_PEAK} {f_osc:.6e})
@@ -207,7 +203,7 @@ wrdata loop_noise_iq.dat v(ip) v(in) v(bip) v(bin) v(out_ip) v(out_in)
     try:
         data = wave.read_wrdata(setup.folder / "loop_noise_iq.dat")
         found = {}
-        for stage, (plus, minus) in {"iqdiv": ("ip", "in"), "buf1": ("bip", "bin"), "obuf": ("out_ip", "out_in")}.items():
+        for stage, (plus, minus) in I_OUTPUTS.items():
             found[stage] = crossing_slew(data["time"], data[f"v({plus})"], data[f"v({minus})"], IQ_SETTLE)
     except (KeyError, ValueError) as error:
         raise RuntimeError(f"the I/Q transient gave no slew: {error}") from None
@@ -273,7 +269,8 @@ echo "noise_v = $&onoise_total"
 """
     found = figures(setup.run(f"loop_noise_{stage}", body), ["noise_v", "offset_v"])
     if abs(found["offset_v"]) > CROSSING_OFFSET or found["noise_v"] <= 0:
-        raise RuntimeError(f"{stage} rests {found['offset_v']:.3g} V off its crossing with {found['noise_v']:.3g} V of noise")
+        raise RuntimeError(f"{stage} rests {found['offset_v']:.3g} V off its crossing "
+                           f"with {found['noise_v']:.3g} V of noise")
     return found
 
 
