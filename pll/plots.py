@@ -57,19 +57,19 @@ def lock(folder, out, title, vdd=1.2):
 
 def phase_noise(spectra, out, title):
     freqs, columns = noise.read_spectra(spectra)
-    figure, axes = plt.subplots(figsize=(5.5, 4))
-    axes.axvspan(*noise.BAND, color="0.92", zorder=0)
-    for name, psd in columns.items():
-        if name == "total":
-            continue
-        axes.semilogx(freqs, 10 * np.log10(psd / 2), linewidth=1, label=name)
+    sources = [name for name in columns if name != "total"]
+    colours = plt.get_cmap("tab20")(np.linspace(0, 1, 20))
+    figure, axes = plt.subplots(figsize=(7, 4))
+    axes.axvspan(*noise.BAND, color="0.93", zorder=0)
+    for index, name in enumerate(sources):
+        axes.semilogx(freqs, 10 * np.log10(columns[name] / 2), linewidth=1, color=colours[index % 20], label=name)
     axes.semilogx(freqs, 10 * np.log10(columns["total"] / 2), color="black", linewidth=1.8, label="total")
     axes.set_xlim(*noise.PLOT_RANGE)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 5 GHz (dBc/Hz)")
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="major", linewidth=0.4)
-    axes.legend(fontsize=7, loc="best")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
