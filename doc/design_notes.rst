@@ -2197,3 +2197,118 @@ Model bench CPU time
    seven curve runs of 4.1 ns and the step run of 29.5 ns take 2.2 to 2.9 s of CPU a nanosecond at a
    step that the truncation error sets, and each read depends on how long the varactor gates have
    drifted since the start, so none of them can be shortened.
+
+Jitter budget
+-------------
+
+The budget bench (``python3 -m pll.budget``, or ``make budget`` outside signoff) estimates the random
+jitter of the 5 GHz output from 100 kHz to 100 MHz at typical. ngspice has no periodic noise analysis
+and its devices are silent in a transient, so ``jitter_rms_ps`` is an estimate from simulated
+sensitivities and device noise, and the bench prints it under a comment that says so.
+
+The bench first measures the loop's lock point in the same run, on the schematic blocks at the corner:
+
+- the bank on its eight sampled bands and the tuning curve of the band nearest 10 GHz, fitted with
+  ``oscfit.fit_static``. The lock band and VCTRL are where the fit reaches 32 x 312.5 MHz nearest
+  VPRESET, and Kvco is the fit's slope there. When the fit places lock in another band, that band's
+  curve is measured and fitted as well.
+- the main pump's UP and DN currents, interpolated at the lock VCTRL (Icp is their mean), and the
+  capacitance that the blocks add on VCTRL.
+- R, C1 and C2 of ``loop_filter``, and the reset pulse of ``pfd``.
+
+These runs go side by side. ``pll/oscnoise.py`` and ``pll/loopnoise.py`` then read the noise
+sources at that lock point. Each source is a one-sided PSD against offset frequency, of one of five
+kinds, and ``pll/noise.py`` carries it to the phase of the 5 GHz output through the loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Unit
+     - Transfer to the 10 GHz phase
+   * - ``pump_current``
+     - A\ :sup:`2`/Hz
+     - Z(s) Kv / s / (1 + G)
+   * - ``filter_voltage``
+     - V\ :sup:`2`/Hz
+     - divider of the shunt capacitance against R and C1, then Kv / s / (1 + G)
+   * - ``vco_frequency``
+     - Hz\ :sup:`2`/Hz
+     - 2 pi / s / (1 + G)
+   * - ``vco_phase``
+     - rad\ :sup:`2`/Hz
+     - 1 / (1 + G)
+   * - ``output_phase``
+     - rad\ :sup:`2`/Hz
+     - added at the 5 GHz output after the loop
+
+The open-loop gain is G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco) / (s N) with N = 32, where Z(s) is R in
+series with C1, in parallel with C2 and the capacitance on VCTRL. The detector is taken as continuous
+in time, which is fair while the crossover stays under a tenth of the reference. The output
+divider halves the phase, so every loop source reaches the output at a quarter of its 10 GHz PSD. Each
+source is interpolated log-log onto a grid of 200 points a decade from 10 kHz to 1 GHz. It is never
+extrapolated, and a source that does not cover 100 kHz to 100 MHz fails the bench. The band is
+integrated in log frequency, and the jitter is the rms phase over 2 pi 5 GHz. Each source's share is
+its part of the total variance.
+
+The reference does not enter ``jitter_rms_ps``, because no bench measures it. The bench prints the
+jitter that an assumed flat floor of -150 dBc/Hz at 312.5 MHz would add through the loop
+(``reference_jitter_assumed_fs``). The output spectra go to ``budget_spectra.csv`` in the run folder,
+in rad\ :sup:`2`/Hz at 5 GHz, and ``make budget`` draws them as ``doc/plots/phase_noise.png``.
+
+The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1`` on eb23945
+(schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V, with Kvco 1229 MHz/V, Icp 512 uA
+(UP 514 uA, DN 511 uA), R 3.37 kohm, C1 18.63 pF, C2 0.85 pF and 0.59 pF from the blocks on VCTRL.
+The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and its closed-loop bandwidth is
+15.3 MHz with 1.67 dB of peaking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Kind
+     - Jitter (fs rms)
+     - Share (%)
+   * - Main pump and dump follower (``pump``)
+     - ``pump_current``
+     - 482.9
+     - 65.3
+   * - Oscillator base bias (``vbase``)
+     - ``vco_frequency``
+     - 322.1
+     - 29.1
+   * - Oscillator devices (``oscillator``)
+     - ``vco_phase``
+     - 108.2
+     - 3.3
+   * - Filter zero resistor (``filter_resistor``)
+     - ``filter_voltage``
+     - 56.3
+     - 0.9
+   * - Oscillator tail current (``itail``)
+     - ``vco_frequency``
+     - 43.5
+     - 0.5
+   * - Varactor gate biases (``ga``, ``gb``, ``ha``, ``hb``, ``vbv``)
+     - ``vco_frequency``
+     - 20.0 to 28.7 each
+     - 0.8 together
+   * - I/Q divider and buffers (``iq_path``)
+     - ``output_phase``
+     - 18.6
+     - 0.1
+   * - Total (``jitter_rms_ps``)
+     -
+     - 597.6
+     - 100
+
+The estimate meets the specification's 1.5 ps with room to spare and misses the stretch row's 0.25 ps.
+The main pump's in-band noise sets two thirds of the variance, so a lower pump noise current (a
+longer mirror or a shorter reset pulse) is where the stretch row would start. The assumed reference
+floor would add 103.7 fs. The bench took 435 s of CPU (166 s for the lock point, 237 s for
+``osc_noise`` and 32 s for ``loop_noise``). A run of ``python3 -m pll.budget`` outside signoff on
+7f88eb6 gave 0.6004 ps and 423 s of CPU. It differs mainly in the oscillator's bias sensitivities,
+whose ``df_dvvbase_mhz_per_v`` read 14.9 there against 31.2 in the signoff run, while ``vbase``
+moved from 327.3 to 322.1 fs.
+
+The bench was run at tt alone, because the specification sets the jitter budget at typical.
