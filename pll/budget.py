@@ -34,7 +34,7 @@ def measure_oscillator(setup, target):
         params = oscfit.fit_static(bank, band, oscfit.CURVE_VOLTS, curves[band])
         lock_band, vctrl = oscfit.lock_point(params, target)
         if lock_band == band:
-            return {"params": params, "bank": bank, "band": band, "vctrl": vctrl, "curve_hz": curves[band],
+            return {"params": params, "band": band, "vctrl": vctrl, "curve_hz": curves[band],
                     "kvco": float(oscfit.kvco(params, band, vctrl))}
         band = lock_band
     raise RuntimeError(f"the fitted lock band moved from one measured curve to another ({sorted(curves)})")
