@@ -326,29 +326,33 @@ def circle_weights(theta):
 
 # PHASE NOISE
 
-def phase_noise(freqs, isf, weights, white, baseband, halves):
+def phase_noise(freqs, isf, weights, white, baseband, sides):
     """Free-running S_phi (rad^2/Hz) from the sensitivity and the tank noise current at each bias point.
 
     white holds each point's density near the carrier (A^2/Hz), which counts through the mean of the squared
-    sensitivity. baseband holds each point's density at every offset, flicker included, which counts through
-    the sensitivity's mean over the points weighted by the noise's root. The points of one half cycle are
-    taken as one source, since one side of the pair dominates there, and the two halves as independent.
+    sensitivity. baseband holds each point's density at every offset, flicker included. Its part common
+    to every point is stationary and counts through the dc term of the sensitivity. The rest is taken as
+    one source steered to P or N by the side of the pair that conducts, whose sign (+1 or -1) sides gives.
     """
     freqs = wave.numbers(freqs, "offsets", minimum=2)
     isf = wave.numbers(isf, "sensitivities", minimum=1)
     weights = wave.numbers(weights, "weights", minimum=isf.size)
     white = wave.numbers(white, "white densities", minimum=isf.size)
-    halves = np.asarray(halves, dtype=bool)
+    sides = np.asarray(sides, dtype=float)
     baseband = np.asarray(baseband, dtype=float)
-    if weights.size != isf.size or white.size != isf.size or halves.shape != isf.shape:
-        raise ValueError("every bias point needs one sensitivity, weight, density and half")
+    if weights.size != isf.size or white.size != isf.size or sides.shape != isf.shape:
+        raise ValueError("every bias point needs one sensitivity, weight, density and side")
+    if not np.all(np.abs(sides) == 1):
+        raise ValueError("each side must be +1 or -1")
     if baseband.shape != (isf.size, freqs.size) or not np.all(np.isfinite(baseband)):
         raise ValueError("baseband must hold one finite row a bias point and one column an offset")
     if np.any(white < 0) or np.any(baseband < 0) or np.any(freqs <= 0):
         raise ValueError("densities and offsets must be positive")
     squared = np.sum(weights * isf ** 2 * white)
-    upconverted = sum(((weights * isf)[side] @ np.sqrt(baseband[side])) ** 2 for side in (halves, ~halves))
-    return (squared + upconverted) / (2 * np.pi * freqs) ** 2
+    common = baseband.min(axis=0)
+    stationary = np.sum(weights * isf) ** 2 * common
+    steered = ((weights * isf * sides) @ np.sqrt(baseband - common)) ** 2
+    return (squared + stationary + steered) / (2 * np.pi * freqs) ** 2
 
 
 def ssb_dbc(s_phi):
@@ -630,10 +634,10 @@ def measure_lock(setup, lock):
     carrier = np.array([log_interp(f_osc, freqs, row) for row in currents])
     offsets = freqs <= SOURCE_STOP
     point_isf = isf_at(coefficients, snap_theta)
-    halves = np.sin(snap_theta) >= 0
-    s_phi = phase_noise(freqs[offsets], point_isf, circle_weights(snap_theta), carrier, currents[:, offsets], halves)
+    sides = np.where(np.sin(snap_theta) >= 0, 1, -1)
+    s_phi = phase_noise(freqs[offsets], point_isf, circle_weights(snap_theta), carrier, currents[:, offsets], sides)
     s_phi_white = phase_noise(freqs[offsets], point_isf, circle_weights(snap_theta), carrier,
-                              np.zeros_like(currents[:, offsets]), halves)
+                              np.zeros_like(currents[:, offsets]), sides)
 
     # LEESON CHECK
     q, r_parallel, c_tank = tank(coil["frequency"], coil["real(v(coilp,coiln))"], coil["imag(v(coilp,coiln))"], f_osc)
@@ -670,6 +674,7 @@ def measure_lock(setup, lock):
         figures[f"df_dv{label}_mhz_per_v"] = per_volt[index] * 1e-6
     figures["leeson_factor_to_match"] = factor * float(log_interp(10e6, freqs[offsets], s_phi_white)
                                                         / 10 ** (predicted[1] / 10) / 2)
-    figures["white_share_1mhz_pct"] = 100 * float(log_interp(1e6, freqs[offsets], s_phi_white)
-                                                  / log_interp(1e6, freqs[offsets], s_phi))
+    for offset in (1e6, 10e6):
+        share = log_interp(offset, freqs[offsets], s_phi_white) / log_interp(offset, freqs[offsets], s_phi)
+        figures[f"white_share_{offset / 1e6:.0f}mhz_pct"] = 100 * float(share)
     return sources, figures

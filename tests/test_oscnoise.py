@@ -91,23 +91,35 @@ def test_white_noise_with_constant_sensitivity():
     theta = 2 * np.pi * np.arange(count) / count
     weights = oscnoise.circle_weights(theta)
     s_phi = oscnoise.phase_noise(freqs, np.full(count, 2e12), weights, np.full(count, 1e-22),
-                                 np.zeros((count, 3)), np.sin(theta) >= 0)
+                                 np.zeros((count, 3)), np.where(np.sin(theta) >= 0, 1, -1))
     assert s_phi == pytest.approx((2e12) ** 2 * 1e-22 / (2 * np.pi * freqs) ** 2, rel=1e-9)
 
 
-def test_baseband_noise_counts_by_half_cycle():
+def test_stationary_baseband_noise_counts_through_the_dc_term():
     freqs = np.array([1e5, 1e6])
     count = 8
     theta = 2 * np.pi * (np.arange(count) + 0.5) / count
     weights = oscnoise.circle_weights(theta)
+    sides = np.where(np.sin(theta) >= 0, 1, -1)
+    isf = 1e12 * np.cos(theta) + 1e10
+    s_phi = oscnoise.phase_noise(freqs, isf, weights, np.zeros(count), np.full((count, 2), 4e-20), sides)
+    assert s_phi == pytest.approx((1e10) ** 2 * 4e-20 / (2 * np.pi * freqs) ** 2, rel=1e-6)
+
+
+def test_steered_baseband_noise_follows_the_conducting_side():
+    freqs = np.array([1e5, 1e6])
+    count = 8
+    theta = 2 * np.pi * (np.arange(count) + 0.5) / count
+    weights = oscnoise.circle_weights(theta)
+    sides = np.where(np.sin(theta) >= 0, 1, -1)
     baseband = np.full((count, 2), 4e-20)
-    isf = np.full(count, 1e12)
-    s_phi = oscnoise.phase_noise(freqs, isf, weights, np.zeros(count), baseband, np.sin(theta) >= 0)
-    # each half holds half the weight, and the halves add as independent sources
-    assert s_phi == pytest.approx(2 * (0.5 * 1e12 * 2e-10) ** 2 / (2 * np.pi * freqs) ** 2, rel=1e-9)
-    opposed = np.where(np.sin(theta) >= 0, 1e12, -1e12)
-    assert oscnoise.phase_noise(freqs, opposed, weights, np.zeros(count), baseband,
-                                np.sin(theta) >= 0) == pytest.approx(s_phi)
+    baseband[0] = 0.0
+    steered = 1e12 * sides
+    s_phi = oscnoise.phase_noise(freqs, steered, weights, np.zeros(count), baseband, sides)
+    assert s_phi == pytest.approx((7 / 8 * 1e12 * 2e-10) ** 2 / (2 * np.pi * freqs) ** 2, rel=1e-9)
+    # a sensitivity that is the same on both sides cancels apart from the quiet point
+    even = oscnoise.phase_noise(freqs, np.full(count, 1e12), weights, np.zeros(count), baseband, sides)
+    assert even == pytest.approx((1 / 8 * 1e12 * 2e-10) ** 2 / (2 * np.pi * freqs) ** 2, rel=1e-9)
 
 
 def test_circle_weights_follow_the_gaps():
@@ -120,10 +132,11 @@ def test_circle_weights_follow_the_gaps():
 
 def test_phase_noise_rejects_mismatched_input():
     with pytest.raises(ValueError):
-        oscnoise.phase_noise([1e6], np.ones(3), np.ones(3) / 3, np.ones(3), np.ones((3, 2)), [True, False, True])
+        oscnoise.phase_noise([1e6], np.ones(3), np.ones(3) / 3, np.ones(3), np.ones((3, 2)), [1, -1, 1])
     with pytest.raises(ValueError):
-        oscnoise.phase_noise([1e6, 1e7], np.ones(3), np.ones(3) / 3, -np.ones(3), np.ones((3, 2)),
-                             [True, False, True])
+        oscnoise.phase_noise([1e6, 1e7], np.ones(3), np.ones(3) / 3, -np.ones(3), np.ones((3, 2)), [1, -1, 1])
+    with pytest.raises(ValueError):
+        oscnoise.phase_noise([1e6, 1e7], np.ones(3), np.ones(3) / 3, np.ones(3), np.ones((3, 2)), [1, 0, 1])
 
 
 # TANK AND BIAS SENSITIVITY
