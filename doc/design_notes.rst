@@ -2197,3 +2197,136 @@ Model bench CPU time
    seven curve runs of 4.1 ns and the step run of 29.5 ns take 2.2 to 2.9 s of CPU a nanosecond at a
    step that the truncation error sets, and each read depends on how long the varactor gates have
    drifted since the start, so none of them can be shortened.
+
+Oscillator and bias noise for the budget
+----------------------------------------
+
+``pll/oscnoise.py`` gives the budget its oscillator sources through ``measure(setup, lock)``: one
+``vco_phase`` source named ``oscillator`` and one ``vco_frequency`` source for each bias net that
+reaches the loop through the oscillator (``itail``, ``vbase``, ``vbv``, ``ga``, ``gb``, ``ha``,
+``hb``). ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+figure here is an estimate from simulated sensitivities and device noise. The ICP reference reaches
+the loop through the pump and is left to the pump's sources.
+
+Every deck is the oscillator of ``oscfit.oscillator_deck`` (bias, coil, I/Q divider and buffers as
+load, VCTRL fed through the filter's zero resistor) at the lock band and VCTRL.
+
+Oscillator phase noise
+   We take the impulse sensitivity function from one transient at a 0.5 ps step. From 2.6 ns, 20
+   triangular kicks of 2 fC go from N into P, one every 5.05 cycles, so that they step through the
+   cycle. Four kicks of 4 fC follow at the phases of kicks 0, 5, 10 and 15. Each kick is read from
+   the P - N crossings between the previous kick, 2.5 cycles after it, and the next one. The count of
+   half cycles is fitted there as a quadratic in time plus a step at the kick, because the varactor
+   gates still drift from start-up (the phase drift grew from 1 to 4.6 mrad a cycle between 2.5 and
+   8.5 ns in a trial run). The fit starts at 2.3 ns, because a first kick read from 1.95 ns came out
+   20 % off the others. A Fourier series up to the third harmonic is fitted to the 20 single kicks.
+
+   The kick run holds its node voltages at 12 instants over one cycle after the last kick. Each
+   instant becomes an operating point with every node held by a source through a 1 MH inductor,
+   which is open at every offset. The coil's internal nodes are not held, because a held node at each
+   end of an inductor leaves no DC solution. A ``.noise`` with a current source between P and N as
+   its input gives the equivalent tank noise current S_i(theta, f) from 1 kHz to 30 GHz.
+
+   The white part is the mean over the 12 points of (dphi/dq)^2 S_i(theta, f_osc), divided by
+   (2 pi f)^2. The baseband density S_i(theta, f), flicker included, up-converts through dphi/dq
+   as well. Its part common to all 12 points is stationary and counts through the dc term of
+   dphi/dq. The rest is 25 to 30 times the common part at 1 MHz on either side of the cycle and
+   nearly vanishes at the two balance points, which is the tail current steered to P or N by the side that
+   conducts. We therefore take it as one source whose sign follows the sign of P - N, weighted by the
+   root of its density. Taking the two half cycles as independent sources instead raised L by 3.2 dB
+   at 1 MHz and 2.7 dB at 10 MHz on the same data, so this term is the least certain part.
+
+Bias sources
+   One deck at the DC operating point runs a ``.noise`` for each net with a test current into the
+   net as its input. The output is the tail gate (``xvco.gt``) for ITAIL, the net itself for VBASE and
+   the tap, and each varactor gate against the net that feeds its resistor, so that VBASE and the tap
+   are not counted twice. The gate resistors carry no DC current, so their noise is taken as flat at
+   its 1 kHz level. The same deck gives the ``.ac`` transfer from each test current to all seven nodes.
+
+   Eight transients of 3.2 ns at a 2 ps step, read for frequency over their last nanosecond, step the
+   seven test currents by the signs of an 8 x 8 Hadamard matrix. This gives df/dI of every net from
+   eight runs. The steps are 2 uA on ITAIL, 1 mV on VBASE (it can sink little more than its base
+   current) and 5 mV on the other nets. The DC transfer matrix turns df/dI into df/dV at each node.
+   Each source is then S_f = \|sum over nodes of df/dV Z(f)\|^2 S_i(f), which keeps the 6 MHz corner
+   of the gates' bias against VBASE.
+
+Leeson check
+   Q and the parallel resistance come from an ``.ac`` of the coil alone at the free-running
+   frequency, and the tank capacitance is what resonates with it there. The signal power is
+   A^2 / (2 Rp) with A the differential amplitude of the kick run. The noise factor is the pair term
+   of Rael and Abidi, 1 + 2 I Rp / (pi A), with gamma 1/2 for bipolar shot noise and the tail term left
+   out.
+
+Results from a scratch run of ``oscnoise.measure`` on 13fa2a8 at tt (schematic, the kit header of
+``pll.decks``), with the trial lock point band 8 and VCTRL 0.5917 V:
+
+=============================== ============ ========================================
+Figure                          Value        Note
+=============================== ============ ========================================
+``osc_pn_1mhz_dbc``             -102.4       free-running L of the 10 GHz oscillator
+``osc_pn_10mhz_dbc``            -122.4
+``leeson_1mhz_dbc``             -110.4       F 2.49 (``leeson_noise_factor``)
+``leeson_10mhz_dbc``            -130.4
+``leeson_factor_to_match``      15.5         F that matches the white part at 10 MHz
+``white_share_1mhz_pct``        99.9         rest is the baseband term
+``white_share_10mhz_pct``       98.9
+``tank_q``                      10.02
+``tank_rp_ohm``                 386
+``tank_amplitude_v``            0.656        differential peak
+``tail_current_ma``             3.98         mean coil current over the settled cycles
+``osc_free_running_ghz``        10.007
+``isf_peak_rad_per_fc``         0.00373      1 / (C A) of the tank gives 0.0036
+``isf_dc_rad_per_fc``           2.8e-6       0.08 % of the peak
+``isf_fit_scatter_pct``         0.96         single kicks about the fit, of the peak
+``isf_doubled_kick_error_pct``  2.1          4 fC kicks against the 2 fC fit, of the peak
+``df_ditail_mhz_per_ua``        0.316
+``df_dvgt_mhz_per_v``           368
+``df_dvvbase_mhz_per_v``        29.8         bases alone, the gates held
+``df_dvvbv_mhz_per_v``          -14.0
+``df_dvga_mhz_per_v``           -276
+``df_dvgb_mhz_per_v``           -262
+``df_dvha_mhz_per_v``           -273
+``df_dvhb_mhz_per_v``           -255
+=============================== ============ ========================================
+
+The sources at three offsets, each bias source also as the L of the free-running oscillator that it
+alone would give:
+
+============== ================= ================= =================
+Source         100 kHz           1 MHz             10 MHz
+============== ================= ================= =================
+oscillator     -82.4 dBc/Hz      -102.4 dBc/Hz     -122.4 dBc/Hz
+vbase          272 Hz/rtHz       108 Hz/rtHz       39.7 Hz/rtHz
+               (-54.3 dBc/Hz)    (-82.3 dBc/Hz)    (-111.0 dBc/Hz)
+itail          29.5 (-73.6)      11.7 (-101.6)     5.7 (-127.8)
+ha, hb         11.4 (-81.9)      10.7 (-102.4)     3.1 (-133.2)
+vbv            8.0 (-85.0)       7.6 (-105.4)      3.0 (-133.6)
+ga, gb         5.0 (-89.0)       5.0 (-109.1)      2.8 (-134.1)
+============== ================= ================= =================
+
+Notes on these figures:
+
+* VBASE is the largest bias source by far. Its noise (0.2 uV/rtHz at 1 MHz and 5 uV/rtHz at 1 kHz)
+  reaches all four varactor gate groups below their 6 MHz corner, and the groups together carry
+  -1070 MHz/V, close to Kvco. The loop suppresses it below its bandwidth, and the budget decides
+  whether it matters.
+* The simulated phase noise lies 8 dB above Leeson with the Rael and Abidi factor. The factor that
+  would match it is 15.5, so the tank sees about six times more noise current near the carrier than
+  that factor allows. The tank noise current at the balance points is 1.7 times that of the other
+  points, and we have not broken it down by device.
+* The tail device's own drain noise reaches the tank only through the held bias points, so its
+  conversion to frequency through the amplitude is not in any source.
+* Only tt was run, because the budget runs at tt alone.
+
+CPU of the same run, user seconds on one thread each (two side by side). Three runs of the same code
+on the shared machine took 202 to 229 s in all.
+
+============================== ===========
+Deck                           CPU, s
+============================== ===========
+``osc_noise_bias``             6.7
+``osc_noise_kick`` (14.9 ns)   121
+``osc_noise_sense`` (8)        68
+``osc_noise_point`` (12)       6.3
+Total                          202
+============================== ===========
