@@ -13,7 +13,7 @@ KICK_RISE = 2e-12
 KICKS = 20
 DOUBLED = (0, 5, 10, 15)       # regular kicks repeated at twice the charge
 KICK_FIRST = 2.6e-9
-FIT_START = 2.3e-9              # the start-up still drifts before this
+FIT_START = 2.3e-9               # the start-up still drifts before this
 KICK_SPACING = 5               # cycles
 SETTLE_CYCLES = 2.5
 KICK_GUARD = 0.25              # cycles left out before a kick
@@ -34,6 +34,7 @@ SENSE_ITAIL = 2e-6             # A into ITAIL
 SENSE_VOLTS = 5e-3             # aimed step on the other nets
 SENSE_VBASE = 1e-3             # VBASE can sink little more than its base current
 DRIVEN = {"0", "vdd", "en", "b0", "b1", "b2", "b3", "vsrc"}
+LOCK_KEYS = ("band", "vctrl", "f_osc")
 
 # Each bias net: the node that takes its test current, and the node whose voltage carries it to the
 # oscillator. The gates' own noise is read against the net that feeds their resistors, so that VBASE
@@ -224,6 +225,16 @@ def read_spectrum(path, columns):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_transfers(folder, names):
+    transfer = []
+    for name in names:
+        columns = [f"{part}(v({NETS[probe][1]}))" for probe in names for part in ("real", "imag")]
+        data = read_spectrum(folder / f"osc_noise_transfer_{name}.dat", columns)
+        transfer.append([data[f"real(v({NETS[probe][1]}))"] + 1j * data[f"imag(v({NETS[probe][1]}))"]
+                         for probe in names])
+    return data["frequency"], np.transpose(np.array(transfer), (1, 0, 2))
+
+
 # IMPULSE SENSITIVITY
 
 def half_cycles(time, vp, vn):
@@ -287,6 +298,18 @@ def kick_response(time, vp, vn, kicks, charges, start):
     used = times >= start
     frequency = (np.count_nonzero(used) - 1) / 2 / (times[used][-1] - times[used][0])
     return np.array(steps) / charges, np.array(theta), frequency
+
+
+def phase_at(time, vp, vn, instants, start):
+    """Phase (rad, 0 at a rising P - N crossing) at each instant, from a line through the crossings after start."""
+    times, falling = half_cycles(time, vp, vn)
+    index = np.arange(times.size) + (1 if falling[0] else 0)
+    used = times >= start
+    if np.count_nonzero(used & falling) < 2 or np.count_nonzero(used & ~falling) < 2:
+        raise ValueError("fewer than two rising and two falling crossings around the bias points")
+    columns = np.column_stack([np.ones(np.count_nonzero(used)), times[used], falling[used]])
+    (offset, rate, _), *_ = np.linalg.lstsq(columns, index[used].astype(float), rcond=None)
+    return np.mod(np.pi * (offset + rate * np.asarray(instants)), 2 * np.pi)
 
 
 def fourier_basis(theta, harmonics=HARMONICS):
@@ -389,7 +412,7 @@ def noise_factor(tail_current, r_parallel, amplitude):
     return 1 + 2 * tail_current * r_parallel / (np.pi * amplitude)
 
 
-# SENSITIVITY PLAN
+# BIAS SENSITIVITY
 
 def sign_table(nets):
     """Sylvester-Hadamard signs: one run a row, one column a net, every column balanced against the rest."""
@@ -412,20 +435,6 @@ def slopes(signs, freqs, deltas):
     return signs.T @ freqs / signs.shape[0] / deltas
 
 
-def phase_at(time, vp, vn, instants, start):
-    """Phase (rad, 0 at a rising P - N crossing) at each instant, from a line through the crossings after start."""
-    times, falling = half_cycles(time, vp, vn)
-    index = np.arange(times.size) + (1 if falling[0] else 0)
-    used = times >= start
-    if np.count_nonzero(used & falling) < 2 or np.count_nonzero(used & ~falling) < 2:
-        raise ValueError("fewer than two rising and two falling crossings around the bias points")
-    columns = np.column_stack([np.ones(np.count_nonzero(used)), times[used], falling[used]])
-    (offset, rate, _), *_ = np.linalg.lstsq(columns, index[used].astype(float), rcond=None)
-    return np.mod(np.pi * (offset + rate * np.asarray(instants)), 2 * np.pi)
-
-
-# MEASUREMENT
-
 def node_sensitivities(per_unit, transfer):
     """df/dV at each net's node from df/dI of each test current and the dc transfer matrix.
 
@@ -445,85 +454,6 @@ def frequency_noise(volts_per_hz, transfer, current_psd):
     """
     gain = np.asarray(volts_per_hz, dtype=float) @ np.asarray(transfer)
     return np.abs(gain) ** 2 * np.asarray(current_psd, dtype=float)
-
-
-# MEASUREMENT
-
-def node_sensitivities(per_unit, transfer):
-    """df/dV at each net's node from df/dI of each test current and the dc transfer matrix.
-
-    transfer[n, k] is the voltage at node n for a unit current into net k.
-    """
-    transfer = np.asarray(transfer, dtype=float)
-    per_unit = wave.numbers(per_unit, "sensitivities", minimum=transfer.shape[0])
-    if transfer.shape != (per_unit.size, per_unit.size) or not np.all(np.isfinite(transfer)):
-        raise ValueError("the transfer matrix must be square with one row and column a net")
-    return np.linalg.solve(transfer.T, per_unit)
-
-
-def frequency_noise(volts_per_hz, transfer, current_psd):
-    """S_f (Hz^2/Hz) of one net: its noise current through the transfer to every node and each node's df/dV.
-
-    transfer[n, f] is the complex voltage at node n for a unit current into the net at offset f.
-    """
-    gain = np.asarray(volts_per_hz, dtype=float) @ np.asarray(transfer)
-    return np.abs(gain) ** 2 * np.asarray(current_psd, dtype=float)
-
-
-# MEASUREMENT
-
-def node_sensitivities(per_unit, transfer):
-    """df/dV at each net's node from df/dI of each test current and the dc transfer matrix.
-
-    transfer[n, k] is the voltage at node n for a unit current into net k.
-    """
-    transfer = np.asarray(transfer, dtype=float)
-    per_unit = wave.numbers(per_unit, "sensitivities", minimum=transfer.shape[0])
-    if transfer.shape != (per_unit.size, per_unit.size) or not np.all(np.isfinite(transfer)):
-        raise ValueError("the transfer matrix must be square with one row and column a net")
-    return np.linalg.solve(transfer.T, per_unit)
-
-
-def frequency_noise(volts_per_hz, transfer, current_psd):
-    """S_f (Hz^2/Hz) of one net: its noise current through the transfer to every node and each node's df/dV.
-
-    transfer[n, f] is the complex voltage at node n for a unit current into the net at offset f.
-    """
-    gain = np.asarray(volts_per_hz, dtype=float) @ np.asarray(transfer)
-    return np.abs(gain) ** 2 * np.asarray(current_psd, dtype=float)
-
-
-# MEASUREMENT
-
-def node_sensitivities(per_unit, transfer):
-    """df/dV at each net's node from df/dI of each test current and the dc transfer matrix.
-
-    transfer[n, k] is the voltage at node n for a unit current into net k.
-    """
-    transfer = np.asarray(transfer, dtype=float)
-    per_unit = wave.numbers(per_unit, "sensitivities", minimum=transfer.shape[0])
-    if transfer.shape != (per_unit.size, per_unit.size) or not np.all(np.isfinite(transfer)):
-        raise ValueError("the transfer matrix must be square with one row and column a net")
-    return np.linalg.solve(transfer.T, per_unit)
-
-
-def frequency_noise(volts_per_hz, transfer, current_psd):
-    """S_f (Hz^2/Hz) of one net: its noise current through the transfer to every node and each node's df/dV.
-
-    transfer[n, f] is the complex voltage at node n for a unit current into the net at offset f.
-    """
-    gain = np.asarray(volts_per_hz, dtype=float) @ np.asarray(transfer)
-    return np.abs(gain) ** 2 * np.asarray(current_psd, dtype=float)
-
-
-def flicker_excess(freqs, psd, floor_from):
-    """Excess of a tank noise current over its own baseband floor, the mean between floor_from and 10 times it."""
-    freqs = wave.numbers(freqs, "offsets", minimum=2)
-    psd = wave.numbers(psd, "densities", minimum=freqs.size)
-    band = (freqs >= floor_from) & (freqs <= 10 * floor_from)
-    if not np.any(band):
-        raise ValueError(f"no offsets between {floor_from:g} and {10 * floor_from:g} Hz")
-    return np.clip(psd - np.mean(psd[band]), 0, None)
 
 
 # MEASUREMENT
@@ -535,19 +465,6 @@ def run_all(setup, jobs):
 
 def two_threads(setup, jobs):
     side_by_side({"first": lambda: run_all(setup, jobs[0::2]), "second": lambda: run_all(setup, jobs[1::2])})
-
-
-def read_transfers(folder, names):
-    transfer = []
-    for name in names:
-        columns = [f"{part}(v({NETS[probe][1]}))" for probe in names for part in ("real", "imag")]
-        data = read_spectrum(folder / f"osc_noise_transfer_{name}.dat", columns)
-        transfer.append([data[f"real(v({NETS[probe][1]}))"] + 1j * data[f"imag(v({NETS[probe][1]}))"]
-                         for probe in names])
-    return data["frequency"], np.transpose(np.array(transfer), (1, 0, 2))
-
-
-LOCK_KEYS = ("band", "vctrl", "f_osc")
 
 
 def measure(setup, lock):
@@ -587,15 +504,15 @@ def measure_lock(setup, lock):
     kicks, charges = kick_times(period)
     snaps = snapshot_times(kicks[-1] + (SETTLE_CYCLES + 0.5) * period, period)
     stop = snaps[-1] + 2 * period
-    aims = {"itail": None, "vbase": SENSE_VBASE}
-    deltas = np.array([SENSE_ITAIL if name == "itail" else aims.get(name, SENSE_VOLTS) / dc[index, index]
+    aims = {name: SENSE_VBASE if name == "vbase" else SENSE_VOLTS for name in names}
+    deltas = np.array([SENSE_ITAIL if name == "itail" else aims[name] / dc[index, index]
                        for index, name in enumerate(names)])
     signs = sign_table(names)
     sense_jobs = [(f"osc_noise_sense_{row}", sense_deck(setup, lock, dict(zip(names, signs[row] * deltas)),
                                                          f"osc_noise_sense_{row}")) for row in range(len(signs))]
     kick_body = kick_deck(setup, lock, nodes, kicks, charges, snaps, stop, "osc_noise_kick")
     side_by_side({"kick": lambda: setup.run("osc_noise_kick", kick_body),
-                            "sense": lambda: run_all(setup, sense_jobs)})
+                  "sense": lambda: run_all(setup, sense_jobs)})
 
     record = wave.read_wrdata(folder / "osc_noise_kick.dat")
     time, vp, vn = record["time"], record["v(p)"], record["v(n)"]
