@@ -2316,7 +2316,18 @@ Notes on these figures:
   points, and we have not broken it down by device.
 * The tail device's own drain noise reaches the tank only through the held bias points, so its
   conversion to frequency through the amplitude is not in any source.
-* Only tt was run, because the budget runs at tt alone.
+* The budget runs at tt alone. As a check that ``measure`` holds elsewhere, we ran it once at each
+  other corner on 5c321f3 with the same band and VCTRL (not each corner's lock point):
+
+  =========== ============ ============ ============ ============ ========
+  Corner      L 1 MHz      L 10 MHz     Scatter, %   Doubled, %   CPU, s
+  =========== ============ ============ ============ ============ ========
+  ss_lv_hot   -98.4        -120.2       10.7         5.1          244
+  ff_hv_cold  -100.4       -122.3       0.55         4.3          224
+  =========== ============ ============ ============ ============ ========
+
+  At ss_lv_hot the frequency after a kick keeps moving for longer than the five cycles to the next
+  kick, so single kicks there scatter by 10 % of the peak about the fit.
 
 CPU of the same run, user seconds on one thread each (two side by side). Three runs of the same code
 on the shared machine took 202 to 229 s in all.
