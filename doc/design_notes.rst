@@ -2329,7 +2329,7 @@ Notes on these figures:
   At ss_lv_hot the frequency after a kick keeps moving for longer than the five cycles to the next
   kick, so single kicks there scatter by 10 % of the peak about the fit.
 
-CPU of the same run, user seconds on one thread each (two side by side). Three runs of the same code
+CPU of the same run, user seconds on one thread each (two side by side). Three runs of the same decks
 on the shared machine took 202 to 229 s in all.
 
 ============================== ===========
