@@ -2313,7 +2313,10 @@ Notes on these figures:
 * The simulated phase noise lies 8 dB above Leeson with the Rael and Abidi factor. The factor that
   would match it is 15.5, so the tank sees about six times more noise current near the carrier than
   that factor allows. The tank noise current at the balance points is 1.7 times that of the other
-  points, and we have not broken it down by device.
+  points. A copy of the deck ``osc_noise_point_2`` (a balance point) with per-device output at
+  10 GHz splits it as follows: the base bias resistors ``xrb1`` and ``xrb2`` 44 %, the pair 48 %
+  (collector shot noise 17 %, base and emitter resistances 27 %, base shot noise 4 %) and the coil
+  5 %. The pair term of Rael and Abidi holds only the collector shot noise.
 * The tail device's own drain noise reaches the tank only through the held bias points, so its
   conversion to frequency through the amplitude is not in any source.
 * The budget runs at tt alone. As a check that ``measure`` holds elsewhere, we ran it once at each
