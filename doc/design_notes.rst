@@ -2197,3 +2197,83 @@ Model bench CPU time
    seven curve runs of 4.1 ns and the step run of 29.5 ns take 2.2 to 2.9 s of CPU a nanosecond at a
    step that the truncation error sets, and each read depends on how long the varactor gates have
    drifted since the start, so none of them can be shortened.
+
+Loop and output noise for the budget
+------------------------------------
+
+``pll/loopnoise.py`` gives the budget three noise sources at the lock point that it is handed. Like
+every figure of the budget, they are estimates from ``.noise`` at bias points and from transient
+slews, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+* ``pump`` (``pump_current``). The main pump, its dump follower and the bias are run in ``.noise``
+  with UP and DN both held on and VCTRL held at the lock voltage through a 0 V sense source. A
+  current-controlled source turns the current of the sense source into the output voltage, so the
+  spectrum is the noise current into VCTRL, flicker included. The switches conduct only for the
+  detector's reset pulse, so the spectrum is scaled by the duty ``reset_pulse * f_ref`` before it is
+  handed on.
+  ``pump_noise_pa_per_rthz_1mhz`` is printed before that scaling.
+* ``filter_resistor`` (``filter_voltage``). The thermal noise 4kTR of the zero resistor, with R as
+  measured and T of the run. A scratch ``.noise`` deck of a lone rppd of the filter's size gave
+  7.50 nV/rtHz at tt, flat from 1 kHz to 1 MHz, against 7.47 nV/rtHz from 4kTR, so the kit's rppd
+  carries no flicker noise that this would miss.
+* ``iq_path`` (``output_phase``). A 3 ns transient of iqdiv, both buf1, both obuf with their 100 fF
+  loads and the feedback divider, driven by the tank-like source of ``benches/iq.sp``, gives the slew
+  and common mode of each stage's differential I output at its crossings after 1.5 ns. Each stage is
+  then run in ``.noise`` on its own, loaded by its next stage, with its inputs at the crossing. The
+  clock of iqdiv is balanced, and both inputs of buf1 and of obuf sit at the driving stage's crossing
+  level behind its output resistance. That resistance is made noiseless (``noisy=0``), since the
+  driving stage's noise is counted in its own deck. The differential output noise is integrated from
+  100 kHz to 20 GHz, because the next stage removes what lies above. Each stage adds
+  sigma_v / slew of jitter to an edge, and the three add in power.
+
+The edge jitter becomes a white phase noise floor at the 5 GHz output. Independent jitter sigma_t on
+N edges a second samples the phase (2 pi f_out sigma_t)^2 at rate N, which spreads its power evenly
+up to N / 2, so the one-sided floor is (2 pi f_out sigma_t)^2 / (N / 2). We count both edges of the
+output (N = 2 f_out). Counting the rising edges alone would double the floor.
+
+Note that the latch in iqdiv has no DC state that matches its crossing, where the hold pair is still
+switched while the clock moves the tail current over. Its ``.noise`` is taken at the balanced state
+with the clock at its crossing, which treats the latch as an amplifier, and the code refuses a bias
+point more than 10 mV off the crossing. Only the I path is run, as the Q path has the same stages
+and loads.
+
+Scaling the pump's spectrum S by its duty d gives an upper bound. The mirrors carry their current
+all the time and the switches only steer it between VCTRL and DUMP, so the noise is stationary and
+gated by the pulse. Scaling by d is exact only for noise much wider than the reference frequency. Noise below
+f_ref stays correlated over the pulse and reaches VCTRL as d^2 S. A scratch copy of the tt pump deck
+swept to 20 GHz, folded through a 270 ps window at 312.5 MHz, gave 0.099, 0.14, 0.13 and 0.61 of
+d S at 100 kHz, 1 MHz, 10 MHz and 100 MHz. The source handed to the budget keeps the d S of the
+interface, so it overstates the in-band pump noise by up to a factor of ten in power.
+
+Results
+   Runs of ``pll.loopnoise.measure`` from a scratch driver on commit 9fefdd3, schematic, with the
+   lock point of an earlier typical run (band 8, VCTRL 0.5917 V, R 3367 ohm, reset pulse 270 ps) at
+   every corner. The folders were ``build/loopnoise_tt2``, ``build/loopnoise_ss_lv_hot`` and
+   ``build/loopnoise_ff_hv_cold``. Runs on 4829c0b gave the same figures. The budget bench itself
+   was not run on this branch.
+
+   ===============================  =========  ===========  ===========
+   Figure                           tt         ss_lv_hot    ff_hv_cold
+   ===============================  =========  ===========  ===========
+   Pump noise at 1 MHz (pA/rtHz)    55.7       54.2         56.8
+   Pump duty                        0.0844     0.0844       0.0844
+   Zero resistor (nV/rtHz)          7.47       8.60         6.58
+   iqdiv noise (uV rms)             868        1173         544
+   iqdiv slew (mV/ps)               8.35       6.30         9.32
+   buf1 noise (uV rms)              465        547          398
+   buf1 slew (mV/ps)                7.65       5.70         8.73
+   obuf noise (uV rms)              405        428          368
+   obuf slew (mV/ps)                7.68       4.06         10.3
+   Edge jitter, iqdiv (fs)          104        186          58
+   Edge jitter, buf1 (fs)           61         96           46
+   Edge jitter, obuf (fs)           53         105          36
+   ``iq_edge_jitter_fs``            132        234          82
+   CPU of measure() (s)             34         36           31
+   ===============================  =========  ===========  ===========
+
+   At tt the I/Q floor is 3.4e-15 rad^2/Hz (-147.7 dBc/Hz), which integrates to 19 fs over
+   100 kHz to 100 MHz. Of the CPU, the transient takes 31 s and the four ``.noise`` decks 5.5 s.
+
+   The pump's noise at 1 MHz comes mostly from its PMOS reference. A scratch copy of the tt pump
+   deck that lists the device contributions at 1 MHz gave 42 % of the power to xpr and 36 % to the
+   50 uA tap xnt, both mirrored into xps, and 9 % to xpre. The bias cell gave under 3 %.
