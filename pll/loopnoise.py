@@ -8,7 +8,9 @@ from pll.model import BIAS, echo_rows, figures, vector_rows
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
-NOISE_SWEEP = "dec 10 10k 1g"
+OFFSETS = np.logspace(4, 9, 51)      # offsets handed to the budget
+SWEEP_POINTS = 10                    # a decade
+FOLD_TOLERANCE = 0.01
 STAGE_SWEEP = "dec 10 100k 20g"     # the next stage removes what lies above twice the oscillator frequency
 SLOPE_SPAN = 2e-12
 CROSSING_HYST = 0.05
@@ -36,6 +38,55 @@ def pump_duty(reset_pulse, f_ref):
     if not (np.isfinite(duty) and 0 < duty < 1):
         raise ValueError(f"reset pulse {reset_pulse} s at {f_ref} Hz gives a duty of {duty}")
     return duty
+
+
+def checked_duty(duty):
+    duty = float(duty)
+    if not (np.isfinite(duty) and 0 < duty < 1):
+        raise ValueError(f"a duty of {duty} is outside 0 to 1")
+    return duty
+
+
+def fold_harmonics(duty, tolerance=FOLD_TOLERANCE):
+    """Smallest K for which the |c_k|^2 = (d sinc(k d))^2 of the pump window, |k| <= K, add up to within
+    tolerance of d."""
+    duty = checked_duty(duty)
+
+    # Beyond k = 50 / d the tail holds about 0.2 % of d, so the search can stop there.
+    k = np.arange(1, int(np.ceil(50 / duty)) + 1)
+    total = duty ** 2 * (1 + 2 * np.cumsum(np.sinc(k * duty) ** 2))
+    reached = np.flatnonzero(total >= (1 - tolerance) * duty)
+    if not reached.size:
+        raise ValueError(f"no harmonic count reaches {tolerance:.0%} of the duty {duty}")
+    return int(k[reached[0]])
+
+
+def gated_psd(freqs, psd, duty, f_ref, offsets, harmonics):
+    """One-sided PSD at offsets of stationary noise S gated by a window of duty d at f_ref.
+
+    The result is the sum over |k| <= harmonics of (d sinc(k d))^2 S(|f - k f_ref|), with S interpolated
+    on log axes. Slow noise comes out as d^2 S and white noise as d S.
+    """
+    freqs, psd = wave.numbers(freqs, "frequencies", 2), wave.numbers(psd, "spectrum", 2)
+    offsets = wave.numbers(offsets, "offsets")
+    if freqs.size != psd.size or np.any(np.diff(freqs) <= 0) or freqs[0] <= 0 or np.any(psd <= 0):
+        raise ValueError("the spectrum is not positive on increasing frequencies")
+    duty, f_ref = checked_duty(duty), float(f_ref)
+    if not (np.isfinite(f_ref) and f_ref > 0 and int(harmonics) == harmonics and harmonics >= 0):
+        raise ValueError(f"no fold of {harmonics} harmonics at {f_ref} Hz")
+
+    k = np.arange(-int(harmonics), int(harmonics) + 1)
+    weights = (duty * np.sinc(k * duty)) ** 2
+    needed = np.abs(offsets[:, None] - k[None, :] * f_ref)
+
+    # Allow the rounding of the frequencies that ngspice prints, and no more.
+    low, high = freqs[0] * (1 - 1e-6), freqs[-1] * (1 + 1e-6)
+    if needed.min() < low or needed.max() > high:
+        raise ValueError(f"the fold needs the spectrum from {needed.min():.4g} to {needed.max():.4g} Hz, "
+                         f"the sweep covers {freqs[0]:.4g} to {freqs[-1]:.4g} Hz")
+    needed = np.clip(needed, freqs[0], freqs[-1])
+    spectrum = np.exp(np.interp(np.log(needed), np.log(freqs), np.log(psd)))
+    return spectrum @ weights
 
 
 def resistor_psd(ohms, celsius):
@@ -133,8 +184,12 @@ def spectrum(text, name):
 
 # MAIN PUMP
 
-def pump_noise(setup, vctrl):
-    """Noise current into VCTRL in A^2/Hz of the main pump with both switches on, its dump follower and the bias."""
+def pump_noise(setup, vctrl, stop):
+    """Noise current into VCTRL in A^2/Hz of the main pump with both switches on, its dump follower and the
+    bias, swept from 10 kHz to at least stop."""
+    # Ask for one point beyond stop, because ngspice ends a decade sweep on its last point below the stop.
+    sweep = f"dec {SWEEP_POINTS} 10k {stop * 10 ** (1 / SWEEP_POINTS):.4e}"
+
     # hsense turns the current of the 0 V source vsense into a voltage, so that .noise reads it.
     body = f"""
 {bias_block({"icp", "ifol_cp"})}
@@ -148,7 +203,7 @@ vhold hold 0 dc {vctrl:.5f} ac 1
 vsense vctrl hold 0
 hsense sense 0 vsense 1
 .control
-noise v(sense) vhold {NOISE_SWEEP}
+noise v(sense) vhold {sweep}
 setplot noise1
 let spectrum = onoise_spectrum * onoise_spectrum
 {echo_rows("pump_freq", "frequency")}{echo_rows("pump_psd", "spectrum")}.endc
@@ -294,27 +349,39 @@ def measure(setup, lock):
     duty = pump_duty(lock["reset_pulse"], lock["f_ref"])
     f_out = lock["f_osc"] / 2
 
-    freqs, pump = pump_noise(setup, lock["vctrl"])
-    if freqs[0] > 10e3 * 1.001 or freqs[-1] < 1e9 * 0.999:
-        raise RuntimeError(f"the pump spectrum runs from {freqs[0]:.3g} to {freqs[-1]:.3g} Hz")
+    # The mirrors conduct all the time and the switches steer their current to VCTRL only for the reset
+    # pulse, so the pump spectrum is folded through that window. At the trial lock point (duty 0.0844)
+    # K is 122 and the sweep runs to 40 GHz.
+    harmonics = fold_harmonics(duty)
+    freqs, pump = pump_noise(setup, lock["vctrl"], harmonics * lock["f_ref"] + OFFSETS[-1])
+    try:
+        folded = gated_psd(freqs, pump, duty, lock["f_ref"], OFFSETS, harmonics)
+        folded_1mhz = gated_psd(freqs, pump, duty, lock["f_ref"], [1e6], harmonics)[0]
+        pump_1mhz = at_frequency(freqs, pump, 1e6)
+    except ValueError as error:
+        raise RuntimeError(f"the pump spectrum can't be folded: {error}") from None
+
     resistor = resistor_psd(lock["r"], run_temperature(setup))
     stages = iq_path(setup, lock["f_osc"])
     sigma_t = chain_jitter([stage["jitter"] for stage in stages.values()])
     floor = edge_phase_psd(sigma_t, f_out, 2 * f_out)
 
     sources = [
-        {"name": "pump", "kind": "pump_current", "freqs": freqs, "psd": pump * duty,
+        {"name": "pump", "kind": "pump_current", "freqs": OFFSETS.copy(), "psd": folded,
          "note": f"Noise current into VCTRL by .noise of the main pump with UP and DN on, its dump follower and the "
-                 f"bias at VCTRL {lock['vctrl']:.4f} V, times the duty {duty:.4f} of the detector's reset pulse."},
-        {"name": "filter_resistor", "kind": "filter_voltage", "freqs": freqs, "psd": np.full(freqs.size, resistor),
+                 f"bias at VCTRL {lock['vctrl']:.4f} V, gated by the detector's reset pulse (duty {duty:.4f}) "
+                 f"and folded over {harmonics} harmonics of the reference."},
+        {"name": "filter_resistor", "kind": "filter_voltage", "freqs": OFFSETS.copy(),
+         "psd": np.full(OFFSETS.size, resistor),
          "note": f"Thermal noise 4kTR of the {lock['r']:.4g} ohm zero resistor at {run_temperature(setup):g} C."},
-        {"name": "iq_path", "kind": "output_phase", "freqs": freqs, "psd": np.full(freqs.size, floor),
+        {"name": "iq_path", "kind": "output_phase", "freqs": OFFSETS.copy(), "psd": np.full(OFFSETS.size, floor),
          "note": f"White floor of {sigma_t * 1e15:.3g} fs independent jitter on both edges of the {f_out / 1e9:g} GHz "
                  f"output, from .noise of iqdiv, buf1 and obuf at their crossings over their transient slew."},
     ]
     figures_out = {
-        "pump_noise_pa_per_rthz_1mhz": 1e12 * np.sqrt(at_frequency(freqs, pump, 1e6)),
+        "pump_noise_pa_per_rthz_1mhz": 1e12 * np.sqrt(pump_1mhz),
         "pump_duty": duty,
+        "pump_fold_ratio_1mhz": folded_1mhz / (duty * pump_1mhz),
         "filter_noise_nv_per_rthz": 1e9 * np.sqrt(resistor),
         "iq_edge_jitter_fs": 1e15 * sigma_t,
     }

@@ -35,12 +35,99 @@ def test_duty_outside_zero_to_one_fails():
             loopnoise.pump_duty(pulse, 312.5e6)
 
 
+# PUMP WINDOW FOLD
+
+F_REF = 312.5e6
+DUTY = 0.084375
+
+
+def sweep(stop=45e9):
+    return np.logspace(4, np.log10(stop), 200)
+
+
+def slow_psd(freqs, corner=1e6):
+    """White 1e-22 A^2/Hz with 1/f^3 noise below the corner."""
+    return 1e-22 * (1 + (corner / freqs) ** 3)
+
+
+def fold(freqs, psd, duty=DUTY, offsets=loopnoise.OFFSETS):
+    return loopnoise.gated_psd(freqs, psd, duty, F_REF, offsets, loopnoise.fold_harmonics(duty))
+
+
+def test_harmonic_count_reaches_the_duty():
+    for duty, count in ((DUTY, 122), (2 * DUTY, 61)):
+        assert loopnoise.fold_harmonics(duty) == count
+        k = np.arange(-count, count + 1)
+        total = np.sum((duty * np.sinc(k * duty)) ** 2)
+        short = total - 2 * (duty * np.sinc(count * duty)) ** 2
+        assert 0.99 * duty <= total <= duty
+        assert short < 0.99 * duty
+
+
+def test_white_noise_comes_out_as_duty_times_psd():
+    freqs = sweep()
+    folded = fold(freqs, np.full(freqs.size, 4e-20))
+    assert np.allclose(folded / (DUTY * 4e-20), 1, rtol=0, atol=0.01)
+    assert np.all(folded <= DUTY * 4e-20)
+
+
+def test_slow_noise_comes_out_as_duty_squared_times_psd():
+    freqs = sweep()
+    offsets = np.array([1e4, 3e4, 1e5])
+    folded = fold(freqs, slow_psd(freqs), offsets=offsets)
+    assert folded / (DUTY ** 2 * slow_psd(offsets)) == pytest.approx([1, 1, 1], abs=0.02)
+    high = fold(freqs, slow_psd(freqs), offsets=[1e8])
+    assert high / (DUTY * slow_psd(np.array([1e8]))) == pytest.approx([1], abs=0.01)
+
+
+def test_band_limited_noise_comes_out_as_duty_squared_times_psd():
+    freqs = sweep()
+    psd = 1e-20 / (1 + (freqs / 3e6) ** 4) + 1e-30
+    folded = fold(freqs, psd, offsets=[1e5, 1e6])
+    expected = DUTY ** 2 * 1e-20 / (1 + (np.array([1e5, 1e6]) / 3e6) ** 4)
+    assert folded / expected == pytest.approx([1, 1], abs=0.01)
+
+
+def test_double_duty_doubles_white_and_quadruples_slow_noise():
+    freqs = sweep()
+    white = np.full(freqs.size, 4e-20)
+    assert fold(freqs, white, 2 * DUTY) / fold(freqs, white) == pytest.approx(2.0, rel=0.01)
+    offsets = [1e4, 1e5]
+    ratio = fold(freqs, slow_psd(freqs), 2 * DUTY, offsets) / fold(freqs, slow_psd(freqs), DUTY, offsets)
+    assert ratio == pytest.approx(4.0, rel=0.03)
+
+
+def test_short_sweep_fails():
+    for freqs in (sweep(1e9), sweep(30e9), np.logspace(5, np.log10(45e9), 200)):
+        with pytest.raises(ValueError):
+            fold(freqs, np.full(freqs.size, 4e-20))
+
+
+def test_offset_on_a_harmonic_fails():
+    freqs = sweep()
+    with pytest.raises(ValueError):
+        fold(freqs, np.full(freqs.size, 4e-20), offsets=[F_REF])
+
+
+def test_garbled_spectrum_fails():
+    freqs = sweep()
+    good = np.full(freqs.size, 4e-20)
+    bad = [(freqs, np.where(freqs > 1e6, np.nan, good)), (freqs, -good), (freqs, good[:-1]),
+           (freqs[::-1], good), (np.where(freqs > 1e8, np.nan, freqs), good), (freqs, ["x"] * freqs.size)]
+    for freqs_in, psd in bad:
+        with pytest.raises(ValueError):
+            fold(freqs_in, psd)
+    for duty in (0.0, 1.0, float("nan")):
+        with pytest.raises(ValueError):
+            loopnoise.gated_psd(freqs, good, duty, F_REF, [1e6], 10)
+
+
 # THERMAL NOISE
 
 def test_resistor_noise_against_hand_figure():
     # 1 kohm at 27 C is 4.071 nV/rtHz.
-    assert np.sqrt(loopnoise.resistor_psd(1e3, 27)) == pytest.approx(4.071e-9, rel=1e-3)
-    assert loopnoise.resistor_psd(3367, 27) == pytest.approx(5.581e-17, rel=1e-3)
+    assert np.sqrt(loopnoise.resistor_psd(1e3, 27)) == pytest.approx(4.071e-9, rel=1e-3, abs=0)
+    assert loopnoise.resistor_psd(3367, 27) == pytest.approx(5.581e-17, rel=1e-3, abs=0)
     assert loopnoise.resistor_psd(1e3, 125) / loopnoise.resistor_psd(1e3, 27) == pytest.approx(398.15 / 300.15)
 
 
@@ -56,8 +143,8 @@ def test_edge_phase_floor_hand_figure():
     # 100 fs on both edges of 5 GHz: (2 pi 5e9 1e-13)^2 / 5e9 = 1.974e-15 rad^2/Hz.
     both = loopnoise.edge_phase_psd(100e-15, 5e9, 10e9)
     rising = loopnoise.edge_phase_psd(100e-15, 5e9, 5e9)
-    assert both == pytest.approx(1.9739e-15, rel=1e-4)
-    assert rising == pytest.approx(2 * both, rel=1e-12)
+    assert both == pytest.approx(1.9739e-15, rel=1e-4, abs=0)
+    assert rising == pytest.approx(2 * both, rel=1e-12, abs=0)
 
 
 def test_edge_phase_floor_matches_a_sampled_sequence():
@@ -66,7 +153,7 @@ def test_edge_phase_floor_matches_a_sampled_sequence():
     phase = 2 * np.pi * f_out * sigma_t * rng.standard_normal(2 ** 16)
     freqs, psd = welch(phase, fs=rate, nperseg=1024, detrend=False)
     measured = np.mean(psd[1:-1])
-    assert measured == pytest.approx(loopnoise.edge_phase_psd(sigma_t, f_out, rate), rel=0.05)
+    assert measured == pytest.approx(loopnoise.edge_phase_psd(sigma_t, f_out, rate), rel=0.05, abs=0)
 
 
 def test_edge_phase_floor_rejects_bad_values():
@@ -76,8 +163,8 @@ def test_edge_phase_floor_rejects_bad_values():
 
 
 def test_chain_adds_in_power():
-    assert loopnoise.chain_jitter([30e-15, 40e-15]) == pytest.approx(50e-15)
-    assert loopnoise.chain_jitter([40e-15, 30e-15]) == pytest.approx(50e-15)
+    assert loopnoise.chain_jitter([30e-15, 40e-15]) == pytest.approx(50e-15, rel=1e-9, abs=0)
+    assert loopnoise.chain_jitter([40e-15, 30e-15]) == pytest.approx(50e-15, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         loopnoise.chain_jitter([30e-15, -40e-15])
     with pytest.raises(ValueError):
@@ -117,7 +204,7 @@ def test_slew_needs_crossings():
 
 def test_log_interpolation_is_exact_on_a_power_law():
     freqs = np.array([1e4, 1e5, 1e7, 1e9])
-    assert loopnoise.at_frequency(freqs, 1e-12 / freqs, 1e6) == pytest.approx(1e-18, rel=1e-9)
+    assert loopnoise.at_frequency(freqs, 1e-12 / freqs, 1e6) == pytest.approx(1e-18, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         loopnoise.at_frequency(freqs, 1e-12 / freqs, 2e9)
 
@@ -126,23 +213,25 @@ def test_log_interpolation_is_exact_on_a_power_law():
 
 def test_pump_spectrum_is_read(cases, tmp_path):
     setup = FakeSetup(tmp_path, (cases / "loop_noise_pump_good.log").read_text())
-    freqs, psd = loopnoise.pump_noise(setup, 0.5917)
+    freqs, psd = loopnoise.pump_noise(setup, 0.5917, 39.125e9)
     assert np.array_equal(freqs, [1e4, 1e6, 1e9])
-    assert psd == pytest.approx([1.03852e-19, 3.1e-21, 1.67107e-22])
+    assert psd == pytest.approx([1.03852e-19, 3.1e-21, 1.67107e-22], rel=1e-6, abs=0)
     assert "vhold hold 0 dc 0.59170 ac 1" in setup.decks[0][1]
+    stop = float(setup.decks[0][1].split("noise v(sense) vhold dec 10 10k ")[1].split()[0])
+    assert 39.125e9 * 10 ** 0.1 == pytest.approx(stop, rel=1e-3)
 
 
 @pytest.mark.parametrize("case", ["garbled", "no_psd", "negative", "short"])
 def test_bad_pump_log_fails(cases, tmp_path, case):
     setup = FakeSetup(tmp_path, (cases / f"loop_noise_pump_{case}.log").read_text())
     with pytest.raises(RuntimeError):
-        loopnoise.pump_noise(setup, 0.5917)
+        loopnoise.pump_noise(setup, 0.5917, 39.125e9)
 
 
 def test_stage_noise_is_read(cases, tmp_path):
     setup = FakeSetup(tmp_path, (cases / "loop_noise_stage_good.log").read_text())
     found = loopnoise.stage_noise(setup, "obuf", "out_ip", "out_in", "vinp", {"icml_oi"}, "")
-    assert found["noise_v"] == pytest.approx(442.288e-6)
+    assert found["noise_v"] == pytest.approx(442.288e-6, rel=1e-6, abs=0)
 
 
 def test_stage_without_total_fails(cases, tmp_path):
@@ -158,10 +247,14 @@ def test_iq_transient_without_data_fails(tmp_path):
 
 # SOURCES
 
-def fake_measure(monkeypatch, tmp_path, lock):
-    freqs = np.logspace(4, 9, 51)
+def fake_pump(setup, vctrl, stop):
+    freqs = np.logspace(4, np.log10(stop), 120)
+    return freqs, 400 * slow_psd(freqs)
+
+
+def fake_measure(monkeypatch, tmp_path, lock, pump=fake_pump):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    monkeypatch.setattr(loopnoise, "pump_noise", lambda setup, vctrl: (freqs, np.full(freqs.size, 4e-20)))
+    monkeypatch.setattr(loopnoise, "pump_noise", pump)
     stages = {"iqdiv": (300e-6, 3e-15), "buf1": (200e-6, 4e-15), "obuf": (100e-6, 12e-15)}
     found = {stage: {"noise_v": jitter * 1e10, "offset_v": 0.0, "slew": 1e10, "jitter": jitter}
              for stage, (_, jitter) in stages.items()}
@@ -169,13 +262,28 @@ def fake_measure(monkeypatch, tmp_path, lock):
     return loopnoise.measure(FakeSetup(tmp_path), lock)
 
 
-def test_measure_scales_the_pump_by_its_duty(monkeypatch, tmp_path):
+def test_measure_folds_the_pump_through_its_window(monkeypatch, tmp_path):
     sources, figures = fake_measure(monkeypatch, tmp_path, LOCK)
     pump = {source["name"]: source for source in sources}["pump"]
     assert pump["kind"] == "pump_current"
-    assert np.allclose(pump["psd"], 4e-20 * 0.084375)
-    assert figures["pump_noise_pa_per_rthz_1mhz"] == pytest.approx(200.0)
-    assert figures["pump_duty"] == pytest.approx(0.084375)
+    assert np.array_equal(pump["freqs"], loopnoise.OFFSETS)
+    psd = 400 * slow_psd(pump["freqs"])
+    assert pump["psd"][0] / (DUTY ** 2 * psd[0]) == pytest.approx(1, abs=0.01)
+    assert pump["psd"][-11] / (DUTY * psd[-11]) == pytest.approx(1, abs=0.01)
+    assert "122 harmonics" in pump["note"]
+    assert figures["pump_noise_pa_per_rthz_1mhz"] == pytest.approx(np.sqrt(8e-20) * 1e12, rel=1e-3)
+    assert figures["pump_duty"] == pytest.approx(DUTY)
+
+    # At 1 MHz the slow half of S comes out as d^2 S and the white half as d S.
+    k = np.arange(-122, 123)
+    total = np.sum((DUTY * np.sinc(k * DUTY)) ** 2)
+    expected = DUTY + (total - DUTY ** 2) / (2 * DUTY)
+    assert figures["pump_fold_ratio_1mhz"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_measure_fails_on_a_short_pump_sweep(monkeypatch, tmp_path):
+    with pytest.raises(RuntimeError):
+        fake_measure(monkeypatch, tmp_path, LOCK, lambda setup, vctrl, stop: fake_pump(setup, vctrl, stop / 2))
 
 
 def test_measure_gives_every_source(monkeypatch, tmp_path):
@@ -183,9 +291,9 @@ def test_measure_gives_every_source(monkeypatch, tmp_path):
     by_name = {source["name"]: source for source in sources}
     assert {name: source["kind"] for name, source in by_name.items()} == {
         "pump": "pump_current", "filter_resistor": "filter_voltage", "iq_path": "output_phase"}
-    assert np.allclose(by_name["filter_resistor"]["psd"], 5.581e-17, rtol=1e-3)
+    assert np.allclose(by_name["filter_resistor"]["psd"], 5.581e-17, rtol=1e-3, atol=0)
     assert figures["iq_edge_jitter_fs"] == pytest.approx(13.0)
-    assert np.allclose(by_name["iq_path"]["psd"], loopnoise.edge_phase_psd(13e-15, 5e9, 10e9))
+    assert np.allclose(by_name["iq_path"]["psd"], loopnoise.edge_phase_psd(13e-15, 5e9, 10e9), rtol=1e-9, atol=0)
     for source in sources:
         assert source["freqs"][0] <= 10e3 and source["freqs"][-1] >= 1e9
         assert source["freqs"].size == source["psd"].size and np.all(source["psd"] > 0)
