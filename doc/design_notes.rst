@@ -2208,10 +2208,9 @@ slews, because ngspice has no periodic noise analysis and its devices are silent
 * ``pump`` (``pump_current``). The main pump, its dump follower and the bias are run in ``.noise``
   with UP and DN both held on and VCTRL held at the lock voltage through a 0 V sense source. A
   current-controlled source turns the current of the sense source into the output voltage, so the
-  spectrum is the noise current into VCTRL, flicker included. The switches conduct only for the
-  detector's reset pulse, so the spectrum is scaled by the duty ``reset_pulse * f_ref`` before it is
-  handed on.
-  ``pump_noise_pa_per_rthz_1mhz`` is printed before that scaling.
+  spectrum S is the noise current into VCTRL, flicker included. S is folded through the window of
+  the reset pulse, as described below, before it is handed on. ``pump_noise_pa_per_rthz_1mhz`` is
+  S itself at 1 MHz.
 * ``filter_resistor`` (``filter_voltage``). The thermal noise 4kTR of the zero resistor, with R as
   measured and T of the run. A scratch ``.noise`` deck of a lone rppd of the filter's size gave
   7.50 nV/rtHz at tt, flat from 1 kHz to 1 MHz, against 7.47 nV/rtHz from 4kTR, so the kit's rppd
@@ -2237,26 +2236,48 @@ with the clock at its crossing, which treats the latch as an amplifier, and the 
 point more than 10 mV off the crossing. Only the I path is run, as the Q path has the same stages
 and loads.
 
-Scaling the pump's spectrum S by its duty d gives an upper bound. The mirrors carry their current
-all the time and the switches only steer it between VCTRL and DUMP, so the noise is stationary and
-gated by the pulse. Scaling by d is exact only for noise much wider than the reference frequency. Noise below
-f_ref stays correlated over the pulse and reaches VCTRL as d^2 S. A scratch copy of the tt pump deck
-swept to 20 GHz, folded through a 270 ps window at 312.5 MHz, gave 0.099, 0.14, 0.13 and 0.61 of
-d S at 100 kHz, 1 MHz, 10 MHz and 100 MHz. The source handed to the budget keeps the d S of the
-interface, so it overstates the in-band pump noise by up to a factor of ten in power.
+The mirrors of the pump carry their current all the time, and the switches only steer it between
+VCTRL and DUMP. The noise at VCTRL is therefore the stationary pump noise times a window of width
+``reset_pulse`` that repeats at f_ref, with duty d = reset_pulse * f_ref. Its one-sided PSD is the
+sum over k from -K to K of ``|c_k|^2 S(|f - k f_ref|)``, where ``c_k = d sinc(k d)`` are the
+Fourier coefficients of the window. The ``|c_k|^2`` add up to d, so white noise comes out as d S. Noise much
+slower than f_ref stays correlated over the pulse and comes out as d^2 S.
+
+* K is the smallest count whose ``|c_k|^2`` hold 99 % of d. At d = 0.0844 it is 122.
+* The pump is swept from 10 kHz to one point beyond K f_ref + 1 GHz, which is 40 GHz at tt (67
+  points).
+* S is interpolated on log axes and never extrapolated. ``gated_psd`` refuses a sweep that does not
+  cover every ``|f - k f_ref|`` it needs, and an offset that falls on a harmonic.
+* ``pump_fold_ratio_1mhz`` is the folded PSD at 1 MHz over d S.
+
+At tt the folded PSD is the following fraction of d S. Below 100 kHz the pump's flicker noise
+dominates and the result is close to d^2 S (d = 0.084). Above that the white part of S, folded down
+from the harmonics, takes over.
+
+=========  ======  =======  =====  ======  =======
+Offset     10 kHz  100 kHz  1 MHz  10 MHz  100 MHz
+=========  ======  =======  =====  ======  =======
+Fraction   0.086   0.099    0.143  0.129   0.617
+=========  ======  =======  =====  ======  =======
+
+Note that the window is taken with ideal edges. S rises from 1.7e-22 A^2/Hz at 1 GHz to 4.4e-22
+A^2/Hz at 40 GHz, and the real switch edges roll the window off well before that. Harmonics above
+10 GHz (k > 32) add 3 % of the folded PSD at 1 MHz and 5 % at 100 MHz, so the error is small and
+on the high side.
 
 Results
-   Runs of ``pll.loopnoise.measure`` from a scratch driver on commit 9fefdd3, schematic, with the
+   Runs of ``pll.loopnoise.measure`` from a scratch driver on commit bee542b, schematic, with the
    lock point of an earlier typical run (band 8, VCTRL 0.5917 V, R 3367 ohm, reset pulse 270 ps) at
-   every corner. The folders were ``build/loopnoise_tt2``, ``build/loopnoise_ss_lv_hot`` and
-   ``build/loopnoise_ff_hv_cold``. Runs on 4829c0b gave the same figures. The budget bench itself
-   was not run on this branch.
+   every corner. The folders were ``build/loopnoise_fold_tt``, ``build/loopnoise_fold_ss_lv_hot``
+   and ``build/loopnoise_fold_ff_hv_cold``. Every figure except the fold ratio is the same as in the
+   runs on 9fefdd3, which scaled the pump by d. The budget bench itself was not run on this branch.
 
    ===============================  =========  ===========  ===========
    Figure                           tt         ss_lv_hot    ff_hv_cold
    ===============================  =========  ===========  ===========
    Pump noise at 1 MHz (pA/rtHz)    55.7       54.2         56.8
    Pump duty                        0.0844     0.0844       0.0844
+   ``pump_fold_ratio_1mhz``         0.143      0.152        0.137
    Zero resistor (nV/rtHz)          7.47       8.60         6.58
    iqdiv noise (uV rms)             868        1173         544
    iqdiv slew (mV/ps)               8.35       6.30         9.32
@@ -2268,11 +2289,12 @@ Results
    Edge jitter, buf1 (fs)           61         96           46
    Edge jitter, obuf (fs)           53         105          36
    ``iq_edge_jitter_fs``            132        234          82
-   CPU of measure() (s)             34         36           31
+   CPU of measure() (s)             32         33           32
    ===============================  =========  ===========  ===========
 
    At tt the I/Q floor is 3.4e-15 rad^2/Hz (-147.7 dBc/Hz), which integrates to 19 fs over
-   100 kHz to 100 MHz. Of the CPU, the transient takes 31 s and the four ``.noise`` decks 5.5 s.
+   100 kHz to 100 MHz. Of the CPU, the transient takes 26 to 34 s from run to run on the shared
+   machine, the pump deck 1.2 to 1.4 s and the three stage decks 3.4 s.
 
    The pump's noise at 1 MHz comes mostly from its PMOS reference. A scratch copy of the tt pump
    deck that lists the device contributions at 1 MHz gave 42 % of the power to xpr and 36 % to the

@@ -80,6 +80,13 @@ def test_slow_noise_comes_out_as_duty_squared_times_psd():
     assert high / (DUTY * slow_psd(np.array([1e8]))) == pytest.approx([1], abs=0.01)
 
 
+def test_coarse_sweep_is_interpolated_on_log_axes():
+    freqs = np.logspace(4, np.log10(45e9), 20)
+    offsets = np.array([1.5e4, 4e4])
+    folded = fold(freqs, slow_psd(freqs), offsets=offsets)
+    assert folded / (DUTY ** 2 * slow_psd(offsets)) == pytest.approx([1, 1], abs=0.02)
+
+
 def test_band_limited_noise_comes_out_as_duty_squared_times_psd():
     freqs = sweep()
     psd = 1e-20 / (1 + (freqs / 3e6) ** 4) + 1e-30
