@@ -1,5 +1,3 @@
-"""Phase-domain loop at the lock point, and the jitter that each noise source gives at the 5 GHz output."""
-
 import csv
 import math
 from pathlib import Path
