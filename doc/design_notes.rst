@@ -2505,7 +2505,7 @@ jitter that an assumed flat floor of -150 dBc/Hz at 312.5 MHz would add through 
 (``reference_jitter_assumed_fs``). The output spectra go to ``budget_spectra.csv`` in the run folder,
 in rad\ :sup:`2`/Hz at 5 GHz, and ``make budget`` draws them as ``doc/plots/phase_noise.png``.
 
-The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1`` on eb23945
+The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1`` on be74a9c
 (schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V, with Kvco 1229 MHz/V, Icp 512 uA
 (UP 514 uA, DN 511 uA), R 3.37 kohm, C1 18.63 pF, C2 0.85 pF and 0.59 pF from the blocks on VCTRL.
 The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and its closed-loop bandwidth is
@@ -2518,46 +2518,81 @@ The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and its closed-lo
      - Kind
      - Jitter (fs rms)
      - Share (%)
-   * - Main pump and dump follower (``pump``)
-     - ``pump_current``
-     - 482.9
-     - 65.3
    * - Oscillator base bias (``vbase``)
      - ``vco_frequency``
      - 322.1
-     - 29.1
+     - 69.0
+   * - Main pump and dump follower (``pump``)
+     - ``pump_current``
+     - 178.7
+     - 21.2
    * - Oscillator devices (``oscillator``)
      - ``vco_phase``
-     - 108.2
-     - 3.3
+     - 79.6
+     - 4.2
    * - Filter zero resistor (``filter_resistor``)
      - ``filter_voltage``
      - 56.3
-     - 0.9
+     - 2.1
    * - Oscillator tail current (``itail``)
      - ``vco_frequency``
      - 43.5
-     - 0.5
+     - 1.3
    * - Varactor gate biases (``ga``, ``gb``, ``ha``, ``hb``, ``vbv``)
      - ``vco_frequency``
      - 20.0 to 28.7 each
-     - 0.8 together
+     - 2.0 together
    * - I/Q divider and buffers (``iq_path``)
      - ``output_phase``
      - 18.6
-     - 0.1
+     - 0.2
    * - Total (``jitter_rms_ps``)
      -
-     - 597.6
+     - 387.9
      - 100
 
-The estimate meets the specification's 1.5 ps with room to spare and misses the stretch row's 0.25 ps.
-The main pump's in-band noise sets two thirds of the variance, so a lower pump noise current (a
-longer mirror or a shorter reset pulse) is where the stretch row would start. The assumed reference
-floor would add 103.7 fs. The bench took 435 s of CPU (166 s for the lock point, 237 s for
-``osc_noise`` and 32 s for ``loop_noise``). A run of ``python3 -m pll.budget`` outside signoff on
-7f88eb6 gave 0.6004 ps and 423 s of CPU. It differs mainly in the oscillator's bias sensitivities,
-whose ``df_dvvbase_mhz_per_v`` read 14.9 there against 31.2 in the signoff run, while ``vbase``
-moved from 327.3 to 322.1 fs.
+The estimate meets the specification's 1.5 ps and misses the stretch row's 0.25 ps. VBASE sets more
+than two thirds of the variance. Its noise reaches every varactor gate group below their 6 MHz
+corner and sits inside the loop's peaking, so a quieter or more strongly filtered VBASE is where
+the stretch row would start. The assumed reference floor would add 103.7 fs. The bench took 439 s
+of CPU (164 s for the lock point, 233 s for ``osc_noise`` and 37 s for ``loop_noise``), and
+``doc/plots/phase_noise.png`` is drawn from this run.
 
-The bench was run at tt alone, because the specification sets the jitter budget at typical.
+No source covers the feedback divider and the detector's edges, which the architecture's budget
+gives 40 fs, so the estimate leaves them out.
+
+The specification sets the jitter budget at typical, so the rows judge tt alone. As a check that the
+bench holds elsewhere, we ran it once at each other corner on be74a9c (schematic, each corner's own
+lock point). The rows do not judge these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock band, VCTRL
+     - Kvco (MHz/V)
+     - Margin (deg)
+     - Jitter (ps)
+     - VBASE, pump, oscillator (%)
+     - CPU (s)
+   * - tt
+     - 8, 0.5917 V
+     - 1229
+     - 60.0
+     - 0.388
+     - 69.0, 21.2, 4.2
+     - 439
+   * - ss_lv_hot
+     - 10, 0.6184 V
+     - 1110
+     - 60.3
+     - 0.458
+     - 49.0, 28.8, 16.2
+     - 437
+   * - ff_hv_cold
+     - 5, 0.5884 V
+     - 1087
+     - 58.1
+     - 0.371
+     - 70.3, 10.7, 4.5
+     - 483
