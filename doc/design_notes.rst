@@ -2200,3 +2200,402 @@ Model bench CPU time
    seven curve runs of 4.1 ns and the step run of 29.5 ns take 2.2 to 2.9 s of CPU a nanosecond at a
    step that the truncation error sets, and each read depends on how long the varactor gates have
    drifted since the start, so none of them can be shortened.
+
+Oscillator and bias noise for the budget
+----------------------------------------
+
+``pll/oscnoise.py`` gives the budget its oscillator sources through ``measure(setup, lock)``: one
+``vco_phase`` source named ``oscillator`` and one ``vco_frequency`` source for each bias net that
+reaches the loop through the oscillator (``itail``, ``vbase``, ``vbv``, ``ga``, ``gb``, ``ha``,
+``hb``). ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+figure here is an estimate from simulated sensitivities and device noise. The ICP reference reaches
+the loop through the pump and is left to the pump's sources.
+
+Every deck is the oscillator of ``oscfit.oscillator_deck`` (bias, coil, I/Q divider and buffers as
+load, VCTRL fed through the filter's zero resistor) at the lock band and VCTRL.
+
+Oscillator phase noise
+   We take the impulse sensitivity function from one transient at a 0.5 ps step. From 2.6 ns, 20
+   triangular kicks of 2 fC go from N into P, one every 5.05 cycles, so that they step through the
+   cycle. Four kicks of 4 fC follow at the phases of kicks 0, 5, 10 and 15. Each kick is read from
+   the P - N crossings between the previous kick, 2.5 cycles after it, and the next one. The count of
+   half cycles is fitted there as a quadratic in time plus a step at the kick, because the varactor
+   gates still drift from start-up (the phase drift grew from 1 to 4.6 mrad a cycle between 2.5 and
+   8.5 ns in a trial run). The fit starts at 2.3 ns, because a first kick read from 1.95 ns came out
+   20 % off the others. A Fourier series up to the third harmonic is fitted to the 20 single kicks.
+
+   The kick run holds its node voltages at 12 instants over one cycle after the last kick. Each
+   instant becomes an operating point with every node held by a source through a 1 MH inductor,
+   which is open at every offset. The coil's internal nodes are not held, because a held node at each
+   end of an inductor leaves no DC solution. A ``.noise`` with a current source between P and N as
+   its input gives the equivalent tank noise current S_i(theta, f) from 1 kHz to 30 GHz.
+
+   The white part is the mean over the 12 points of (dphi/dq)^2 S_i(theta, f_osc), divided by
+   (2 pi f)^2. The baseband density S_i(theta, f), flicker included, up-converts through dphi/dq
+   as well. Its part common to all 12 points is stationary and counts through the dc term of
+   dphi/dq. The rest is 25 to 30 times the common part at 1 MHz on either side of the cycle and
+   nearly vanishes at the two balance points, which is the tail current steered to P or N by the side that
+   conducts. We therefore take it as one source whose sign follows the sign of P - N, weighted by the
+   root of its density. Taking the two half cycles as independent sources instead raised L by 3.2 dB
+   at 1 MHz and 2.7 dB at 10 MHz on the same data, so this term is the least certain part.
+
+Bias sources
+   One deck at the DC operating point runs a ``.noise`` for each net with a test current into the
+   net as its input. The output is the tail gate (``xvco.gt``) for ITAIL, the net itself for VBASE and
+   the tap, and each varactor gate against the net that feeds its resistor, so that VBASE and the tap
+   are not counted twice. The gate resistors carry no DC current, so their noise is taken as flat at
+   its 1 kHz level. The same deck gives the ``.ac`` transfer from each test current to all seven nodes.
+
+   Eight transients of 3.2 ns at a 2 ps step, read for frequency over their last nanosecond, step the
+   seven test currents by the signs of an 8 x 8 Hadamard matrix. This gives df/dI of every net from
+   eight runs. The steps are 2 uA on ITAIL, 1 mV on VBASE (it can sink little more than its base
+   current) and 5 mV on the other nets. The DC transfer matrix turns df/dI into df/dV at each node.
+   Each source is then S_f = \|sum over nodes of df/dV Z(f)\|^2 S_i(f), which keeps the 6 MHz corner
+   of the gates' bias against VBASE.
+
+Leeson check
+   Q and the parallel resistance come from an ``.ac`` of the coil alone at the free-running
+   frequency, and the tank capacitance is what resonates with it there. The signal power is
+   A^2 / (2 Rp) with A the differential amplitude of the kick run. The noise factor is the pair term
+   of Rael and Abidi, 1 + 2 I Rp / (pi A), with gamma 1/2 for bipolar shot noise and the tail term left
+   out.
+
+Results from a scratch run of ``oscnoise.measure`` on 13fa2a8 at tt (schematic, the kit header of
+``pll.decks``), with the trial lock point band 8 and VCTRL 0.5917 V:
+
+=============================== ============ ========================================
+Figure                          Value        Note
+=============================== ============ ========================================
+``osc_pn_1mhz_dbc``             -102.4       free-running L of the 10 GHz oscillator
+``osc_pn_10mhz_dbc``            -122.4
+``leeson_1mhz_dbc``             -110.4       F 2.49 (``leeson_noise_factor``)
+``leeson_10mhz_dbc``            -130.4
+``leeson_factor_to_match``      15.5         F that matches the white part at 10 MHz
+``white_share_1mhz_pct``        99.9         rest is the baseband term
+``white_share_10mhz_pct``       98.9
+``tank_q``                      10.02
+``tank_rp_ohm``                 386
+``tank_amplitude_v``            0.656        differential peak
+``tail_current_ma``             3.98         mean coil current over the settled cycles
+``osc_free_running_ghz``        10.007
+``isf_peak_rad_per_fc``         0.00373      1 / (C A) of the tank gives 0.0036
+``isf_dc_rad_per_fc``           2.8e-6       0.08 % of the peak
+``isf_fit_scatter_pct``         0.96         single kicks about the fit, of the peak
+``isf_doubled_kick_error_pct``  2.1          4 fC kicks against the 2 fC fit, of the peak
+``df_ditail_mhz_per_ua``        0.316
+``df_dvgt_mhz_per_v``           368
+``df_dvvbase_mhz_per_v``        29.8         bases alone, the gates held
+``df_dvvbv_mhz_per_v``          -14.0
+``df_dvga_mhz_per_v``           -276
+``df_dvgb_mhz_per_v``           -262
+``df_dvha_mhz_per_v``           -273
+``df_dvhb_mhz_per_v``           -255
+=============================== ============ ========================================
+
+The sources at three offsets, each bias source also as the L of the free-running oscillator that it
+alone would give:
+
+============== ================= ================= =================
+Source         100 kHz           1 MHz             10 MHz
+============== ================= ================= =================
+oscillator     -82.4 dBc/Hz      -102.4 dBc/Hz     -122.4 dBc/Hz
+vbase          272 Hz/rtHz       108 Hz/rtHz       39.7 Hz/rtHz
+               (-54.3 dBc/Hz)    (-82.3 dBc/Hz)    (-111.0 dBc/Hz)
+itail          29.5 (-73.6)      11.7 (-101.6)     5.7 (-127.8)
+ha, hb         11.4 (-81.9)      10.7 (-102.4)     3.1 (-133.2)
+vbv            8.0 (-85.0)       7.6 (-105.4)      3.0 (-133.6)
+ga, gb         5.0 (-89.0)       5.0 (-109.1)      2.8 (-134.1)
+============== ================= ================= =================
+
+Notes on these figures:
+
+* VBASE is the largest bias source by far. Its noise (0.2 uV/rtHz at 1 MHz and 5 uV/rtHz at 1 kHz)
+  reaches all four varactor gate groups below their 6 MHz corner, and the groups together carry
+  -1070 MHz/V, close to Kvco. The loop suppresses it below its bandwidth, and the budget decides
+  whether it matters.
+* The simulated phase noise lies 8 dB above Leeson with the Rael and Abidi factor. The factor that
+  would match it is 15.5, so the tank sees about six times more noise current near the carrier than
+  that factor allows. The tank noise current at the balance points is 1.7 times that of the other
+  points. A copy of the deck ``osc_noise_point_2`` (a balance point) with per-device output at
+  10 GHz splits it as follows: the base bias resistors ``xrb1`` and ``xrb2`` 44 %, the pair 48 %
+  (collector shot noise 17 %, base and emitter resistances 27 %, base shot noise 4 %) and the coil
+  5 %. The pair term of Rael and Abidi holds only the collector shot noise.
+* The tail device's own drain noise reaches the tank only through the held bias points, so its
+  conversion to frequency through the amplitude is not in any source.
+* The budget runs at tt alone. As a check that ``measure`` holds elsewhere, we ran it once at each
+  other corner on 5c321f3 with the same band and VCTRL (not each corner's lock point):
+
+  =========== ============ ============ ============ ============ ========
+  Corner      L 1 MHz      L 10 MHz     Scatter, %   Doubled, %   CPU, s
+  =========== ============ ============ ============ ============ ========
+  ss_lv_hot   -98.4        -120.2       10.7         5.1          244
+  ff_hv_cold  -100.4       -122.3       0.55         4.3          224
+  =========== ============ ============ ============ ============ ========
+
+  At ss_lv_hot the frequency after a kick keeps moving for longer than the five cycles to the next
+  kick, so single kicks there scatter by 10 % of the peak about the fit.
+
+CPU of the same run, user seconds on one thread each (two side by side). Three runs of the same decks
+on the shared machine took 202 to 229 s in all.
+
+============================== ===========
+Deck                           CPU, s
+============================== ===========
+``osc_noise_bias``             6.7
+``osc_noise_kick`` (14.9 ns)   121
+``osc_noise_sense`` (8)        68
+``osc_noise_point`` (12)       6.3
+Total                          202
+============================== ===========
+
+Loop and output noise for the budget
+------------------------------------
+
+``pll/loopnoise.py`` gives the budget three noise sources at the lock point that it is handed. Like
+every figure of the budget, they are estimates from ``.noise`` at bias points and from transient
+slews, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+* ``pump`` (``pump_current``). The main pump, its dump follower and the bias are run in ``.noise``
+  with UP and DN both held on and VCTRL held at the lock voltage through a 0 V sense source. A
+  current-controlled source turns the current of the sense source into the output voltage, so the
+  spectrum S is the noise current into VCTRL, flicker included. S is folded through the window of
+  the reset pulse, as described below, before it is handed on. ``pump_noise_pa_per_rthz_1mhz`` is
+  S itself at 1 MHz.
+* ``filter_resistor`` (``filter_voltage``). The thermal noise 4kTR of the zero resistor, with R as
+  measured and T of the run. A scratch ``.noise`` deck of a lone rppd of the filter's size gave
+  7.50 nV/rtHz at tt, flat from 1 kHz to 1 MHz, against 7.47 nV/rtHz from 4kTR, so the kit's rppd
+  carries no flicker noise that this would miss.
+* ``iq_path`` (``output_phase``). A 3 ns transient of iqdiv, both buf1, both obuf with their 100 fF
+  loads and the feedback divider, driven by the tank-like source of ``benches/iq.sp``, gives the slew
+  and common mode of each stage's differential I output at its crossings after 1.5 ns. Each stage is
+  then run in ``.noise`` on its own, loaded by its next stage, with its inputs at the crossing. The
+  clock of iqdiv is balanced, and both inputs of buf1 and of obuf sit at the driving stage's crossing
+  level behind its output resistance. That resistance is made noiseless (``noisy=0``), since the
+  driving stage's noise is counted in its own deck. The differential output noise is integrated from
+  100 kHz to 20 GHz, because the next stage removes what lies above. Each stage adds
+  sigma_v / slew of jitter to an edge, and the three add in power.
+
+The edge jitter becomes a white phase noise floor at the 5 GHz output. Independent jitter sigma_t on
+N edges a second samples the phase (2 pi f_out sigma_t)^2 at rate N, which spreads its power evenly
+up to N / 2, so the one-sided floor is (2 pi f_out sigma_t)^2 / (N / 2). We count both edges of the
+output (N = 2 f_out). Counting the rising edges alone would double the floor.
+
+Note that the latch in iqdiv has no DC state that matches its crossing, where the hold pair is still
+switched while the clock moves the tail current over. Its ``.noise`` is taken at the balanced state
+with the clock at its crossing, which treats the latch as an amplifier, and the code refuses a bias
+point more than 10 mV off the crossing. Only the I path is run, as the Q path has the same stages
+and loads.
+
+The mirrors of the pump carry their current all the time, and the switches only steer it between
+VCTRL and DUMP. The noise at VCTRL is therefore the stationary pump noise times a window of width
+``reset_pulse`` that repeats at f_ref, with duty d = reset_pulse * f_ref. Its one-sided PSD is the
+sum over k from -K to K of ``|c_k|^2 S(|f - k f_ref|)``, where ``c_k = d sinc(k d)`` are the
+Fourier coefficients of the window. The ``|c_k|^2`` add up to d, so white noise comes out as d S. Noise much
+slower than f_ref stays correlated over the pulse and comes out as d^2 S.
+
+* K is the smallest count whose ``|c_k|^2`` hold 99 % of d. At d = 0.0844 it is 122.
+* The pump is swept from 10 kHz to one point beyond K f_ref + 1 GHz, which is 40 GHz at tt (67
+  points).
+* S is interpolated on log axes and never extrapolated. ``gated_psd`` refuses a sweep that does not
+  cover every ``|f - k f_ref|`` it needs, and an offset that falls on a harmonic.
+* ``pump_fold_ratio_1mhz`` is the folded PSD at 1 MHz over d S.
+
+At tt the folded PSD is the following fraction of d S. Below 100 kHz the pump's flicker noise
+dominates and the result is close to d^2 S (d = 0.084). Above that the white part of S, folded down
+from the harmonics, takes over.
+
+=========  ======  =======  =====  ======  =======
+Offset     10 kHz  100 kHz  1 MHz  10 MHz  100 MHz
+=========  ======  =======  =====  ======  =======
+Fraction   0.086   0.099    0.143  0.129   0.617
+=========  ======  =======  =====  ======  =======
+
+Note that the window is taken with ideal edges. S rises from 1.7e-22 A^2/Hz at 1 GHz to 4.4e-22
+A^2/Hz at 40 GHz, and the real switch edges roll the window off well before that. Harmonics above
+10 GHz (k > 32) add 3 % of the folded PSD at 1 MHz and 5 % at 100 MHz, so the error is small and
+on the high side.
+
+Results
+   Runs of ``pll.loopnoise.measure`` from a scratch driver on commit bee542b, schematic, with the
+   lock point of an earlier typical run (band 8, VCTRL 0.5917 V, R 3367 ohm, reset pulse 270 ps) at
+   every corner. The folders were ``build/loopnoise_fold_tt``, ``build/loopnoise_fold_ss_lv_hot``
+   and ``build/loopnoise_fold_ff_hv_cold``. Every figure except the fold ratio is the same as in the
+   runs on 9fefdd3, which scaled the pump by d. The budget bench itself was not run on this branch.
+
+   ===============================  =========  ===========  ===========
+   Figure                           tt         ss_lv_hot    ff_hv_cold
+   ===============================  =========  ===========  ===========
+   Pump noise at 1 MHz (pA/rtHz)    55.7       54.2         56.8
+   Pump duty                        0.0844     0.0844       0.0844
+   ``pump_fold_ratio_1mhz``         0.143      0.152        0.137
+   Zero resistor (nV/rtHz)          7.47       8.60         6.58
+   iqdiv noise (uV rms)             868        1173         544
+   iqdiv slew (mV/ps)               8.35       6.30         9.32
+   buf1 noise (uV rms)              465        547          398
+   buf1 slew (mV/ps)                7.65       5.70         8.73
+   obuf noise (uV rms)              405        428          368
+   obuf slew (mV/ps)                7.68       4.06         10.3
+   Edge jitter, iqdiv (fs)          104        186          58
+   Edge jitter, buf1 (fs)           61         96           46
+   Edge jitter, obuf (fs)           53         105          36
+   ``iq_edge_jitter_fs``            132        234          82
+   CPU of measure() (s)             32         33           32
+   ===============================  =========  ===========  ===========
+
+   At tt the I/Q floor is 3.4e-15 rad^2/Hz (-147.7 dBc/Hz), which integrates to 19 fs over
+   100 kHz to 100 MHz. Of the CPU, the transient takes 26 to 34 s from run to run on the shared
+   machine, the pump deck 1.2 to 1.4 s and the three stage decks 3.4 s.
+
+   The pump's noise at 1 MHz comes mostly from its PMOS reference. A scratch copy of the tt pump
+   deck that lists the device contributions at 1 MHz gave 42 % of the power to xpr and 36 % to the
+   50 uA tap xnt, both mirrored into xps, and 9 % to xpre. The bias cell gave under 3 %.
+
+Jitter budget
+-------------
+
+The budget bench (``python3 -m pll.budget``, or ``make budget`` outside signoff) estimates the random
+jitter of the 5 GHz output from 100 kHz to 100 MHz at typical. ngspice has no periodic noise analysis
+and its devices are silent in a transient, so ``jitter_rms_ps`` is an estimate from simulated
+sensitivities and device noise, and the bench prints it under a comment that says so.
+
+The bench first measures the loop's lock point in the same run, on the schematic blocks at the corner:
+
+- the bank on its eight sampled bands and the tuning curve of the band nearest 10 GHz, fitted with
+  ``oscfit.fit_static``. The lock band and VCTRL are where the fit reaches 32 x 312.5 MHz nearest
+  VPRESET, and Kvco is the fit's slope there. When the fit places lock in another band, that band's
+  curve is measured and fitted as well.
+- the main pump's UP and DN currents, interpolated at the lock VCTRL (Icp is their mean), and the
+  capacitance that the blocks add on VCTRL.
+- R, C1 and C2 of ``loop_filter``, and the reset pulse of ``pfd``.
+
+These runs go side by side. ``pll/oscnoise.py`` and ``pll/loopnoise.py`` then read the noise
+sources at that lock point. Each source is a one-sided PSD against offset frequency, of one of five
+kinds, and ``pll/noise.py`` carries it to the phase of the 5 GHz output through the loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Unit
+     - Transfer to the 10 GHz phase
+   * - ``pump_current``
+     - A\ :sup:`2`/Hz
+     - Z(s) Kv / s / (1 + G)
+   * - ``filter_voltage``
+     - V\ :sup:`2`/Hz
+     - divider of the shunt capacitance against R and C1, then Kv / s / (1 + G)
+   * - ``vco_frequency``
+     - Hz\ :sup:`2`/Hz
+     - 2 pi / s / (1 + G)
+   * - ``vco_phase``
+     - rad\ :sup:`2`/Hz
+     - 1 / (1 + G)
+   * - ``output_phase``
+     - rad\ :sup:`2`/Hz
+     - added at the 5 GHz output after the loop
+
+The open-loop gain is G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco) / (s N) with N = 32, where Z(s) is R in
+series with C1, in parallel with C2 and the capacitance on VCTRL. The detector is taken as continuous
+in time, which is fair while the crossover stays under a tenth of the reference. The output
+divider halves the phase, so every loop source reaches the output at a quarter of its 10 GHz PSD. Each
+source is interpolated log-log onto a grid of 200 points a decade from 10 kHz to 1 GHz. It is never
+extrapolated, and a source that does not cover 100 kHz to 100 MHz fails the bench. The band is
+integrated in log frequency, and the jitter is the rms phase over 2 pi 5 GHz. Each source's share is
+its part of the total variance.
+
+The reference does not enter ``jitter_rms_ps``, because no bench measures it. The bench prints the
+jitter that an assumed flat floor of -150 dBc/Hz at 312.5 MHz would add through the loop
+(``reference_jitter_assumed_fs``). The output spectra go to ``budget_spectra.csv`` in the run folder,
+in rad\ :sup:`2`/Hz at 5 GHz, and ``make budget`` draws them as ``doc/plots/phase_noise.png``.
+
+The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1`` on be74a9c
+(schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V, with Kvco 1229 MHz/V, Icp 512 uA
+(UP 514 uA, DN 511 uA), R 3.37 kohm, C1 18.63 pF, C2 0.85 pF and 0.59 pF from the blocks on VCTRL.
+The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and its closed-loop bandwidth is
+15.3 MHz with 1.67 dB of peaking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Kind
+     - Jitter (fs rms)
+     - Share (%)
+   * - Oscillator base bias (``vbase``)
+     - ``vco_frequency``
+     - 322.1
+     - 69.0
+   * - Main pump and dump follower (``pump``)
+     - ``pump_current``
+     - 178.7
+     - 21.2
+   * - Oscillator devices (``oscillator``)
+     - ``vco_phase``
+     - 79.6
+     - 4.2
+   * - Filter zero resistor (``filter_resistor``)
+     - ``filter_voltage``
+     - 56.3
+     - 2.1
+   * - Oscillator tail current (``itail``)
+     - ``vco_frequency``
+     - 43.5
+     - 1.3
+   * - Varactor gate biases (``ga``, ``gb``, ``ha``, ``hb``, ``vbv``)
+     - ``vco_frequency``
+     - 20.0 to 28.7 each
+     - 2.0 together
+   * - I/Q divider and buffers (``iq_path``)
+     - ``output_phase``
+     - 18.6
+     - 0.2
+   * - Total (``jitter_rms_ps``)
+     -
+     - 387.9
+     - 100
+
+The estimate meets the specification's 1.5 ps and misses the stretch row's 0.25 ps. VBASE sets more
+than two thirds of the variance. Its noise reaches every varactor gate group below their 6 MHz
+corner and sits inside the loop's peaking, so a quieter or more strongly filtered VBASE is where
+the stretch row would start. The assumed reference floor would add 103.7 fs. The bench took 439 s
+of CPU (164 s for the lock point, 233 s for ``osc_noise`` and 37 s for ``loop_noise``), and
+``doc/plots/phase_noise.png`` is drawn from this run.
+
+No source covers the feedback divider and the detector's edges, which the architecture's budget
+gives 40 fs, so the estimate leaves them out.
+
+The specification sets the jitter budget at typical, so the rows judge tt alone. As a check that the
+bench holds elsewhere, we ran it once at each other corner on be74a9c (schematic, each corner's own
+lock point). The rows do not judge these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock band, VCTRL
+     - Kvco (MHz/V)
+     - Margin (deg)
+     - Jitter (ps)
+     - VBASE, pump, oscillator (%)
+     - CPU (s)
+   * - tt
+     - 8, 0.5917 V
+     - 1229
+     - 60.0
+     - 0.388
+     - 69.0, 21.2, 4.2
+     - 439
+   * - ss_lv_hot
+     - 10, 0.6184 V
+     - 1110
+     - 60.3
+     - 0.458
+     - 49.0, 28.8, 16.2
+     - 437
+   * - ff_hv_cold
+     - 5, 0.5884 V
+     - 1087
+     - 58.1
+     - 0.371
+     - 70.3, 10.7, 4.5
+     - 483
