@@ -35,7 +35,7 @@ settle:
 	$(PYTHON) -m pll.plots --loop build/loop --out doc/plots
 
 # RUN 1 AT HALF ITS TIME STEP AND WITHOUT ITS EARLY-STOP CHECKS, AT TYPICAL
-RUN1_STEP_PS ?= 100
+RUN1_STEP_PS ?= 12.5
 
 loop-step:
 	$(PYTHON) -m pll.loopbench --step-check --step-ps $(RUN1_STEP_PS) --corner tt --folder build/loop-step-$(RUN1_STEP_PS)

@@ -180,16 +180,17 @@ Timed runs repeated the whole deck
    look-aheads' 5.5 ns, about 4 of the 24.6 minutes at tt.
 
 Run 1 in its time step (open)
-   Run 1 takes steps of at most 100 ps. ``make loop-step RUN1_STEP_PS=100`` runs the fit once and then
-   run 1 at that step and at half of it, side by side, with the figures printed next to each other,
-   and fails if one of ``settle_ns``, ``overshoot_ps``, ``final_error_ps`` and ``spur_dbc`` moves by
-   more than 5 %. A third run at the first step goes without the early-stop checks to 262 ns, and
-   the target prints VCTRL, the zero node and the next DIV fall at each check against it. Outside
-   signoff the bench makes its own kit header, and ``settle_ns`` at 100 ps read 176.0 ns there
-   against 172.8 ns under ``signoff sim``, one reference cycle apart.
+   Run 1 takes steps of at most 12.5 ps. ``make loop-step`` (``RUN1_STEP_PS``, 12.5 ps) runs the fit
+   once and then three runs of run 1 side by side: at that step and at half of it, both without the
+   early-stop checks to 450 ns, and at that step with the checks, as the bench runs it. It prints
+   ``settle_ns``, ``overshoot_ps``, ``final_error_ps`` and ``spur_dbc`` of the first two next to each
+   other and fails if one moves by more than 5 %, and it prints VCTRL, the zero node and the next
+   DIV fall of the stopped run at each check against the run without checks. Outside signoff the
+   bench makes its own kit header, and ``settle_ns`` at 100 ps read 176.0 ns there against 172.8 ns
+   under ``signoff sim``, one reference cycle apart.
 
-   Runs of ``make loop-step`` at tt, schematic transistors around the fitted ``model/osc.va``, on
-   86d11a2 (100 against 50 ps) and a80a8bd (50 against 25 ps and 25 against 12.5 ps):
+   The first halvings, 100 to 12.5 ps, ran with the early-stop checks on 86d11a2 and a80a8bd
+   (``make loop-step``, tt, schematic transistors around the fitted ``model/osc.va``):
 
    ==================== ====== ====== ====== ======
    Largest step, ps     100    50     25     12.5
@@ -201,14 +202,37 @@ Run 1 in its time step (open)
    Run 1, CPU min       3.21   3.10   2.71   4.61
    ==================== ====== ====== ====== ======
 
-   The 50 and 25 ps columns are the same in both runs that made them. ``overshoot_ps`` and
-   ``spur_dbc`` hold within 4 %, but ``settle_ns`` and ``final_error_ps`` do not converge, and every
-   halving failed the target. Past 150 ns the error creeps through the last 10 ps at about 0.3 ps a
-   cycle, so a shift of a fraction of a picosecond in the trace moves the entry into the 5 ps band
-   by several cycles. At 25 ps the error held near -9 ps for
-   about ten cycles longer than at 50 ps. ``settle_ns`` stays under a fifth of its 1000 ns limit at
-   every step, so the bench keeps 100 ps, and ``settle_ns`` carries a spread of about 15 % from the
-   step alone.
+   Cause: at 25 ps and above the settled error is not smooth. We ran run 1 on 7b99ce0 at five steps
+   from one fit, each without the checks to 600 ns (100 to 12.5 ps) or 450 ns (12.5 to 3.125 ps),
+   and took the per-cycle error's scatter from cycle to cycle past 300 ns:
+
+   ==================== ====== ====== ====== ====== ====== ======
+   Largest step, ps     100    50     25     12.5   6.25   3.125
+   ==================== ====== ====== ====== ====== ====== ======
+   Scatter, ps rms      0.50   0.36   0.25   0.024  0.005  0.005
+   ``settle_ns``        182.4  172.8  192.0  172.8  172.8  172.8
+   ``overshoot_ps``     58.87  59.53  61.51  59.71  59.79  59.85
+   ``final_error_ps``   -1.11  -0.87  -1.09  -1.78  -1.91  -1.95
+   ``spur_dbc``         -51.86 -51.97 -51.92 -51.88 -51.88 -51.88
+   Run 1, CPU min       6.02   5.91   5.30   5.77   10.48  17.17
+   ==================== ====== ====== ====== ====== ====== ======
+
+   The 12.5 ps column of the second table is from the 450 ns run (the 600 ns run read the same
+   figures but -1.68 ps). The REF period scattered by 0.24 and 0.20 ps rms at 100 and 50 ps, where
+   it should not scatter at all, so the edges themselves are read to a fraction of a picosecond, and
+   the error's last 10 ps, crossed at about 0.3 ps a cycle, moved the entry into the 5 ps band by up
+   to four cycles. From 12.5 ps down the traces agree within 0.75 ps through the step and 0.14 ps in
+   the tail. Fix: run 1's largest step is 12.5 ps.
+
+   ``make loop-step`` on the fixed bench (tt, schematic, 12.5 against 6.25 ps) read ``settle_ns``
+   172.8 and 172.8 ns (0.00 %), ``overshoot_ps`` 59.71 and 59.79 ps (0.13 %), ``spur_dbc``
+   -51.881 and -51.881 dBc and ``final_error_ps`` -1.788 and -1.923 ps (7.55 %), so the target
+   still fails on the final error. The final error still creeps by about 0.04 ps over 12 cycles at
+   450 ns, and the 0.13 ps between the two steps is 0.04 % of the step. At 6.25 against 3.125 ps every
+   figure holds within 2.0 % (``final_error_ps`` -1.91 and -1.95 ps), but run 1 would cost about 3 CPU
+   minutes more a corner. The run with the checks, as the bench runs it, read ``settle_ns`` 169.6 ns
+   (1.85 % from the run without them) and ``final_error_ps`` -1.92 ps, read earlier in the same
+   creep. Run 1 cost 4.6 to 5.0 CPU minutes at 12.5 ps against 3.2 at 100 ps.
 
    Every run 1 and run 2 log prints "Too many iterations without convergence" once, at the first
    stop, and "pause requested" at the later ones. Each of those decks needed dynamic gmin stepping at
@@ -218,7 +242,9 @@ Run 1 in its time step (open)
    1e-5 mV and the next DIV fall by 0.027 ps at 100 ps (0.19 ps at 50 ps). By the check at 256 ns
    VCTRL had moved 0.12 mV (0.45 mV at 50 ps) and the next DIV fall 0.07 ps (0.30 ps), and no cycle
    moved by more than 0.66 ps (0.78 ps) up to 262 ns. These moves are of the size of those between
-   the steps and below a fifth of the 5 ps band.
+   the steps and below a fifth of the 5 ps band. At 12.5 ps the checks at 192, 256 and 320 ns moved
+   VCTRL by at most 0.0003 mV and the next DIV fall by at most 0.015 ps, and no cycle moved by more
+   than 0.025 ps over 118 cycles (``make loop-step`` above).
 
 Slower settling with the rebuilt pump drive
    The make-before-break drive of the main pump (Charge pump, "Switch pairs off together in lock")

@@ -42,7 +42,8 @@ FIRST_PAUSE = T_RELEASE + 0.3e-9    # REF's first fall came 0.70 to 1.36 ns afte
 SECOND_PAUSE = 0.7                  # periods after REF's first fall; place_step holds the step's fall beyond 0.75
 T_SETTLE = 230e-9             # whole transistor settling, outside CI
 T_LIMIT = 1000e-9             # the rows' settling limit
-T_MODEL_STEP = 100e-12
+T_MODEL_STEP = 12.5e-12
+T_STEP_CHECK = 450e-9        # fixed end of the step check's runs, when the tail has stopped creeping
 FIRST_CHECK = 192e-9
 FLAT_WINDOW = 64e-9
 FLAT_VOLTS = 0.3e-3
@@ -656,21 +657,21 @@ STEP_TOLERANCE = 0.05
 def step_check(setup, vdd, target, step=T_MODEL_STEP):
     """Run 1 at `step` against half of it, and its early-stop checks against a run without them.
 
+    Both steps run without the checks to T_STEP_CHECK, so their final errors come from the same window.
     Returns 1 when one of STEP_FIGURES moves by more than STEP_TOLERANCE between the two steps.
     """
     params, band, vstart = fit_oscillator(setup, target)
     model.build_oscillator(setup)
-    plain_end = FIRST_CHECK + FLAT_WINDOW + 2 / F_REF
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         runs = {
-            "full": pool.submit(settling_run, setup, vdd, params, band, vstart, step),
-            "half": pool.submit(settling_run, setup, vdd, params, band, vstart, step / 2, "run1_half"),
-            "plain": pool.submit(settling_run, setup, vdd, params, band, vstart, step, "run1_plain", plain_end),
+            "stopped": pool.submit(settling_run, setup, vdd, params, band, vstart, step),
+            "full": pool.submit(settling_run, setup, vdd, params, band, vstart, step, "run1_plain", T_STEP_CHECK),
+            "half": pool.submit(settling_run, setup, vdd, params, band, vstart, step / 2, "run1_half", T_STEP_CHECK),
         }
         runs = {name: future.result() for name, future in runs.items()}
-    full, half = runs["full"][1], runs["half"][1]
+    full, half, stopped = runs["full"][1], runs["half"][1], runs["stopped"][1]
     failed = 0
-    print(f"# run 1 at {step * 1e12:.0f} and {step * 0.5e12:.0f} ps largest step")
+    print(f"# run 1 at {step * 1e12:g} and {step * 0.5e12:g} ps largest step, to {T_STEP_CHECK * 1e9:.0f} ns")
     for name in STEP_FIGURES:
         change = step_change(full[name], half[name])
         failed |= change > STEP_TOLERANCE
@@ -678,15 +679,17 @@ def step_check(setup, vdd, target, step=T_MODEL_STEP):
     print(f"run1_cpu_min: {runs['full'][2] / 60:.3g} {runs['half'][2] / 60:.3g}")
 
     # STOPS
+    print("# run 1 with its early-stop checks, as the bench runs it, against the same step without them")
+    for name in STEP_FIGURES:
+        print(f"{name}: {stopped[name]:.6g} {full[name]:.6g} ({100 * step_change(full[name], stopped[name]):.2f} %)")
     stops = stop_times((setup.folder / "run1_settle.log").read_text())
-    stops = stops[stops < plain_end - 1 / F_REF]
+    stops = stops[stops < runs["stopped"][3]["time"][-1] - 1 / F_REF]
     if stops.size == 0:
-        raise RuntimeError("run 1 made no early-stop check inside the run without them")
-    print("# run 1 at each early-stop check, against the same run without the checks")
+        raise RuntimeError("run 1 made no early-stop check before its end")
     for stop in stops:
-        moved = stop_moves(runs["full"][3], runs["plain"][3], vdd, stop)
+        moved = stop_moves(runs["stopped"][3], runs["full"][3], vdd, stop)
         print(f"stop at {stop * 1e9:.3f} ns: " + ", ".join(f"{key} {value:.4g}" for key, value in moved.items()))
-    errors = [cycle_errors(runs[name][3], vdd, runs[name][4])[1] for name in ("full", "plain")]
+    errors = [cycle_errors(runs[name][3], vdd, runs[name][4])[1] for name in ("stopped", "full")]
     length = min(errors[0].size, errors[1].size)
     print(f"largest per-cycle error moved, ps: {1e12 * np.max(np.abs(errors[0][:length] - errors[1][:length])):.4g}"
           f" over {length} cycles")

@@ -123,7 +123,7 @@ The main job (`make all`, the default target `typical`) prints a line as each st
 its figures in `build/typical/model.out` and `build/typical/loop.out` and its plots in
 `build/typical/plots`. The whole-transistor settling at typical is `make settle` (about 80 CPU
 minutes on one thread), and `make loop-step` runs run 1 at typical at its maximum step
-(`RUN1_STEP_PS`, 100 ps) and at half of it, and with and without its early-stop checks, for the
+(`RUN1_STEP_PS`, 12.5 ps) and at half of it, and with and without its early-stop checks, for the
 time-step comparison in the design notes.
 
 `make calibration-seeds` runs the calibration bench over the ten mismatch seeds (about 15 CPU
