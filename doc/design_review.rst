@@ -397,14 +397,13 @@ second review of the plan. Every case except the first two waits for a part that
        run 1 and run 2 log printed a convergence message at its first stop point, so run 1's figures
        were not shown converged in the time step.
      - degrades the settling figures
-     - Not mended. At 100, 50, 25 and 12.5 ps of maximum step run 1 at tt gave
-       ``settle_ns`` 176.0, 169.6, 195.2 and 169.6 ns and ``final_error_ps`` -1.67, -1.34, -1.12
-       and -1.92 ps, while the overshoot and the spur held within 4 %. Past 150 ns the error creeps
-       through its last 10 ps at about 0.3 ps a cycle, so a fraction of a picosecond moves the entry
-       into the 5 ps band by several cycles. The message at the first stop is left over from the
-       operating point's gmin stepping, and that stop moved VCTRL by under 1e-5 mV and the next DIV
-       fall by 0.027 ps. The bench keeps 100 ps, where ``settle_ns`` stays under a fifth of its
-       limit.
+     - Run 1's largest step is 12.5 ps. At 25 ps and above the settled error scattered by 0.25 to
+       0.50 ps from cycle to cycle, because the edges were read coarsely, and the error's slow last
+       10 ps moved the entry into the 5 ps band by up to four cycles. At 12.5 against 6.25 ps
+       ``settle_ns``, ``overshoot_ps`` and ``spur_dbc`` hold within 0.13 %, but ``final_error_ps``
+       reads -1.79 against -1.92 ps (7.55 %), so the target is still missed on that figure. The
+       message at the first stop is left over from the operating point's gmin stepping, and the
+       stops moved the next DIV fall by at most 0.015 ps.
      - ``make loop-step`` (design notes, "Run 1 in its time step"), listed as
        ``run1_time_step`` in ``signoff/pending``
    * - R16
