@@ -10,7 +10,7 @@ BAND = 100e3, 100e6
 PLOT_RANGE = 10e3, 1e9
 POINTS_PER_DECADE = 200
 OUTPUT_DIVIDE = 2
-LOOP_KINDS = ("pump_current", "filter_voltage", "vco_frequency", "vco_phase")
+LOOP_KINDS = ("pump_current", "filter_voltage", "vco_frequency", "vco_phase", "detector_phase")
 KINDS = LOOP_KINDS + ("output_phase",)
 LOCK_KEYS = ("band", "vctrl", "f_osc", "kvco", "icp", "r", "c1", "c2", "c_vctrl", "reset_pulse", "f_ref", "ratio")
 SOURCE_KEYS = ("name", "kind", "freqs", "psd", "note")
@@ -124,7 +124,8 @@ def transfer(lock, kind, freqs):
         response = high_pass
     elif kind == "output_phase":
         return np.ones(freqs.size)
-    elif kind == "reference_phase":
+    elif kind in ("detector_phase", "reference_phase"):
+        # Phase at the detector input, in reference cycles, is multiplied by N inside the loop's bandwidth.
         response = lock["ratio"] * gain * high_pass
     else:
         raise ValueError(f"no transfer for kind {kind!r}")

@@ -96,9 +96,10 @@ def test_bench_prints_the_estimate_and_each_share(monkeypatch, tmp_path, capsys)
 def test_every_kind_combines(monkeypatch, tmp_path, capsys):
     osc = [flat("tail", "vco_frequency", 100.0), flat("tank", "vco_phase", 1e-15)]
     loop = [flat("pump", "pump_current", 1e-23), flat("resistor", "filter_voltage", 6e-17),
-            flat("buffers", "output_phase", 1e-16)]
+            flat("buffers", "output_phase", 1e-16), flat("edges", "detector_phase", 1e-17)]
     text = run_bench(monkeypatch, tmp_path, capsys, osc, loop)
-    shares = [printed(text, f"share_{name}_pct") for name in ("tail", "tank", "pump", "resistor", "buffers")]
+    shares = [printed(text, f"share_{name}_pct") for name in ("tail", "tank", "pump", "resistor", "buffers", "edges")]
+    assert printed(text, "jitter_edges_fs") > 0
     assert sum(shares) == pytest.approx(100, abs=0.01)
     assert 0 < printed(text, "jitter_rms_ps") < 1.5
 

@@ -249,7 +249,61 @@ def test_stage_without_total_fails(cases, tmp_path):
 
 def test_iq_transient_without_data_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        loopnoise.iq_transient(FakeSetup(tmp_path), 10e9)
+        loopnoise.iq_transient(FakeSetup(tmp_path), LOCK)
+
+
+# FEEDBACK EDGES
+
+def test_stage_noise_counts_only_its_own_devices(cases):
+    text = (cases / "loop_noise_edge_good.txt").read_text()
+    own, total = loopnoise.block_noise(text, "xc2c", ("xpinv1", "xninv1"))
+    assert own == pytest.approx(3e-3, rel=1e-6)
+    assert total == pytest.approx(np.sqrt(21) * 1e-3, rel=1e-6)
+    assert loopnoise.block_noise(text, "xc2c")[0] == pytest.approx(np.sqrt(12) * 1e-3, rel=1e-6)
+    assert loopnoise.block_noise(text, "xdiv", ("xpcki",))[0] == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_stage_noise_without_its_devices_or_total_fails(cases):
+    text = (cases / "loop_noise_edge_good.txt").read_text()
+    for block, devices in (("xc2c", ("xpinv1", "xpinv2")), ("xpfd", None)):
+        with pytest.raises(ValueError):
+            loopnoise.block_noise(text, block, devices)
+    broken = (text.replace("onoise_total = 4.582576e-03", "onoise_total = 9.165152e-03"),
+              text.replace("onoise_total = 4.582576e-03\n", ""), "", text.replace("e-03\n", "e-0x\n"))
+    for garbled in broken:
+        with pytest.raises(ValueError):
+            loopnoise.block_noise(garbled, "xc2c")
+
+
+def test_edge_slew_of_a_ramp_and_a_pair():
+    t = uneven_time(100e-12, 0.5e-12)
+    data = {"time": t, "v(a)": 0.6 + 20e9 * (t - 50e-12), "v(b)": 0.6 - 5e9 * (t - 50e-12)}
+    assert loopnoise.edge_slew(data, "a", None, 50e-12) == pytest.approx(20e9, rel=1e-6)
+    assert loopnoise.edge_slew(data, "a", "b", 50e-12) == pytest.approx(25e9, rel=1e-6)
+    assert loopnoise.edge_slew(data, "b", None, 50e-12) == pytest.approx(5e9, rel=1e-6)
+    for instant in (0.5e-12, 99.5e-12, 200e-12):
+        with pytest.raises(ValueError):
+            loopnoise.edge_slew(data, "a", None, instant)
+
+
+def instants(step=30e-12):
+    names = ([edge[0] for edge in loopnoise.FEEDBACK_EDGES] + [edge[0] for edge in loopnoise.DIV_EDGES]
+             + [edge[0] for edge in loopnoise.REF_EDGES])
+    return {name: 1.2e-9 + step * index for index, name in enumerate(names)}
+
+
+def test_edges_in_order_pass_and_swapped_edges_fail():
+    loopnoise.checked_instants(instants())
+    for first, second in (("c2c_pair", "tspc4_out"), ("tspc4_out", "pfd_dn"), ("pfd_ref_in", "pfd_up"),
+                          ("half1", "half2")):
+        found = instants()
+        found[first], found[second] = found[second], found[first]
+        with pytest.raises(RuntimeError):
+            loopnoise.checked_instants(found)
+    with pytest.raises(RuntimeError):
+        loopnoise.checked_instants(dict(instants(), pfd_up=5e-9))
+    with pytest.raises(RuntimeError):
+        loopnoise.checked_instants({name: time - 1e-9 for name, time in instants().items()})
 
 
 # SOURCES
@@ -265,7 +319,11 @@ def fake_measure(monkeypatch, tmp_path, lock, pump=fake_pump):
     stages = {"iqdiv": (300e-6, 3e-15), "buf1": (200e-6, 4e-15), "obuf": (100e-6, 12e-15)}
     found = {stage: {"noise_v": jitter * 1e10, "offset_v": 0.0, "slew": 1e10, "jitter": jitter}
              for stage, (_, jitter) in stages.items()}
-    monkeypatch.setattr(loopnoise, "iq_path", lambda setup, f_osc: found)
+    monkeypatch.setattr(loopnoise, "iq_transient", lambda setup, lock: ({}, {}))
+    monkeypatch.setattr(loopnoise, "iq_path", lambda setup, slews: found)
+    edges = {name: {"noise_v": 1e-3, "total_v": 2e-3, "slew": 1e10, "jitter": 100e-15 if name == "c2c_pair" else 0.0}
+             for name in loopnoise.edge_names()}
+    monkeypatch.setattr(loopnoise, "feedback_edges", lambda setup, lock, transient: edges)
     return loopnoise.measure(FakeSetup(tmp_path), lock)
 
 
@@ -297,10 +355,16 @@ def test_measure_gives_every_source(monkeypatch, tmp_path):
     sources, figures = fake_measure(monkeypatch, tmp_path, LOCK)
     by_name = {source["name"]: source for source in sources}
     assert {name: source["kind"] for name, source in by_name.items()} == {
-        "pump": "pump_current", "filter_resistor": "filter_voltage", "iq_path": "output_phase"}
+        "pump": "pump_current", "filter_resistor": "filter_voltage", "iq_path": "output_phase",
+        "feedback_edges": "detector_phase"}
     assert np.allclose(by_name["filter_resistor"]["psd"], 5.581e-17, rtol=1e-3, atol=0)
     assert figures["iq_edge_jitter_fs"] == pytest.approx(13.0)
     assert np.allclose(by_name["iq_path"]["psd"], loopnoise.edge_phase_psd(13e-15, 5e9, 10e9), rtol=1e-9, atol=0)
+
+    # 100 fs once a reference period is (2 pi 312.5 MHz 100 fs)^2 spread over 156.25 MHz.
+    assert figures["feedback_edge_jitter_fs"] == pytest.approx(100.0)
+    assert figures["c2c_edge_jitter_fs"] == pytest.approx(100.0) and figures["tspc4_edge_jitter_fs"] == 0
+    assert np.allclose(by_name["feedback_edges"]["psd"], 2.4674e-16, rtol=1e-4, atol=0)
     for source in sources:
         assert source["freqs"][0] <= 10e3 and source["freqs"][-1] >= 1e9
         assert source["freqs"].size == source["psd"].size and np.all(source["psd"] > 0)

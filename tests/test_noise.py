@@ -73,6 +73,29 @@ def test_output_is_the_oscillator_phase_divided_by_two():
     assert noise.transfer(lock, "output_phase", [1e9])[0] == 1.0
 
 
+def test_detector_phase_is_low_passed_and_multiplied_by_the_ratio():
+    crossover, level, lock = 2e6, 1e-16, first_order_lock(2e6)
+    inside, outside = noise.transfer(lock, "detector_phase", [1e3, 1e9])
+    assert inside == pytest.approx(lock["ratio"] ** 2 / 4, rel=1e-5)
+    assert outside == pytest.approx(lock["ratio"] ** 2 * (crossover / 1e9) ** 2 / 4, rel=1e-5)
+    assert noise.transfer(lock, "detector_phase", [2e9])[0] == pytest.approx(outside / 4, rel=1e-5)
+
+    result = noise.combine(lock, [flat("edges", "detector_phase", level)])
+    expected = lock["ratio"] ** 2 * level * crossover * arctan_band(crossover) / 4
+    assert result["variance"]["edges"] == pytest.approx(expected, rel=1e-4)
+    doubled = noise.combine(dict(lock, ratio=2 * lock["ratio"], r=2 * lock["r"]), [flat("edges", "detector_phase", level)])
+    assert doubled["variance"]["edges"] == pytest.approx(4 * expected, rel=1e-4)
+
+
+def test_detector_phase_counts_in_the_total():
+    lock = first_order_lock(2e6)
+    sources = [flat("buffers", "output_phase", 1e-14), flat("edges", "detector_phase", 1e-16)]
+    result = noise.combine(lock, sources)
+    assert set(result["shares"]) == {"buffers", "edges"}
+    assert result["variance"]["edges"] > 0
+    assert sum(result["shares"].values()) == pytest.approx(1, rel=1e-12)
+
+
 def test_reference_stays_out_of_the_total():
     crossover, level, lock = 2e6, 1e-16, first_order_lock(2e6)
     sources = [flat("buffers", "output_phase", 1e-14)]
