@@ -2348,10 +2348,17 @@ Deck                           CPU, s
 Total                          202
 ============================== ===========
 
+This module is unchanged in the budget run ``build/budget_div`` on 37399d4 (schematic, tt, the
+bench's own lock point of band 8 at VCTRL 0.5917 V), which read L of -102.4 dBc/Hz at 1 MHz and
+-122.4 dBc/Hz at 10 MHz, with an impulse sensitivity peak of 0.00373 rad/fC, 0.93 % scatter and
+1.95 % doubled-kick error. The sensitivities agree with the table above within 5 %, except the
+two small terms ``df_dvvbv_mhz_per_v`` (-4.9 against -14.0) and ``isf_dc_rad_per_fc`` (1.8e-6
+against 2.8e-6). ``osc_noise`` took 203 s of CPU in that run.
+
 Loop and output noise for the budget
 ------------------------------------
 
-``pll/loopnoise.py`` gives the budget three noise sources at the lock point that it is handed. Like
+``pll/loopnoise.py`` gives the budget four noise sources at the lock point that it is handed. Like
 every figure of the budget, they are estimates from ``.noise`` at bias points and from transient
 slews, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
@@ -2365,15 +2372,21 @@ slews, because ngspice has no periodic noise analysis and its devices are silent
   measured and T of the run. A scratch ``.noise`` deck of a lone rppd of the filter's size gave
   7.50 nV/rtHz at tt, flat from 1 kHz to 1 MHz, against 7.47 nV/rtHz from 4kTR, so the kit's rppd
   carries no flicker noise that this would miss.
-* ``iq_path`` (``output_phase``). A 3 ns transient of iqdiv, both buf1, both obuf with their 100 fF
-  loads and the feedback divider, driven by the tank-like source of ``benches/iq.sp``, gives the slew
-  and common mode of each stage's differential I output at its crossings after 1.5 ns. Each stage is
+* ``iq_path`` (``output_phase``). A 3 ns transient of the chain as at the top level, driven by the
+  tank-like source of ``benches/iq.sp``, gives the slew and common mode of each stage's differential
+  I output at its crossings after 1.5 ns. The chain holds iqdiv, both buf1, both obuf with their
+  100 fF loads, the four halvers, c2c, the feedback tspc4, the phase detector and the main pump with
+  its dump follower, and REF comes from a CMOS driver with 40 ps edges. Each stage is
   then run in ``.noise`` on its own, loaded by its next stage, with its inputs at the crossing. The
   clock of iqdiv is balanced, and both inputs of buf1 and of obuf sit at the driving stage's crossing
   level behind its output resistance. That resistance is made noiseless (``noisy=0``), since the
   driving stage's noise is counted in its own deck. The differential output noise is integrated from
   100 kHz to 20 GHz, because the next stage removes what lies above. Each stage adds
   sigma_v / slew of jitter to an edge, and the three add in power.
+* ``feedback_edges`` (``detector_phase``). The same transient times every stage that passes the
+  first DIV fall after release on to the detector, and the detector's stages after that fall and
+  after the REF fall. Each of these edges is run in ``.noise`` at its own instant, as described
+  below, and adds sigma_v / slew of jitter. The edges add in power.
 
 The edge jitter becomes a white phase noise floor at the 5 GHz output. Independent jitter sigma_t on
 N edges a second samples the phase (2 pi f_out sigma_t)^2 at rate N, which spreads its power evenly
@@ -2385,6 +2398,45 @@ switched while the clock moves the tail current over. Its ``.noise`` is taken at
 with the clock at its crossing, which treats the latch as an amplifier, and the code refuses a bias
 point more than 10 mV off the crossing. Only the I path is run, as the Q path has the same stages
 and loads.
+
+Feedback and detector edges
+   Most stages from c2c to the detector's outputs are CMOS gates or dynamic nodes, which have no DC
+   state at their switching point. We therefore hold every node of the chain at its voltage at the
+   instant that the stage's node crosses mid-supply (zero difference for a halver), each through a
+   1 MH inductor from a source. The inductors are shorts at DC and open at every offset, so the
+   ``.noise`` sees the small-signal circuit of that instant. The node voltages come from the
+   transient, written once for every node and interpolated at the instants. The tank, reset and REF
+   sources are set to their values at the instant.
+
+   A ``.noise`` with device parts gives each device's share of the output noise, integrated from
+   100 kHz to 20 GHz at 5 points a decade. Only the devices that drive the stage's node count, so that
+   a stage whose input is still moving does not count the earlier stage's noise again. A halver
+   counts all of its own devices. The bias cell and the bench's drivers are left out. The code
+   checks that the device parts add up to the run's total within 2 %.
+
+   The stages and the edges that they pass on are the following:
+
+   - the two halvers in the loop (``xhalfi`` and ``xhalf2``), at their last crossing before the DIV
+     fall. The fall after release is launched by an edge of ``xhalf2`` that comes from the release
+     and not from its clock, so their running edges are used instead.
+   - c2c at its first node (the pair and its mirrors), its inverter and its output, all rising
+     towards the DIV fall except the inverter.
+   - tspc4 at its clock inverter, its clock gate, the latch node that discharges on the clock
+     (``q2``), and the two output inverters.
+   - the detector's DIV and REF sides, each at its two input inverters, its precharged half
+     (``dnq``, ``upq``) and the two inverters to DN and UP.
+
+   The detector acts on the falling DIV edge and the falling REF edge, once a reference period each,
+   and only those edges and the ones that launch them are counted. The code refuses edges that come
+   out of the order in which the chain passes them on, or that spread over more than half a
+   reference period. The jitter sigma_t of one period is taken as white phase noise at the detector
+   input, measured in reference cycles. It is sampled at f_ref, so its one-sided floor is
+   (2 pi f_ref sigma_t)^2 / (f_ref / 2). The loop carries it to the 10 GHz phase through
+   N G / (1 + G), so inside the bandwidth the output sees the detector's time jitter unchanged.
+
+   Note that a CMOS node held at its switching point shows its full DC gain in ``.noise``, while the
+   real edge passes that point in tens of picoseconds. The figure is therefore on the high side for
+   nodes that switch faster than their own time constant.
 
 The mirrors of the pump carry their current all the time, and the switches only steer it between
 VCTRL and DUMP. The noise at VCTRL is therefore the stationary pump noise times a window of width
@@ -2450,6 +2502,49 @@ Results
    deck that lists the device contributions at 1 MHz gave 42 % of the power to xpr and 36 % to the
    50 uA tap xnt, both mirrored into xps, and 9 % to xpre. The bias cell gave under 3 %.
 
+Feedback edge results
+   From ``signoff sim signoff/larkpll.toml budget --corner tt -j 1 --out build/budget_div`` on
+   37399d4 (schematic, tt, the bench's own lock point of band 8 at VCTRL 0.5917 V). The first DIV
+   fall after release comes at 1.646 ns, DN rises at 1.919 ns and UP at 2.077 ns.
+
+   ================  ==========  ===========  =========  ===========
+   Edge              Node        Slew (mV/ps) Noise (mV) Jitter (fs)
+   ================  ==========  ===========  =========  ===========
+   First halver      h1p - h1n   6.39         0.80       125
+   Second halver     h3p - h3n   5.96         0.80       134
+   c2c pair          a           6.01         4.93       821
+   c2c inverter      b           14.3         2.33       163
+   c2c output        divck       29.4         2.69       92
+   tspc4 clock       ckb         24.8         2.20       89
+   tspc4 clock gate  cki         14.2         1.94       137
+   tspc4 latch       q2          25.3         2.37       94
+   tspc4 buffer      qb          17.6         3.41       194
+   tspc4 output      div         29.7         2.23       75
+   PFD DIV input     divn        11.1         3.05       274
+   PFD DIV buffer    divck       15.1         1.44       95
+   PFD DIV half      dnq         17.3         4.05       234
+   PFD DN driver     dna         23.8         1.29       54
+   PFD DN            dn          20.6         1.45       71
+   PFD REF input     refn        11.2         3.04       272
+   PFD REF buffer    refck       14.9         1.45       97
+   PFD REF half      upq         17.3         7.83       452
+   PFD UP driver     upa         24.2         1.31       54
+   PFD UP            up          21.3         1.53       72
+   ================  ==========  ===========  =========  ===========
+
+   Grouped in power, the halvers give 183 fs, c2c 842 fs, tspc4 280 fs, the detector's DIV side
+   383 fs and its REF side 544 fs, so ``feedback_edge_jitter_fs`` is 1124 fs a reference period.
+   That is a floor of 3.1e-14 rad^2/Hz in reference cycles, or -114 dBc/Hz at the 5 GHz output inside
+   the loop's bandwidth. The first node of c2c sets more than half of the variance, because the
+   current of its pair's mirrors charges it at only 6 mV/ps. The REF half of the detector reads
+   about twice the noise of its DIV half at the same slew. DN is already high when upq rises, but we
+   have not traced which devices make the difference.
+
+   The I/Q figures of the same run are within 1 % of the table above (``iq_edge_jitter_fs`` 131.5).
+   ``measure()`` took 76 s of CPU, against 31 s in the budget run on be74a9c. By the file times of
+   the run, the node list took 6 s, the chain transient 54 s and the held ``.noise`` deck of the 20
+   edges 12 s.
+
 Jitter budget
 -------------
 
@@ -2469,7 +2564,7 @@ The bench first measures the loop's lock point in the same run, on the schematic
 - R, C1 and C2 of ``loop_filter``, and the reset pulse of ``pfd``.
 
 These runs go side by side. ``pll/oscnoise.py`` and ``pll/loopnoise.py`` then read the noise
-sources at that lock point. Each source is a one-sided PSD against offset frequency, of one of five
+sources at that lock point. Each source is a one-sided PSD against offset frequency, of one of six
 kinds, and ``pll/noise.py`` carries it to the phase of the 5 GHz output through the loop:
 
 .. list-table::
@@ -2490,6 +2585,9 @@ kinds, and ``pll/noise.py`` carries it to the phase of the 5 GHz output through 
    * - ``vco_phase``
      - rad\ :sup:`2`/Hz
      - 1 / (1 + G)
+   * - ``detector_phase``
+     - rad\ :sup:`2`/Hz in reference cycles
+     - N G / (1 + G)
    * - ``output_phase``
      - rad\ :sup:`2`/Hz
      - added at the 5 GHz output after the loop
@@ -2508,11 +2606,12 @@ jitter that an assumed flat floor of -150 dBc/Hz at 312.5 MHz would add through 
 (``reference_jitter_assumed_fs``). The output spectra go to ``budget_spectra.csv`` in the run folder,
 in rad\ :sup:`2`/Hz at 5 GHz, and ``make budget`` draws them as ``doc/plots/phase_noise.png``.
 
-The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1`` on be74a9c
-(schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V, with Kvco 1229 MHz/V, Icp 512 uA
-(UP 514 uA, DN 511 uA), R 3.37 kohm, C1 18.63 pF, C2 0.85 pF and 0.59 pF from the blocks on VCTRL.
-The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and its closed-loop bandwidth is
-15.3 MHz with 1.67 dB of peaking.
+The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1 --out
+build/budget_div`` on 37399d4 (schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V,
+with Kvco 1229 MHz/V, Icp 512 uA (UP 514 uA, DN 511 uA), R 3.37 kohm, C1 18.63 pF, C2 0.85 pF and
+0.59 pF from the blocks on VCTRL. The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and
+its closed-loop bandwidth is 15.3 MHz with 1.67 dB of peaking. The architecture's column is its own
+estimate for the same source.
 
 .. list-table::
    :header-rows: 1
@@ -2521,52 +2620,66 @@ The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and its closed-lo
      - Kind
      - Jitter (fs rms)
      - Share (%)
+     - Architecture (fs rms)
+   * - Divider chain and detector edges (``feedback_edges``)
+     - ``detector_phase``
+     - 409.4
+     - 52.7
+     - 40
    * - Oscillator base bias (``vbase``)
      - ``vco_frequency``
      - 322.1
-     - 69.0
+     - 32.6
+     - 40, with the tail and gates below
    * - Main pump and dump follower (``pump``)
      - ``pump_current``
      - 178.7
-     - 21.2
+     - 10.0
+     - 50
    * - Oscillator devices (``oscillator``)
      - ``vco_phase``
      - 79.6
-     - 4.2
+     - 2.0
+     - 30
    * - Filter zero resistor (``filter_resistor``)
      - ``filter_voltage``
      - 56.3
-     - 2.1
+     - 1.0
+     - 35
    * - Oscillator tail current (``itail``)
      - ``vco_frequency``
      - 43.5
-     - 1.3
+     - 0.6
+     - in the 40 of the bias
    * - Varactor gate biases (``ga``, ``gb``, ``ha``, ``hb``, ``vbv``)
      - ``vco_frequency``
      - 20.0 to 28.7 each
-     - 2.0 together
+     - 0.9 together
+     - in the 40 of the bias
    * - I/Q divider and buffers (``iq_path``)
      - ``output_phase``
      - 18.6
-     - 0.2
+     - 0.1
+     - 50
    * - Total (``jitter_rms_ps``)
      -
-     - 387.9
+     - 564
      - 100
+     - 105
 
-The estimate meets the specification's 1.5 ps and misses the stretch row's 0.25 ps. VBASE sets more
-than two thirds of the variance. Its noise reaches every varactor gate group below their 6 MHz
-corner and sits inside the loop's peaking, so a quieter or more strongly filtered VBASE is where
-the stretch row would start. The assumed reference floor would add 103.7 fs. The bench took 439 s
-of CPU (164 s for the lock point, 233 s for ``osc_noise`` and 37 s for ``loop_noise``), and
+The estimate meets the specification's 1.5 ps and misses the stretch row's 0.25 ps. The feedback
+edges now set about half of the variance, ten times the architecture's line. Their white floor at
+the detector reaches the output unchanged in time inside the loop's bandwidth and with the loop's
+peaking, and the slow first node of c2c gives most of it (``Feedback edge results`` above). The
+held ``.noise`` at a CMOS switching point is on the high side, so this line is an upper estimate.
+VBASE is the largest source after it. The assumed reference floor would add 103.7 fs. The bench
+took 421 s of CPU (139 s for the lock point, 203 s for ``osc_noise`` and 76 s for ``loop_noise``), and
 ``doc/plots/phase_noise.png`` is drawn from this run.
-
-No source covers the feedback divider and the detector's edges, which the architecture's budget
-gives 40 fs, so the estimate leaves them out.
 
 The specification sets the jitter budget at typical, so the rows judge tt alone. As a check that the
 bench holds elsewhere, we ran it once at each other corner on be74a9c (schematic, each corner's own
-lock point). The rows do not judge these figures.
+lock point), before ``feedback_edges`` was added. The rows do not judge these figures, and the
+bench with the new source was not run at ss_lv_hot or ff_hv_cold.
 
 .. list-table::
    :header-rows: 1
