@@ -356,20 +356,18 @@ def edge_measures():
     lines = ["let vmid = vddc/2", f"meas tran t_tspc4_out when v(div)=vmid fall=1 td={IQ_RELEASE:.4e}",
              "let t_from = t_tspc4_out - 0.8n"]
 
-    # Each stage from c2c to the divider's output switches last before the stage it drives. The halvers'
-    # edges are their last before the DIV fall instead, because the fall after release is launched by an
-    # edge of the second halver that comes from the release and not from its clock.
+    # Each stage from c2c to the divider's output switches last before the stage it drives. The halvers
+    # are taken at their first running edges after the DIV fall instead, because the fall after release
+    # is launched by an edge of the second halver that comes from the release and not from its clock.
     later = "tspc4_out"
     for name, plus, _, _, edge in reversed(FEEDBACK_EDGES[2:-1]):
         lines.append(f"let t_to = t_{later} + {EDGE_MARGIN:.3e}")
         lines.append(f"meas tran t_{name} when v({plus})=vmid {edge}=last from=$&t_from to=$&t_to")
         later = name
-    lines.append(f"let t_from = {IQ_RELEASE:.4e}")
-    later = "tspc4_out"
-    for name, plus, minus, _, _ in reversed(FEEDBACK_EDGES[:2]):
-        lines.append(f"let t_to = t_{later} + {EDGE_MARGIN:.3e}")
-        lines.append(f"meas tran t_{name} when v({plus})=v({minus}) cross=last from=$&t_from to=$&t_to")
-        later = name
+    (first, first_plus, first_minus, _, _), (second, second_plus, second_minus, _, _) = FEEDBACK_EDGES[:2]
+    lines += [f"meas tran t_{second} when v({second_plus})=v({second_minus}) cross=1 td=$&t_tspc4_out",
+              f"let t_from = {IQ_RELEASE:.4e}", f"let t_to = t_{second} + {EDGE_MARGIN:.3e}",
+              f"meas tran t_{first} when v({first_plus})=v({first_minus}) cross=last from=$&t_from to=$&t_to"]
 
     # The detector's stages switch first after the edge that drives them.
     for anchor, chain in (("tspc4_out", DIV_EDGES), ("ref", REF_EDGES)):
@@ -423,7 +421,9 @@ wrdata loop_noise_iq.dat {probes}
 
 def checked_instants(instants):
     """The edges must come in the order that the chain passes them on, each train within half a period."""
-    trains = {"DIV": ["half1", "half2", "tspc4_out"],
+    if instants["half2"] < instants["tspc4_out"]:
+        raise RuntimeError("the second halver's edge comes before the DIV fall")
+    trains = {"halvers": ["half1", "half2"],
               "c2c to DN": [edge[0] for edge in FEEDBACK_EDGES[2:]] + [edge[0] for edge in DIV_EDGES],
               "REF": [edge[0] for edge in REF_EDGES]}
     for train, order in trains.items():

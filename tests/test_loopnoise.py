@@ -287,9 +287,10 @@ def test_edge_slew_of_a_ramp_and_a_pair():
 
 
 def instants(step=30e-12):
-    names = ([edge[0] for edge in loopnoise.FEEDBACK_EDGES] + [edge[0] for edge in loopnoise.DIV_EDGES]
+    names = ([edge[0] for edge in loopnoise.FEEDBACK_EDGES[2:]] + [edge[0] for edge in loopnoise.DIV_EDGES]
              + [edge[0] for edge in loopnoise.REF_EDGES])
-    return {name: 1.2e-9 + step * index for index, name in enumerate(names)}
+    found = {name: 1.2e-9 + step * index for index, name in enumerate(names)}
+    return dict(found, half1=found["tspc4_out"] + 10e-12, half2=found["tspc4_out"] + 40e-12)
 
 
 def test_edges_in_order_pass_and_swapped_edges_fail():
@@ -302,6 +303,8 @@ def test_edges_in_order_pass_and_swapped_edges_fail():
             loopnoise.checked_instants(found)
     with pytest.raises(RuntimeError):
         loopnoise.checked_instants(dict(instants(), pfd_up=5e-9))
+    with pytest.raises(RuntimeError):
+        loopnoise.checked_instants(dict(instants(), half1=1.1e-9, half2=1.15e-9))
     with pytest.raises(RuntimeError):
         loopnoise.checked_instants({name: time - 1e-9 for name, time in instants().items()})
 
