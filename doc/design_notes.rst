@@ -2348,12 +2348,12 @@ Deck                           CPU, s
 Total                          202
 ============================== ===========
 
-This module is unchanged in the budget run ``build/budget_div`` on 37399d4 (schematic, tt, the
+This module is unchanged in the budget run ``build/budget_div2`` on f99567a (schematic, tt, the
 bench's own lock point of band 8 at VCTRL 0.5917 V), which read L of -102.4 dBc/Hz at 1 MHz and
 -122.4 dBc/Hz at 10 MHz, with an impulse sensitivity peak of 0.00373 rad/fC, 0.93 % scatter and
 1.95 % doubled-kick error. The sensitivities agree with the table above within 5 %, except the
 two small terms ``df_dvvbv_mhz_per_v`` (-4.9 against -14.0) and ``isf_dc_rad_per_fc`` (1.8e-6
-against 2.8e-6). ``osc_noise`` took 203 s of CPU in that run.
+against 2.8e-6). ``osc_noise`` took 192 s of CPU in that run.
 
 Loop and output noise for the budget
 ------------------------------------
@@ -2416,9 +2416,10 @@ Feedback and detector edges
 
    The stages and the edges that they pass on are the following:
 
-   - the two halvers in the loop (``xhalfi`` and ``xhalf2``), at their last crossing before the DIV
-     fall. The fall after release is launched by an edge of ``xhalf2`` that comes from the release
-     and not from its clock, so their running edges are used instead.
+   - the two halvers in the loop (``xhalfi`` and ``xhalf2``), at the first crossing of ``xhalf2``
+     after the DIV fall and the last crossing of ``xhalfi`` before that. The fall after release is
+     launched by an edge of ``xhalf2`` that comes from the release and not from its clock, so their
+     running edges are used instead.
    - c2c at its first node (the pair and its mirrors), its inverter and its output, all rising
      towards the DIV fall except the inverter.
    - tspc4 at its clock inverter, its clock gate, the latch node that discharges on the clock
@@ -2432,7 +2433,9 @@ Feedback and detector edges
    reference period. The jitter sigma_t of one period is taken as white phase noise at the detector
    input, measured in reference cycles. It is sampled at f_ref, so its one-sided floor is
    (2 pi f_ref sigma_t)^2 / (f_ref / 2). The loop carries it to the 10 GHz phase through
-   N G / (1 + G), so inside the bandwidth the output sees the detector's time jitter unchanged.
+   N G / (1 + G), so inside the bandwidth the output sees the detector's time jitter unchanged. The
+   floor is handed on flat to 1 GHz, although it holds only up to f_ref / 2 (156 MHz), which lies
+   above the integration band.
 
    Note that a CMOS node held at its switching point shows its full DC gain in ``.noise``, while the
    real edge passes that point in tens of picoseconds. The figure is therefore on the high side for
@@ -2503,37 +2506,37 @@ Results
    50 uA tap xnt, both mirrored into xps, and 9 % to xpre. The bias cell gave under 3 %.
 
 Feedback edge results
-   From ``signoff sim signoff/larkpll.toml budget --corner tt -j 1 --out build/budget_div`` on
-   37399d4 (schematic, tt, the bench's own lock point of band 8 at VCTRL 0.5917 V). The first DIV
+   From ``signoff sim signoff/larkpll.toml budget --corner tt -j 1 --out build/budget_div2`` on
+   f99567a (schematic, tt, the bench's own lock point of band 8 at VCTRL 0.5917 V). The first DIV
    fall after release comes at 1.646 ns, DN rises at 1.919 ns and UP at 2.077 ns.
 
-   ================  ==========  ===========  =========  ===========
-   Edge              Node        Slew (mV/ps) Noise (mV) Jitter (fs)
-   ================  ==========  ===========  =========  ===========
-   First halver      h1p - h1n   6.39         0.80       125
-   Second halver     h3p - h3n   5.96         0.80       134
-   c2c pair          a           6.01         4.93       821
-   c2c inverter      b           14.3         2.33       163
-   c2c output        divck       29.4         2.69       92
-   tspc4 clock       ckb         24.8         2.20       89
-   tspc4 clock gate  cki         14.2         1.94       137
-   tspc4 latch       q2          25.3         2.37       94
-   tspc4 buffer      qb          17.6         3.41       194
-   tspc4 output      div         29.7         2.23       75
-   PFD DIV input     divn        11.1         3.05       274
-   PFD DIV buffer    divck       15.1         1.44       95
-   PFD DIV half      dnq         17.3         4.05       234
-   PFD DN driver     dna         23.8         1.29       54
-   PFD DN            dn          20.6         1.45       71
-   PFD REF input     refn        11.2         3.04       272
-   PFD REF buffer    refck       14.9         1.45       97
-   PFD REF half      upq         17.3         7.83       452
-   PFD UP driver     upa         24.2         1.31       54
-   PFD UP            up          21.3         1.53       72
-   ================  ==========  ===========  =========  ===========
+   ================  ==========  ============  ==========  ===========
+   Edge              Node        Slew (mV/ps)  Noise (mV)  Jitter (fs)
+   ================  ==========  ============  ==========  ===========
+   First halver      h1p - h1n   6.38          0.80        126
+   Second halver     h3p - h3n   6.69          0.82        123
+   c2c pair          a           6.01          4.93        821
+   c2c inverter      b           14.3          2.33        163
+   c2c output        divck       29.4          2.69        92
+   tspc4 clock       ckb         24.8          2.20        89
+   tspc4 clock gate  cki         14.2          1.94        137
+   tspc4 latch       q2          25.3          2.37        94
+   tspc4 buffer      qb          17.6          3.41        194
+   tspc4 output      div         29.7          2.23        75
+   PFD DIV input     divn        11.1          3.05        274
+   PFD DIV buffer    divck       15.1          1.44        95
+   PFD DIV half      dnq         17.3          4.05        234
+   PFD DN driver     dna         23.8          1.29        54
+   PFD DN            dn          20.6          1.45        71
+   PFD REF input     refn        11.2          3.04        272
+   PFD REF buffer    refck       14.9          1.45        97
+   PFD REF half      upq         17.3          7.83        452
+   PFD UP driver     upa         24.2          1.31        54
+   PFD UP            up          21.3          1.53        72
+   ================  ==========  ============  ==========  ===========
 
-   Grouped in power, the halvers give 183 fs, c2c 842 fs, tspc4 280 fs, the detector's DIV side
-   383 fs and its REF side 544 fs, so ``feedback_edge_jitter_fs`` is 1124 fs a reference period.
+   Grouped in power, the halvers give 176 fs, c2c 842 fs, tspc4 280 fs, the detector's DIV side
+   383 fs and its REF side 544 fs, so ``feedback_edge_jitter_fs`` is 1123 fs a reference period.
    That is a floor of 3.1e-14 rad^2/Hz in reference cycles, or -114 dBc/Hz at the 5 GHz output inside
    the loop's bandwidth. The first node of c2c sets more than half of the variance, because the
    current of its pair's mirrors charges it at only 6 mV/ps. The REF half of the detector reads
@@ -2541,9 +2544,32 @@ Feedback edge results
    have not traced which devices make the difference.
 
    The I/Q figures of the same run are within 1 % of the table above (``iq_edge_jitter_fs`` 131.5).
-   ``measure()`` took 76 s of CPU, against 31 s in the budget run on be74a9c. By the file times of
-   the run, the node list took 6 s, the chain transient 54 s and the held ``.noise`` deck of the 20
-   edges 12 s.
+   ``measure()`` took 64 s of CPU, against 31 s in the budget run on be74a9c, and 76 s in a run of
+   37399d4 that differed only in the halvers' edges. By the file times of the run, the node list
+   took 4 s, the chain transient 46 s and the held ``.noise`` deck of the 20 edges 9 s.
+
+   The bench also holds at the other corners (``build/budget_div2_ss`` and ``build/budget_div2_ff``
+   on f99567a), which the rows do not judge:
+
+   ================================  =============  =============
+   Figure                            ss_lv_hot      ff_hv_cold
+   ================================  =============  =============
+   First DIV fall, DN rise (ns)      2.497, 2.873   1.461, 1.657
+   Halvers (fs)                      284            139
+   c2c (fs)                          1178           583
+   tspc4 (fs)                        477            168
+   Detector DIV side (fs)            558            950
+   Detector REF side (fs)            553            710
+   ``feedback_edge_jitter_fs``       1520           1339
+   ``iq_edge_jitter_fs``             241            82.1
+   CPU of ``loop_noise`` (s)         102            69
+   ================================  =============  =============
+
+   At ff_hv_cold the precharged halves (``dnq``, ``upq``) read 23 and 17 mV, against 4 and 8 mV at
+   tt, and set most of the detector's share. We take this to be the keeper loop from the half's
+   output back to its precharge node, held near unity gain at that instant, but have not checked it.
+   At ss_lv_hot DN rises 0.13 ns before the end of the 3 ns run. A later DIV fall would leave
+   that edge out, and the bench then fails on the missing measure.
 
 Jitter budget
 -------------
@@ -2607,7 +2633,7 @@ jitter that an assumed flat floor of -150 dBc/Hz at 312.5 MHz would add through 
 in rad\ :sup:`2`/Hz at 5 GHz, and ``make budget`` draws them as ``doc/plots/phase_noise.png``.
 
 The bench gave these figures in ``signoff sim signoff/larkpll.toml budget --corner tt -j 1 --out
-build/budget_div`` on 37399d4 (schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V,
+build/budget_div2`` on f99567a (schematic blocks, tt). The lock point was band 8 at VCTRL 0.5917 V,
 with Kvco 1229 MHz/V, Icp 512 uA (UP 514 uA, DN 511 uA), R 3.37 kohm, C1 18.63 pF, C2 0.85 pF and
 0.59 pF from the blocks on VCTRL. The loop crosses over at 9.75 MHz with 60.0 degrees of margin, and
 its closed-loop bandwidth is 15.3 MHz with 1.67 dB of peaking. The architecture's column is its own
@@ -2623,13 +2649,13 @@ estimate for the same source.
      - Architecture (fs rms)
    * - Divider chain and detector edges (``feedback_edges``)
      - ``detector_phase``
-     - 409.4
+     - 409.0
      - 52.7
      - 40
    * - Oscillator base bias (``vbase``)
      - ``vco_frequency``
      - 322.1
-     - 32.6
+     - 32.7
      - 40, with the tail and gates below
    * - Main pump and dump follower (``pump``)
      - ``pump_current``
@@ -2673,13 +2699,14 @@ the detector reaches the output unchanged in time inside the loop's bandwidth an
 peaking, and the slow first node of c2c gives most of it (``Feedback edge results`` above). The
 held ``.noise`` at a CMOS switching point is on the high side, so this line is an upper estimate.
 VBASE is the largest source after it. The assumed reference floor would add 103.7 fs. The bench
-took 421 s of CPU (139 s for the lock point, 203 s for ``osc_noise`` and 76 s for ``loop_noise``), and
+took 387 s of CPU (128 s for the lock point, 192 s for ``osc_noise`` and 64 s for ``loop_noise``), and
 ``doc/plots/phase_noise.png`` is drawn from this run.
 
 The specification sets the jitter budget at typical, so the rows judge tt alone. As a check that the
 bench holds elsewhere, we ran it once at each other corner on be74a9c (schematic, each corner's own
-lock point), before ``feedback_edges`` was added. The rows do not judge these figures, and the
-bench with the new source was not run at ss_lv_hot or ff_hv_cold.
+lock point), before ``feedback_edges`` was added, and again on f99567a with it (``build/budget_div2``,
+``build/budget_div2_ss`` and ``build/budget_div2_ff``). The rows do not judge the figures of the
+other corners.
 
 .. list-table::
    :header-rows: 1
@@ -2712,3 +2739,29 @@ bench with the new source was not run at ss_lv_hot or ff_hv_cold.
      - 0.371
      - 70.3, 10.7, 4.5
      - 483
+
+With ``feedback_edges`` on f99567a, at the same lock points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Jitter (ps)
+     - Feedback edges (fs, %)
+     - VBASE, pump, oscillator (%)
+     - CPU (s)
+   * - tt
+     - 0.564
+     - 409.0, 52.7
+     - 32.7, 10.0, 2.0
+     - 387
+   * - ss_lv_hot
+     - 0.697
+     - 525.0, 56.8
+     - 21.2, 12.4, 7.0
+     - 491
+   * - ff_hv_cold
+     - 0.605
+     - 477.5, 62.3
+     - 26.5, 4.0, 1.7
+     - 428
