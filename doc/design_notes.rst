@@ -33,14 +33,14 @@ Sign-off CPU against its shares (open)
    pump_enable          30                      40           34           39
    osc                  120        219          88           110          155
    logic, once          30         120          22
-   budget, tt only      540                     439
+   budget, tt only      540                     387
    pump_dc, ten seeds   20                      25           25           72
    ===================  =========  ===========  ===========  ===========  ===========
 
    The loop's figures were taken before the cheaper oscillator fit, which saves about 47 s a corner,
    and before run 1's step went from 100 to 12.5 ps, which adds about 1.5 CPU minutes a corner. The
    budget and pump_dc shares are the architecture's 10 CPU minutes for the jitter budget's bench,
-   split between the two (budget on be74a9c, pump_dc on ed4e3c3, each by ``signoff sim``).
+   split between the two (budget on f99567a, pump_dc on ed4e3c3, each by ``signoff sim``).
    The planted fault ``fault_circuit_model`` runs the model bench again at the three corners and
    ``fault_logic`` the logic bench once, so the model costs six runs. With the shares the sign-off
    would take about 100 CPU minutes. The benches as built sum to about 160 as lone runs, but the
