@@ -1530,6 +1530,71 @@ Static phase error with the longer pulses
    mismatch would no longer fit under 20 ps. The corners hold with their own mismatch of 2.1 to
    3.1 %, but the pump bench has not been run over the mismatch seeds.
 
+Held mismatch over the seeds
+   The ``pump_dc`` bench (``benches/pump_dc.sp``) holds the main pump, its dump follower and the bias
+   block at DC. ICP and IFOL_CP come straight from the bias block as on the chip, and its other
+   outputs go into the pump bench's diode loads. One source selects UP or DN through inverters, and
+   the source on VCTRL steps through 0.35, 0.575 and 0.80 V in each direction. Both directions run on
+   the same pump instance, so a seed acts on both currents as it would on the chip. The row
+   ``pump_seed_mismatch`` holds the largest magnitude of I_UP - I_DN over their mean at the three
+   voltages (``seed_mismatch_pct``) over ten seeds at each corner.
+
+   In lock the net charge per cycle is zero, so an UP to DN mismatch m moves the static phase error
+   by the reset pulse times m. We split the pump bench's error at each voltage into that term and a
+   remainder c = SPE + pulse x m, where m is the signed mismatch of its own static copies. The error
+   then stays under 20 ps while m of either sign is at most (20 - largest c) / pulse in magnitude.
+   Figures from the pump and model benches of the CI run of aadb1b2 (schematic):
+
+   ============ ======== ====================== ==============
+   Corner       Pulse    c at 0.35, 0.575,      Allowed m
+                ps       0.80 V, ps             %
+   ============ ======== ====================== ==============
+   tt           269.5    1.8, 2.7, 2.1          6.4
+   ss_lv_hot    382.1    -3.0, -1.5, -4.3       4.1
+   ff_hv_cold   195.4    3.7, 5.2, 3.9          7.6
+   ============ ======== ====================== ==============
+
+   ss_lv_hot sets the row's limit, which is rounded down to 4.0 %. Taking the whole 11.2 ps off the
+   20 ps would count the systematic mismatch twice, and the pump without mismatch (2.94 % at
+   ss_lv_hot) would then fail.
+
+   Figures from ``signoff sim signoff/larkpll.toml pump_dc --corner X -j 2 --samples 10`` on 4fde75f,
+   and ``--samples 0`` for the column without mismatch (schematic). CPU is the user time of the ten
+   seeds on the shared machine:
+
+   ================================ =================== =================== ===================
+   Figure                           tt                  ss_lv_hot           ff_hv_cold
+   ================================ =================== =================== ===================
+   UP less DN without mismatch, %   +2.12, +0.79, -1.19 +2.13, -0.22, -2.94 +3.12, +1.95, +0.08
+   Sigma of the seeds' shift, %     1.40                1.17                1.59
+   Worst of ten seeds, %            4.90 (seed 9)       4.61 (seed 6)       6.23 (seed 9)
+   Seeds over 4.0 %                 1                   2                   4
+   Estimated worst SPE, ps          11.5                19.7                8.4
+   CPU for ten seeds, s             22                  26                  60
+   ================================ =================== =================== ===================
+
+   The row misses at every corner. A seed moves the mismatch by the same amount at all three
+   voltages (within about 0.1 point), so the random part is an offset on top of the systematic slope. The
+   slope comes from the output conductance of both sides, since from 0.35 to 0.80 V at ss_lv_hot UP
+   falls by 2.3 % and DN rises by 2.8 %. The estimated worst SPE is c - pulse x m at each voltage with
+   each seed's shift added to the pump bench's own mismatch. By that estimate no seed passes 20 ps,
+   and seed 9 at ss_lv_hot comes within 0.3 ps. The row does not see the sign of the mismatch, which
+   is why it misses where the estimate holds. ff_hv_cold takes about 6 s a seed because most sweep
+   points there need gmin stepping.
+
+   Most of the random part is the 16 um x 1 um tap xnt, which only the UP current passes through
+   (xnr cancels between the two directions). A hand ngspice run of the same ten seeds at ss_lv_hot
+   with the mismatch of xnt turned off (``mm_ok=0``, scratch copy of the cell) gave a sigma of 0.68 %
+   against 1.17 %.
+
+   The pump bench itself was run once over the same ten seeds at ss_lv_hot (``signoff sim ... pump
+   --corner ss_lv_hot -j 2 --samples 10`` on 7b99ce0, schematic, 2065 s of CPU for eleven runs). Its
+   static phase error ranged from 4.0 to 27.9 ps, and two seeds passed 20 ps (22.1 and 27.9 ps).
+   That spread is about twice what the pump's held mismatch explains. A scratch deck of the detector
+   alone at ss_lv_hot, with REF and DIV on one driver and 20 fF on each output, gave an UP less DN
+   pulse width of -16.0 to +17.7 ps over the ten seeds (sigma 8.7 ps, -0.26 ps without mismatch). The
+   detector's random asymmetry is therefore the larger share, and no row holds it yet.
+
 Device count
    ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
    stages four more in place of the two of the EN inverter. The other devices each set a bias, match
