@@ -1593,7 +1593,10 @@ Held mismatch over the seeds
    That spread is about twice what the pump's held mismatch explains. A scratch deck of the detector
    alone at ss_lv_hot, with REF and DIV on one driver and 20 fF on each output, gave an UP less DN
    pulse width of -16.0 to +17.7 ps over the ten seeds (sigma 8.7 ps, -0.26 ps without mismatch). The
-   detector's random asymmetry is therefore the larger share, and no row holds it yet.
+   detector's random asymmetry is therefore the larger share, and no row holds it yet. With the
+   mismatch of the two input buffer stages turned off (their first NMOS is 0.3 um x 0.13 um) the
+   sigma fell to 4.6 ps, while the precharged halves, the reset gate or the output stages left it at
+   8.6 to 11 ps.
 
 Device count
    ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
