@@ -43,18 +43,22 @@ xgnnd gnm DN VSS VSS sg13_lv_nmos w=3u l=0.13u
 * 50 uA through xrref puts the cascode gate 0.35 V above the mirror gate, so the mirror
 * drain sits near 0.2 V. Replicas of the steering and enable switches carry the same density.
 * The reference and the tap share one enable replica, which carries both their currents.
+* The mirror family is at L 2u for four times the area at the same W/L and headroom.
 xrref IREF ngate VSS rppd w=1u l=27u b=0 $ 7.0 kohm
 xnrc ngate IREF nrs VSS sg13_lv_nmos w=8u l=0.26u $ tables: gm/ID 14 at L 0.26u, 6 uA/um
 xnrs nrs VDD nrx VSS sg13_lv_nmos w=1u l=0.13u
-xnr nrx ngate nre VSS sg13_lv_nmos w=16u l=1u ng=4 $ tables: gm/ID 12 at L 1u, 3.1 uA/um
-xnre nre VDD VSS VSS sg13_lv_nmos w=8u l=0.13u $ 100 uA, the density of xnse
+xnr nrx ngate nre VSS sg13_lv_nmos w=32u l=2u ng=4 $ tables: gm/ID 12 at L 2u, 1.6 uA/um
+xnre nre VDD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ 250 uA, the density of xnse
 
 * PMOS REFERENCE
-xntc pgate IREF nts VSS sg13_lv_nmos w=8u l=0.26u
-xnts nts VDD ntx VSS sg13_lv_nmos w=1u l=0.13u
-xnt ntx ngate nre VSS sg13_lv_nmos w=16u l=1u ng=4 $ 50 uA tap
-xpr pgate pgate pre VDD sg13_lv_pmos w=32u l=1u ng=8 $ tables: gm/ID 10 at L 1u, 1.6 uA/um
-xpre pre VSS VDD VDD sg13_lv_pmos w=8u l=0.13u
+* Only UP passes through the tap, so its mismatch is not cancelled by the reference. The tap
+* runs at four times the reference current on four of its fingers per device, which halves
+* the random UP mismatch of xntc, xnts, xnt and xpre.
+xntc pgate IREF nts VSS sg13_lv_nmos w=32u l=0.26u ng=4 $ 4 x xnrc
+xnts nts VDD ntx VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ 1u fingers as xnrs, whose narrow-width drop it must match
+xnt ntx ngate nre VSS sg13_lv_nmos w=128u l=2u ng=16 $ 200 uA tap, 4 x xnr
+xpr pgate pgate pre VDD sg13_lv_pmos w=256u l=2u ng=32 $ tables: gm/ID 10 at L 2u, 0.8 uA/um
+xpre pre VSS VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4 $ 200 uA, the density of xpse
 
 * BIAS DECOUPLING
 xcdn ngate VSS cap_cmim w=20u l=20u
@@ -65,7 +69,7 @@ xcdp VDD pgate cap_cmim w=20u l=20u
 * The pair steers at the mirror drain, near 0.2 V, where full-swing gates cross inside its
 * conducting range. The cascodes keep OUT and DUMP off that node.
 xnse nse VDD VSS VSS sg13_lv_nmos w=42u l=0.13u ng=8 $ always on, matches xnre, 11 mV at 525 uA, ss_lv_hot
-xns xn ngate nse VSS sg13_lv_nmos w=168u l=1u ng=42 $ 10.5 x xnr
+xns xn ngate nse VSS sg13_lv_nmos w=336u l=2u ng=42 $ 10.5 x xnr
 xswno yno gnout xn VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xswnd ynd gndump xn VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * The cascodes are short because their gates sit on IREF. At L 1u their 2 pF gates, near
@@ -74,11 +78,12 @@ xnco OUT IREF yno VSS sg13_lv_nmos w=84u l=0.26u ng=12 $ 10.5 x xnrc, 0.2 pF gat
 xncd DUMP IREF ynd VSS sg13_lv_nmos w=84u l=0.26u ng=12
 
 * SOURCE
-* tables: PMOS gds/ID 0.07 /V at L 1u, so the source needs no cascode and its drain can
-* follow OUT. Its ratio is 85/8 against 84/8 for the sink, which centres the DC mismatch over
-* the corners (+3.1 % at 0.35 V, ff_hv_cold, and -2.9 % at 0.80 V, ss_lv_hot).
+* tables: PMOS gds/ID 0.042 /V at L 2u, so the source needs no cascode and its drain can
+* follow OUT. Its 85 fingers on the tap's 32 give 531 uA against 525 uA for the sink, which
+* centres the DC mismatch over the corners (+2.4 % at 0.35 V, ff_hv_cold, and -2.7 % at
+* 0.80 V, ss_lv_hot).
 xpse pse VSS VDD VDD sg13_lv_pmos w=84u l=0.13u ng=16 $ always on, matches xpre, 18 mV at 525 uA, ss_lv_hot
-xps xp pgate pse VDD sg13_lv_pmos w=340u l=1u ng=85
+xps xp pgate pse VDD sg13_lv_pmos w=680u l=2u ng=85 $ tables: gds/ID 0.036 /V at L 2u against 0.057 at L 1u, ss_lv_hot
 xswpo OUT gpout xp VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ 70 mV at VCTRL 0.8 V, ss_lv_hot
 xswpd DUMP gpdump xp VDD sg13_lv_pmos w=40u l=0.13u ng=8
 cwxp xp VSS 3f $ wire
