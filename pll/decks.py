@@ -65,9 +65,11 @@ class Setup:
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"{name}\n{self.header}{self.netlist}{body}\n.end\n")
         log = self.folder / f"{name}.log"
+        # ngspice buffers its stdout in blocks and its notes on stderr not at all, so a note could split a
+        # printed row in the shared log. Line buffering keeps every row whole.
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.env, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder, env=self.env,
+                                  stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         return checked(deck, log, done.returncode)
 
     def start(self, name, body):

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -40,6 +42,28 @@ def test_side_by_side_passes_a_failure_on():
 
     with pytest.raises(RuntimeError):
         decks.side_by_side({"good": lambda: 1, "bad": broken})
+
+
+ROWS_BODY = """r1 a 0 1k
+v1 a 0 1
+.control
+op
+let n = 0
+while n < 300
+echo "row $&n 0.000123456789"
+let n = n + 1
+end
+shell echo "Note: written to stderr" >&2
+.endc"""
+
+
+def test_run_keeps_printed_rows_whole_around_stderr_notes(tmp_path):
+    setup = decks.Setup(tmp_path / "run", "tt")
+    setup.header = setup.netlist = ""
+    text = setup.run("rows", ROWS_BODY)
+    rows = [int(index) for index in re.findall(r"(?m)^row (\d+) 0\.000123456789$", text)]
+    assert rows == list(range(300))
+    assert re.search(r"(?m)^Note: written to stderr$", text)
 
 
 RC_BODY = """v1 a 0 pulse(0 1 1n 50p 50p 1n 1)
