@@ -1598,6 +1598,106 @@ Held mismatch over the seeds
    sigma fell to 4.6 ps, while the precharged halves, the reset gate or the output stages left it at
    8.6 to 11 ps.
 
+   We mended the pump in three trials on ``ip/cp.sp``. Each longer mirror was sized from the gm/ID
+   tables at the same W/L, so its saturation voltage stays as it was (0.21 V for the NMOS and
+   0.23 V for the PMOS at ss_lv_hot, at L 1u and L 2u alike). The first two trials were changes on
+   d5983e8 that were not committed. Each was run with ``pump_dc`` at ``--samples 0`` at every
+   corner and at ``--samples 10`` (ss_lv_hot alone for the first), schematic:
+
+   #. The NMOS mirror family (xnr, xnt and xns) went from L 1u to L 2u at twice the width, for four
+      times the area. Without mismatch the bench read +2.32, -0.32 and -3.33 % at ss_lv_hot, +1.93,
+      +0.83 and -1.09 % at tt and +2.88, +1.94 and +0.14 % at ff_hv_cold. The sigma at ss_lv_hot
+      fell from 1.17 to 0.82 %, but the worst seed read 4.76 % (seed 6), so the row still missed.
+      The sink's slope grew. At L 2u the mirror gate sits 39 mV lower at ss_lv_hot (0.347 against
+      0.386 V), and the cascode on IREF follows it, so the sink's drain fell from 0.195 to 0.175 V
+      at VCTRL 0.35 V and went further into triode.
+   #. The PMOS source family (xpr and xps) went to L 2u in the same way as well. UP then fell by 1.7 %
+      instead of 2.4 % across the window at ss_lv_hot. The worst seeds were 3.63, 3.81 and
+      4.44 % at tt, ss_lv_hot and ff_hv_cold (seed 9 at each), with sigmas of 0.79, 0.76 and
+      0.90 %, so ff_hv_cold missed.
+   #. On top of the second, the devices that only UP passes through run at four times the
+      reference current. The tap's cascode, switch replica and mirror (xntc, xnts and xnt) and the
+      PMOS diode and its enable replica (xpr and xpre) each have four times the fingers of their
+      reference, and the shared enable replica xnre is sized for 250 uA. xps keeps 85 fingers,
+      which gives 531 uA as before. This trial met the row at every corner and is kept (ed4e3c3).
+
+   The second trial was taken apart at ss_lv_hot in hand ngspice runs of its ten seeds, with the
+   mismatch of a few devices turned off (``mm_ok=0``) in scratch copies of the run folder's cells:
+
+   ========================= =====================
+   Mismatch off              Sigma at 0.35 V, %
+   ========================= =====================
+   None                      0.757
+   xntc                      0.527
+   xntc and xnts             0.426
+   xnt                       0.567
+   xpr and xps               0.777
+   xpre and xpse             0.687
+   ========================= =====================
+
+   The tap's 8u x 0.26u cascode was the largest share once xnt had grown. The mirrors sit near
+   triode at ss_lv_hot, so the offset of the cascode moves the mirror drain and with it the
+   current. The 1u replica switch xnts and the PMOS enable replica xpre add the rest.
+
+   The tap's replicas must keep the fingers of their references. A first try of the third trial
+   with xnts as one 4u finger and xpre as one 32u finger read 8.8 % more UP at ss_lv_hot. The
+   single finger of xnts dropped 11 mV less than the 1u fingers it replaced, and that of xpre
+   9 mV more than the 8u finger, so the tap's drain rose and pgate fell by about 9 mV each.
+
+   Figures from ``signoff sim signoff/larkpll.toml pump_dc --corner X -j 1 --samples 10`` on
+   ed4e3c3, and ``--samples 0`` for the row without mismatch (schematic). The estimated worst SPE is
+   taken as above, with c from the pump bench runs in the next table:
+
+   ================================ =================== =================== ===================
+   Figure                           tt                  ss_lv_hot           ff_hv_cold
+   ================================ =================== =================== ===================
+   UP less DN without mismatch, %   +1.76, +0.76, -0.65 +2.31, -0.23, -2.67 +2.40, +1.57, +0.27
+   Sigma of the seeds' shift, %     0.39                0.37                0.45
+   Worst of ten seeds, %            2.42 (seed 5)       3.16 (seed 2)       3.12 (seed 5)
+   Seeds over 4.0 %                 0                   0                   0
+   Estimated worst SPE, ps          5.8                 14.9                3.1
+   CPU for ten seeds, s             25                  25                  72
+   ================================ =================== =================== ===================
+
+   The benches that the pump feeds were run once a corner on the netlist of ed4e3c3 (``signoff
+   sim ... BENCH --corner X -j 1``, schematic). The figures before are those of the CI run of
+   aadb1b2, whose pump is the one the trials started from:
+
+   ============================ =============== =============== ===============
+   Row, before and after        tt              ss_lv_hot       ff_hv_cold
+   ============================ =============== =============== ===============
+   static_phase_error, ps       5.19, 4.00      11.23, 12.46    3.78, 1.68
+   pump_mismatch, %             2.13, 1.80      2.87, 2.64      3.12, 2.40
+   pump_source_drain_swing, V   0.0276, 0.0131  0.0227, 0.0104  0.0334, 0.0164
+   pump_sink_drain_swing, V     0.0135, 0.0036  0.0218, 0.0027  0.0044, 0.0036
+   pump_charge_gain, %          1.56, 1.63      0.43, 0.08      2.83, 2.41
+   pump_enable_settle, ns       0.4, 0.4        0.8, 0.8        0.4, 0.4
+   pump_disabled_charge, fC     0.0002, 0.0002  0.056, 0.055    0.0006, 0.0006
+   CPU after, s (pump)          155             186             160
+   CPU after, s (open, enable)  66, 53          68, 48          99, 50
+   ============================ =============== =============== ===============
+
+   The static phase error at 0.80 V moved from +5.19, +6.64 and +3.78 ps to -2.05, -1.48 and
+   -1.34 ps at tt, ss_lv_hot and ff_hv_cold, and at 0.575 V by about -2 ps, while the pump's own
+   mismatch there moved little. The remainder c of the limit's derivation is now +0.9, +0.1 and
+   -3.7 ps at tt, -3.3, -3.7 and -11.6 ps at ss_lv_hot and +3.0, +2.6 and -0.8 ps at ff_hv_cold
+   (0.35, 0.575 and 0.80 V). With that c, the symmetric rule would allow only 2.2 % at ss_lv_hot,
+   but the mismatch there is negative at 0.80 V and takes the error back towards zero, so the
+   signed estimate above stays at 14.9 ps. We have not found which part of the change moved c.
+
+   The tap draws 150 uA more from VDD than before, about 0.18 mW at tt.
+
+   The model bench failed at tt on ed4e3c3 with "the pump sweep returned the wrong number of
+   points". ngspice's note on gmin stepping for the DN sweep had landed inside a printed row of
+   the UP sweep, because its stdout was block-buffered into the same log as its unbuffered
+   stderr. The pump's new netlist only moved where the block boundary fell. The command benches
+   now run ngspice line-buffered (1e6ec3b), as signoff does.
+
+   On 1e6ec3b the model bench at tt (``signoff sim ... model --corner tt -j 1``, schematic, 378 s
+   of CPU) read a lock time of 2.248 us as in the CI run of aadb1b2, with the pump at 518.9 uA UP
+   and 515.0 uA DN against 514.4 and 510.5 uA. The loop and calibration benches were not run on
+   this pump.
+
 Device count
    ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
    stages four more in place of the two of the EN inverter. The other devices each set a bias, match
