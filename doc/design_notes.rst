@@ -1683,7 +1683,10 @@ Held mismatch over the seeds
    -3.7 ps at tt, -3.3, -3.7 and -11.6 ps at ss_lv_hot and +3.0, +2.6 and -0.8 ps at ff_hv_cold
    (0.35, 0.575 and 0.80 V). With that c, the symmetric rule would allow only 2.2 % at ss_lv_hot,
    but the mismatch there is negative at 0.80 V and takes the error back towards zero, so the
-   signed estimate above stays at 14.9 ps. We have not found which part of the change moved c.
+   signed estimate above stays at 14.9 ps. Most of the shift comes from the longer source. A
+   scratch run of the pump bench at tt with xpr and xps back at L 1u and everything else as kept
+   (uncommitted, on d62c7b3) read +4.10 ps at 0.80 V, so c there was +0.4 ps, against +2.1 ps
+   before and -3.7 ps as kept. We have not looked further into the source's transient.
 
    The tap draws 150 uA more from VDD than before, about 0.18 mW at tt.
 
