@@ -1701,6 +1701,12 @@ Held mismatch over the seeds
    and 515.0 uA DN against 514.4 and 510.5 uA. The loop and calibration benches were not run on
    this pump.
 
+   The pump bench was run again over the same ten seeds at ss_lv_hot (``signoff sim ... pump
+   --corner ss_lv_hot -j 2 --samples 10`` on 4d02e8b, schematic, 1815 s of CPU for eleven runs).
+   Its static phase error ranged from 2.5 to 26.8 ps, and seeds 5 and 7 passed 20 ps (24.4 and
+   26.8 ps, against 22.1 and 27.9 ps with the old pump). The seeds' spread is still set by the
+   detector's random asymmetry, which the halved pump mismatch does not reach.
+
 Device count
    ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
    stages four more in place of the two of the EN inverter. The other devices each set a bias, match
