@@ -57,7 +57,7 @@ xnre nre VDD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ 250 uA, the density of xn
 xntc pgate IREF nts VSS sg13_lv_nmos w=32u l=0.26u ng=4 $ 4 x xnrc
 xnts nts VDD ntx VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ 1u fingers as xnrs, whose narrow-width drop it must match
 xnt ntx ngate nre VSS sg13_lv_nmos w=128u l=2u ng=16 $ 200 uA tap, 4 x xnr
-xpr pgate pgate pre VDD sg13_lv_pmos w=256u l=2u ng=32 $ tables: gm/ID 10 at L 2u, 0.8 uA/um
+xpr pgate pgate pre VDD sg13_lv_pmos w=128u l=1u ng=32 $ tables: gm/ID 10 at L 1u, 1.6 uA/um
 xpre pre VSS VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4 $ 200 uA, the density of xpse
 
 * BIAS DECOUPLING
@@ -78,12 +78,13 @@ xnco OUT IREF yno VSS sg13_lv_nmos w=84u l=0.26u ng=12 $ 10.5 x xnrc, 0.2 pF gat
 xncd DUMP IREF ynd VSS sg13_lv_nmos w=84u l=0.26u ng=12
 
 * SOURCE
-* tables: PMOS gds/ID 0.042 /V at L 2u, so the source needs no cascode and its drain can
-* follow OUT. Its 85 fingers on the tap's 32 give 531 uA against 525 uA for the sink, which
-* centres the DC mismatch over the corners (+2.4 % at 0.35 V, ff_hv_cold, and -2.7 % at
-* 0.80 V, ss_lv_hot).
+* tables: PMOS gds/ID 0.07 /V at L 1u, so the source needs no cascode and its drain can
+* follow OUT. Its 85 fingers on the tap's 32 give 531 uA against 525 uA for the sink, and the
+* DC mismatch runs from +2.6 % at 0.35 V (ff_hv_cold) to -3.7 % at 0.80 V (ss_lv_hot).
+* The source stays at L 1u. At L 2u the part of the static phase error that the DC mismatch
+* does not explain grew from 4.4 to 11.6 ps (0.80 V, ss_lv_hot).
 xpse pse VSS VDD VDD sg13_lv_pmos w=84u l=0.13u ng=16 $ always on, matches xpre, 18 mV at 525 uA, ss_lv_hot
-xps xp pgate pse VDD sg13_lv_pmos w=680u l=2u ng=85 $ tables: gds/ID 0.036 /V at L 2u against 0.057 at L 1u, ss_lv_hot
+xps xp pgate pse VDD sg13_lv_pmos w=340u l=1u ng=85
 xswpo OUT gpout xp VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ 70 mV at VCTRL 0.8 V, ss_lv_hot
 xswpd DUMP gpdump xp VDD sg13_lv_pmos w=40u l=0.13u ng=8
 cwxp xp VSS 3f $ wire
