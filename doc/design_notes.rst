@@ -1598,7 +1598,7 @@ Held mismatch over the seeds
    sigma fell to 4.6 ps, while the precharged halves, the reset gate or the output stages left it at
    8.6 to 11 ps.
 
-   We mended the pump in three trials on ``ip/cp.sp``. Each longer mirror was sized from the gm/ID
+   We mended the pump in four trials on ``ip/cp.sp``. Each longer mirror was sized from the gm/ID
    tables at the same W/L, so its saturation voltage stays as it was (0.21 V for the NMOS and
    0.23 V for the PMOS at ss_lv_hot, at L 1u and L 2u alike). The first two trials were changes on
    d5983e8 that were not committed. Each was run with ``pump_dc`` at ``--samples 0`` at every
@@ -1619,7 +1619,10 @@ Held mismatch over the seeds
       reference current. The tap's cascode, switch replica and mirror (xntc, xnts and xnt) and the
       PMOS diode and its enable replica (xpr and xpre) each have four times the fingers of their
       reference, and the shared enable replica xnre is sized for 250 uA. xps keeps 85 fingers,
-      which gives 531 uA as before. This trial met the row at every corner and is kept (ed4e3c3).
+      which gives 531 uA as before. This trial met the row's 4.0 % at every corner (ed4e3c3).
+   #. On top of the third, the PMOS diode and source (xpr and xps) went back to L 1u at the same
+      W/L, while the NMOS family stays at L 2u and the tap at four times the reference current.
+      This trial is kept (cb47b05), although it misses the row at ss_lv_hot (see below).
 
    The second trial was taken apart at ss_lv_hot in hand ngspice runs of its ten seeds, with the
    mismatch of a few devices turned off (``mm_ok=0``) in scratch copies of the run folder's cells:
@@ -1706,6 +1709,74 @@ Held mismatch over the seeds
    Its static phase error ranged from 2.5 to 26.8 ps, and seeds 5 and 7 passed 20 ps (24.4 and
    26.8 ps, against 22.1 and 27.9 ps with the old pump). The seeds' spread is still set by the
    detector's random asymmetry, which the halved pump mismatch does not reach.
+
+   The third trial moved the static phase error at 0.80 V further than its DC mismatch explains,
+   so the row's limit was derived again for the third and fourth trials. The rule is the one above,
+   now taken at every corner. At each of the three voltages the pump bench gives
+   c = SPE + pulse x (UP - DN) / mean from its own static copies, and the limit is the least over
+   the corners of (20 ps - largest magnitude of c) / pulse, rounded down to 0.1 %. The pulse is
+   269.5, 382.1 and 195.4 ps at tt, ss_lv_hot and ff_hv_cold (model bench, CI run of aadb1b2, and
+   269.5 ps at tt again on cb47b05). Neither the detector nor the pump's drive changed between
+   those runs.
+
+   The pump bench ran once a corner for each trial (``signoff sim ... pump --corner X -j 1``,
+   schematic), on ed4e3c3 for the third and cb47b05 for the fourth:
+
+   ============ ====================== ====================== ========== ==========
+   Corner       c, trial 3, ps         c, trial 4, ps         Allowed %, Allowed %,
+                (0.35, 0.575, 0.80 V)  (0.35, 0.575, 0.80 V)  trial 3    trial 4
+   ============ ====================== ====================== ========== ==========
+   tt           +0.9, +0.1, -3.7       +1.3, +0.9, +0.4       6.04       6.94
+   ss_lv_hot    -3.3, -3.7, -11.6      -1.9, -1.6, -4.4       2.21       4.09
+   ff_hv_cold   +3.0, +2.6, -0.8       +3.1, +3.0, +2.4       8.69       8.63
+   ============ ====================== ====================== ========== ==========
+
+   The limit is 2.2 % for the third trial and 4.0 % for the fourth, both set at ss_lv_hot. Back
+   at L 1u the source leaves c at 0.80 V near where it was before the trials (-4.3 ps on aadb1b2).
+
+   Figures from ``signoff sim signoff/larkpll.toml pump_dc --corner X -j 1 --samples 10`` on
+   cb47b05, and ``--samples 0`` for the row without mismatch (schematic). The estimated worst SPE is
+   taken as before, with c from the fourth trial's pump bench runs:
+
+   ================================ =================== =================== ===================
+   Figure                           tt                  ss_lv_hot           ff_hv_cold
+   ================================ =================== =================== ===================
+   UP less DN without mismatch, %   +1.63, +0.53, -1.40 +2.00, -0.66, -3.68 +2.57, +1.64, -0.16
+   Sigma of the seeds' shift, %     0.47                0.43                0.53
+   Worst of ten seeds, %            2.36 (seed 5)       4.35 (seed 2)       3.37 (seed 5)
+   Seeds over 4.0 %                 0                   3                   0
+   Estimated worst SPE, ps          5.9                 12.5                4.0
+   CPU for ten seeds, s             21                  23                  53
+   ================================ =================== =================== ===================
+
+   Neither trial meets the limit derived for it. The third misses 2.2 % at every corner, by 0.96
+   point at ss_lv_hot (3.16 %), and the fourth misses 4.0 % at ss_lv_hot alone, by 0.35 point
+   (4.35 %). We keep the fourth, which comes closer, and the row fails at ss_lv_hot. At 0.80 V and
+   ss_lv_hot, UP falls by 2.4 % across the window with the source at L 1u against 1.7 % at L 2u,
+   so the pump without mismatch reads -3.68 % against -2.67 %. The smaller source area also raises
+   the seeds' sigma from 0.37 to 0.43 %. Every seed's estimated error stays under 20 ps, because
+   at 0.80 V the negative mismatch moves the error back towards zero.
+
+   The benches that the pump feeds were run once a corner on cb47b05 (``signoff sim ... BENCH
+   --corner X -j 1``, schematic). The figures before are those of ed4e3c3 above:
+
+   ============================ =============== =============== ===============
+   Row, before and after        tt              ss_lv_hot       ff_hv_cold
+   ============================ =============== =============== ===============
+   static_phase_error, ps       4.00, 4.10      12.46, 9.87     1.68, 2.69
+   pump_mismatch, %             1.80, 1.68      2.64, 3.63      2.40, 2.58
+   pump_source_drain_swing, V   0.0131, 0.0269  0.0104, 0.0226  0.0164, 0.0327
+   pump_sink_drain_swing, V     0.0036, 0.0033  0.0027, 0.0026  0.0036, 0.0032
+   pump_charge_gain, %          1.63, 1.28      0.08, 0.71      2.41, 2.49
+   pump_enable_settle, ns       0.4, 0.4        0.8, 0.8        0.4, 0.4
+   pump_disabled_charge, fC     0.0002, 0.0002  0.055, 0.055    0.0006, 0.0006
+   CPU after, s (pump)          139             154             141
+   CPU after, s (open, enable)  89, 40          73, 40          75, 54
+   ============================ =============== =============== ===============
+
+   On cb47b05 the model bench at tt (``signoff sim ... model --corner tt -j 1``, schematic, 398 s
+   of CPU) read a lock time of 2.248 us as before, with the pump at 517.7 uA UP and 515.0 uA DN and
+   a reset pulse of 269.5 ps. The loop and calibration benches were not run on this pump.
 
 Device count
    ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
