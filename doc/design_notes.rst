@@ -1564,6 +1564,254 @@ Static phase error with the longer pulses
    mismatch would no longer fit under 20 ps. The corners hold with their own mismatch of 2.1 to
    3.1 %, but the pump bench has not been run over the mismatch seeds.
 
+Held mismatch over the seeds
+   The ``pump_dc`` bench (``benches/pump_dc.sp``) holds the main pump, its dump follower and the bias
+   block at DC. ICP and IFOL_CP come straight from the bias block as on the chip, and its other
+   outputs go into the pump bench's diode loads. One source selects UP or DN through inverters, and
+   the source on VCTRL steps through 0.35, 0.575 and 0.80 V in each direction. Both directions run on
+   the same pump instance, so a seed acts on both currents as it would on the chip. The row
+   ``pump_seed_mismatch`` holds the largest magnitude of I_UP - I_DN over their mean at the three
+   voltages (``seed_mismatch_pct``) over ten seeds at each corner.
+
+   In lock the net charge per cycle is zero, so an UP to DN mismatch m moves the static phase error
+   by the reset pulse times m. We split the pump bench's error at each voltage into that term and a
+   remainder c = SPE + pulse x m, where m is the signed mismatch of its own static copies. The error
+   then stays under 20 ps while m of either sign is at most (20 - largest c) / pulse in magnitude.
+   Figures from the pump and model benches of the CI run of aadb1b2 (schematic):
+
+   ============ ======== ====================== ==============
+   Corner       Pulse    c at 0.35, 0.575,      Allowed m
+                ps       0.80 V, ps             %
+   ============ ======== ====================== ==============
+   tt           269.5    1.8, 2.7, 2.1          6.4
+   ss_lv_hot    382.1    -3.0, -1.5, -4.3       4.1
+   ff_hv_cold   195.4    3.7, 5.2, 3.9          7.6
+   ============ ======== ====================== ==============
+
+   ss_lv_hot sets the row's limit, which is rounded down to 4.0 %. Taking the whole 11.2 ps off the
+   20 ps would count the systematic mismatch twice, and the pump without mismatch (2.94 % at
+   ss_lv_hot) would then fail.
+
+   Figures from ``signoff sim signoff/larkpll.toml pump_dc --corner X -j 2 --samples 10`` on 4fde75f,
+   and ``--samples 0`` for the column without mismatch (schematic). CPU is the user time of the ten
+   seeds on the shared machine:
+
+   ================================ =================== =================== ===================
+   Figure                           tt                  ss_lv_hot           ff_hv_cold
+   ================================ =================== =================== ===================
+   UP less DN without mismatch, %   +2.12, +0.79, -1.19 +2.13, -0.22, -2.94 +3.12, +1.95, +0.08
+   Sigma of the seeds' shift, %     1.40                1.17                1.59
+   Worst of ten seeds, %            4.90 (seed 9)       4.61 (seed 6)       6.23 (seed 9)
+   Seeds over 4.0 %                 1                   2                   4
+   Estimated worst SPE, ps          11.5                19.7                8.4
+   CPU for ten seeds, s             22                  26                  60
+   ================================ =================== =================== ===================
+
+   The row misses at every corner. A seed moves the mismatch by the same amount at all three
+   voltages (within about 0.1 point), so the random part is an offset on top of the systematic slope. The
+   slope comes from the output conductance of both sides, since from 0.35 to 0.80 V at ss_lv_hot UP
+   falls by 2.3 % and DN rises by 2.8 %. The estimated worst SPE is c - pulse x m at each voltage with
+   each seed's shift added to the pump bench's own mismatch. By that estimate no seed passes 20 ps,
+   and seed 9 at ss_lv_hot comes within 0.3 ps. The row does not see the sign of the mismatch, which
+   is why it misses where the estimate holds. ff_hv_cold takes about 6 s a seed because most sweep
+   points there need gmin stepping.
+
+   Most of the random part is the 16 um x 1 um tap xnt, which only the UP current passes through
+   (xnr cancels between the two directions). A hand ngspice run of the same ten seeds at ss_lv_hot
+   with the mismatch of xnt turned off (``mm_ok=0``, scratch copy of the cell) gave a sigma of 0.68 %
+   against 1.17 %.
+
+   The pump bench itself was run once over the same ten seeds at ss_lv_hot (``signoff sim ... pump
+   --corner ss_lv_hot -j 2 --samples 10`` on 7b99ce0, schematic, 2065 s of CPU for eleven runs). Its
+   static phase error ranged from 4.0 to 27.9 ps, and two seeds passed 20 ps (22.1 and 27.9 ps).
+   That spread is about twice what the pump's held mismatch explains. A scratch deck of the detector
+   alone at ss_lv_hot, with REF and DIV on one driver and 20 fF on each output, gave an UP less DN
+   pulse width of -16.0 to +17.7 ps over the ten seeds (sigma 8.7 ps, -0.26 ps without mismatch). The
+   detector's random asymmetry is therefore the larger share, and no row holds it yet. With the
+   mismatch of the two input buffer stages turned off (their first NMOS is 0.3 um x 0.13 um) the
+   sigma fell to 4.6 ps, while the precharged halves, the reset gate or the output stages left it at
+   8.6 to 11 ps.
+
+   We mended the pump in four trials on ``ip/cp.sp``. Each longer mirror was sized from the gm/ID
+   tables at the same W/L, so its saturation voltage stays as it was (0.21 V for the NMOS and
+   0.23 V for the PMOS at ss_lv_hot, at L 1u and L 2u alike). The first two trials were changes on
+   d5983e8 that were not committed. Each was run with ``pump_dc`` at ``--samples 0`` at every
+   corner and at ``--samples 10`` (ss_lv_hot alone for the first), schematic:
+
+   #. The NMOS mirror family (xnr, xnt and xns) went from L 1u to L 2u at twice the width, for four
+      times the area. Without mismatch the bench read +2.32, -0.32 and -3.33 % at ss_lv_hot, +1.93,
+      +0.83 and -1.09 % at tt and +2.88, +1.94 and +0.14 % at ff_hv_cold. The sigma at ss_lv_hot
+      fell from 1.17 to 0.82 %, but the worst seed read 4.76 % (seed 6), so the row still missed.
+      The sink's slope grew. At L 2u the mirror gate sits 39 mV lower at ss_lv_hot (0.347 against
+      0.386 V), and the cascode on IREF follows it, so the sink's drain fell from 0.195 to 0.175 V
+      at VCTRL 0.35 V and went further into triode.
+   #. The PMOS source family (xpr and xps) went to L 2u in the same way as well. UP then fell by 1.7 %
+      instead of 2.4 % across the window at ss_lv_hot. The worst seeds were 3.63, 3.81 and
+      4.44 % at tt, ss_lv_hot and ff_hv_cold (seed 9 at each), with sigmas of 0.79, 0.76 and
+      0.90 %, so ff_hv_cold missed.
+   #. On top of the second, the devices that only UP passes through run at four times the
+      reference current. The tap's cascode, switch replica and mirror (xntc, xnts and xnt) and the
+      PMOS diode and its enable replica (xpr and xpre) each have four times the fingers of their
+      reference, and the shared enable replica xnre is sized for 250 uA. xps keeps 85 fingers,
+      which gives 531 uA as before. This trial met the row's 4.0 % at every corner (ed4e3c3).
+   #. On top of the third, the PMOS diode and source (xpr and xps) went back to L 1u at the same
+      W/L, while the NMOS family stays at L 2u and the tap at four times the reference current.
+      This trial is kept (cb47b05), although it misses the row at ss_lv_hot (see below).
+
+   The second trial was taken apart at ss_lv_hot in hand ngspice runs of its ten seeds, with the
+   mismatch of a few devices turned off (``mm_ok=0``) in scratch copies of the run folder's cells:
+
+   ========================= =====================
+   Mismatch off              Sigma at 0.35 V, %
+   ========================= =====================
+   None                      0.757
+   xntc                      0.527
+   xntc and xnts             0.426
+   xnt                       0.567
+   xpr and xps               0.777
+   xpre and xpse             0.687
+   ========================= =====================
+
+   The tap's 8u x 0.26u cascode was the largest share once xnt had grown. The mirrors sit near
+   triode at ss_lv_hot, so the offset of the cascode moves the mirror drain and with it the
+   current. The 1u replica switch xnts and the PMOS enable replica xpre add the rest.
+
+   The tap's replicas must keep the fingers of their references. A first try of the third trial
+   with xnts as one 4u finger and xpre as one 32u finger read 8.8 % more UP at ss_lv_hot. The
+   single finger of xnts dropped 11 mV less than the 1u fingers it replaced, and that of xpre
+   9 mV more than the 8u finger, so the tap's drain rose and pgate fell by about 9 mV each.
+
+   Figures from ``signoff sim signoff/larkpll.toml pump_dc --corner X -j 1 --samples 10`` on
+   ed4e3c3, and ``--samples 0`` for the row without mismatch (schematic). The estimated worst SPE is
+   taken as above, with c from the pump bench runs in the next table:
+
+   ================================ =================== =================== ===================
+   Figure                           tt                  ss_lv_hot           ff_hv_cold
+   ================================ =================== =================== ===================
+   UP less DN without mismatch, %   +1.76, +0.76, -0.65 +2.31, -0.23, -2.67 +2.40, +1.57, +0.27
+   Sigma of the seeds' shift, %     0.39                0.37                0.45
+   Worst of ten seeds, %            2.42 (seed 5)       3.16 (seed 2)       3.12 (seed 5)
+   Seeds over 4.0 %                 0                   0                   0
+   Estimated worst SPE, ps          5.8                 14.9                3.1
+   CPU for ten seeds, s             25                  25                  72
+   ================================ =================== =================== ===================
+
+   The benches that the pump feeds were run once a corner on the netlist of ed4e3c3 (``signoff
+   sim ... BENCH --corner X -j 1``, schematic). The figures before are those of the CI run of
+   aadb1b2, whose pump is the one the trials started from:
+
+   ============================ =============== =============== ===============
+   Row, before and after        tt              ss_lv_hot       ff_hv_cold
+   ============================ =============== =============== ===============
+   static_phase_error, ps       5.19, 4.00      11.23, 12.46    3.78, 1.68
+   pump_mismatch, %             2.13, 1.80      2.87, 2.64      3.12, 2.40
+   pump_source_drain_swing, V   0.0276, 0.0131  0.0227, 0.0104  0.0334, 0.0164
+   pump_sink_drain_swing, V     0.0135, 0.0036  0.0218, 0.0027  0.0044, 0.0036
+   pump_charge_gain, %          1.56, 1.63      0.43, 0.08      2.83, 2.41
+   pump_enable_settle, ns       0.4, 0.4        0.8, 0.8        0.4, 0.4
+   pump_disabled_charge, fC     0.0002, 0.0002  0.056, 0.055    0.0006, 0.0006
+   CPU after, s (pump)          155             186             160
+   CPU after, s (open, enable)  66, 53          68, 48          99, 50
+   ============================ =============== =============== ===============
+
+   The static phase error at 0.80 V moved from +5.19, +6.64 and +3.78 ps to -2.05, -1.48 and
+   -1.34 ps at tt, ss_lv_hot and ff_hv_cold, and at 0.575 V by about -2 ps, while the pump's own
+   mismatch there moved little. The remainder c of the limit's derivation is now +0.9, +0.1 and
+   -3.7 ps at tt, -3.3, -3.7 and -11.6 ps at ss_lv_hot and +3.0, +2.6 and -0.8 ps at ff_hv_cold
+   (0.35, 0.575 and 0.80 V). With that c, the symmetric rule would allow only 2.2 % at ss_lv_hot,
+   but the mismatch there is negative at 0.80 V and takes the error back towards zero, so the
+   signed estimate above stays at 14.9 ps. Most of the shift comes from the longer source. A
+   scratch run of the pump bench at tt with xpr and xps back at L 1u and everything else as kept
+   (uncommitted, on d62c7b3) read +4.10 ps at 0.80 V, so c there was +0.4 ps, against +2.1 ps
+   before and -3.7 ps as kept. We have not looked further into the source's transient.
+
+   The tap draws 150 uA more from VDD than before, about 0.18 mW at tt.
+
+   The model bench failed at tt on ed4e3c3 with "the pump sweep returned the wrong number of
+   points". ngspice's note on gmin stepping for the DN sweep had landed inside a printed row of
+   the UP sweep, because its stdout was block-buffered into the same log as its unbuffered
+   stderr. The pump's new netlist only moved where the block boundary fell. The command benches
+   now run ngspice line-buffered (1e6ec3b), as signoff does.
+
+   On 1e6ec3b the model bench at tt (``signoff sim ... model --corner tt -j 1``, schematic, 378 s
+   of CPU) read a lock time of 2.248 us as in the CI run of aadb1b2, with the pump at 518.9 uA UP
+   and 515.0 uA DN against 514.4 and 510.5 uA. The loop and calibration benches were not run on
+   this pump.
+
+   The pump bench was run again over the same ten seeds at ss_lv_hot (``signoff sim ... pump
+   --corner ss_lv_hot -j 2 --samples 10`` on 4d02e8b, schematic, 1815 s of CPU for eleven runs).
+   Its static phase error ranged from 2.5 to 26.8 ps, and seeds 5 and 7 passed 20 ps (24.4 and
+   26.8 ps, against 22.1 and 27.9 ps with the old pump). The seeds' spread is still set by the
+   detector's random asymmetry, which the halved pump mismatch does not reach.
+
+   The third trial moved the static phase error at 0.80 V further than its DC mismatch explains,
+   so the row's limit was derived again for the third and fourth trials. The rule is the one above,
+   now taken at every corner. At each of the three voltages the pump bench gives
+   c = SPE + pulse x (UP - DN) / mean from its own static copies, and the limit is the least over
+   the corners of (20 ps - largest magnitude of c) / pulse, rounded down to 0.1 %. The pulse is
+   269.5, 382.1 and 195.4 ps at tt, ss_lv_hot and ff_hv_cold (model bench, CI run of aadb1b2, and
+   269.5 ps at tt again on cb47b05). Neither the detector nor the pump's drive changed between
+   those runs.
+
+   The pump bench ran once a corner for each trial (``signoff sim ... pump --corner X -j 1``,
+   schematic), on ed4e3c3 for the third and cb47b05 for the fourth:
+
+   ============ ====================== ====================== ========== ==========
+   Corner       c, trial 3, ps         c, trial 4, ps         Allowed %, Allowed %,
+                (0.35, 0.575, 0.80 V)  (0.35, 0.575, 0.80 V)  trial 3    trial 4
+   ============ ====================== ====================== ========== ==========
+   tt           +0.9, +0.1, -3.7       +1.3, +0.9, +0.4       6.04       6.94
+   ss_lv_hot    -3.3, -3.7, -11.6      -1.9, -1.6, -4.4       2.21       4.09
+   ff_hv_cold   +3.0, +2.6, -0.8       +3.1, +3.0, +2.4       8.69       8.63
+   ============ ====================== ====================== ========== ==========
+
+   The limit is 2.2 % for the third trial and 4.0 % for the fourth, both set at ss_lv_hot. Back
+   at L 1u the source leaves c at 0.80 V near where it was before the trials (-4.3 ps on aadb1b2).
+
+   Figures from ``signoff sim signoff/larkpll.toml pump_dc --corner X -j 1 --samples 10`` on
+   cb47b05, and ``--samples 0`` for the row without mismatch (schematic). The estimated worst SPE is
+   taken as before, with c from the fourth trial's pump bench runs:
+
+   ================================ =================== =================== ===================
+   Figure                           tt                  ss_lv_hot           ff_hv_cold
+   ================================ =================== =================== ===================
+   UP less DN without mismatch, %   +1.63, +0.53, -1.40 +2.00, -0.66, -3.68 +2.57, +1.64, -0.16
+   Sigma of the seeds' shift, %     0.47                0.43                0.53
+   Worst of ten seeds, %            2.36 (seed 5)       4.35 (seed 2)       3.37 (seed 5)
+   Seeds over 4.0 %                 0                   3                   0
+   Estimated worst SPE, ps          5.9                 12.5                4.0
+   CPU for ten seeds, s             21                  23                  53
+   ================================ =================== =================== ===================
+
+   Neither trial meets the limit derived for it. The third misses 2.2 % at every corner, by 0.96
+   point at ss_lv_hot (3.16 %), and the fourth misses 4.0 % at ss_lv_hot alone, by 0.35 point
+   (4.35 %). We keep the fourth, which comes closer, and the row fails at ss_lv_hot. At 0.80 V and
+   ss_lv_hot, UP falls by 2.4 % across the window with the source at L 1u against 1.7 % at L 2u,
+   so the pump without mismatch reads -3.68 % against -2.67 %. The smaller source area also raises
+   the seeds' sigma from 0.37 to 0.43 %. Every seed's estimated error stays under 20 ps, because
+   at 0.80 V the negative mismatch moves the error back towards zero.
+
+   The benches that the pump feeds were run once a corner on cb47b05 (``signoff sim ... BENCH
+   --corner X -j 1``, schematic). The figures before are those of ed4e3c3 above:
+
+   ============================ =============== =============== ===============
+   Row, before and after        tt              ss_lv_hot       ff_hv_cold
+   ============================ =============== =============== ===============
+   static_phase_error, ps       4.00, 4.10      12.46, 9.87     1.68, 2.69
+   pump_mismatch, %             1.80, 1.68      2.64, 3.63      2.40, 2.58
+   pump_source_drain_swing, V   0.0131, 0.0269  0.0104, 0.0226  0.0164, 0.0327
+   pump_sink_drain_swing, V     0.0036, 0.0033  0.0027, 0.0026  0.0036, 0.0032
+   pump_charge_gain, %          1.63, 1.28      0.08, 0.71      2.41, 2.49
+   pump_enable_settle, ns       0.4, 0.4        0.8, 0.8        0.4, 0.4
+   pump_disabled_charge, fC     0.0002, 0.0002  0.055, 0.055    0.0006, 0.0006
+   CPU after, s (pump)          139             154             141
+   CPU after, s (open, enable)  89, 40          73, 40          75, 54
+   ============================ =============== =============== ===============
+
+   On cb47b05 the model bench at tt (``signoff sim ... model --corner tt -j 1``, schematic, 398 s
+   of CPU) read a lock time of 2.248 us as before, with the pump at 517.7 uA UP and 515.0 uA DN and
+   a reset pulse of 269.5 ps. The loop and calibration benches were not run on this pump.
+
 Device count
    ``cp`` has 45 MOS. The gated drive added six to the 37 of the old drive, and the enable NAND
    stages four more in place of the two of the EN inverter. The other devices each set a bias, match
