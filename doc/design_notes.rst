@@ -1562,7 +1562,8 @@ Static phase error with the longer pulses
    With 380 ps of overlap at ss_lv_hot, each 1 % of UP to DN mismatch costs about 3.8 ps of static
    phase error, against 1.2 ps for the 120 ps overlap of the architecture's budget, so 5 % of
    mismatch would no longer fit under 20 ps. The corners hold with their own mismatch of 2.1 to
-   3.1 %, but the pump bench has not been run over the mismatch seeds.
+   3.1 %. The held mismatch over the seeds and the pump bench over them at ss_lv_hot follow in
+   "Held mismatch over the seeds".
 
 Held mismatch over the seeds
    The ``pump_dc`` bench (``benches/pump_dc.sp``) holds the main pump, its dump follower and the bias

@@ -411,10 +411,16 @@ second review of the plan. Every case except the first two waits for a part that
        about 3.8 ps, so with 11.1 ps of static phase error without mismatch a random mismatch above
        about 2.3 % breaks 20 ps, and no row measured it.
      - blocks static phase error under mismatch
-     - Not built yet. A row of the project's own on the main pump's held UP and DN mismatch over
-       the ten seeds, from a DC deck at VCTRL 0.35, 0.575 and 0.80 V, with the limit that keeps the
-       static phase error under 20 ps at the measured reset pulse.
-     - listed as ``pump_seeds`` in ``signoff/pending``
+     - A DC deck (``benches/pump_dc.sp``) holds UP and then DN on at VCTRL 0.35, 0.575 and 0.80 V,
+       and the row ``pump_seed_mismatch`` holds its worst mismatch over ten seeds at the three
+       corners to 4.0 %, the room that the rest of the static phase error leaves at the reset pulse
+       (the derivation is in ``signoff/larkpll.toml``). The pump's NMOS mirrors went to L 2u and
+       its UP tap to four times the reference current, which cut the seeds' sigma from 1.17 to 0.43 % at ss_lv_hot. The row reads
+       2.36, 4.35 and 3.37 % at tt, ss_lv_hot and ff_hv_cold (before 4.90, 4.61 and 6.23 %), so it
+       is still missed at ss_lv_hot. The pump bench over the seeds at ss_lv_hot showed the
+       detector's random pulse asymmetry, mostly its input buffers, as the larger part.
+     - pump_dc bench, row ``pump_seed_mismatch``; listed as ``pump_seed_mismatch`` and ``pump_seeds``
+       in ``signoff/pending``
    * - R20
      - The I/Q sizes were judged on CI's ten seeds, whose sigma of the mean lag (0.74 degrees at
        ff_hv_cold) is below another draw's (about 1.07 degrees at ss_lv_hot, mean plus three sigma
