@@ -137,3 +137,46 @@ from the same node, sized to match the inverter's delay. UP and DN drive the mai
 switch gate has its own inverter chain, so the main pump has no transmission gate. UPB and DNB drive
 the calibration pump's polarity multiplexers, which pass every path through one transmission gate,
 and otherwise only load the detector through two inverters in the main pump that balance its outputs.
+
+Random jitter
+-------------
+
+The random jitter of the 5 GHz output from 100 kHz to 100 MHz is estimated at 0.551 ps rms at
+typical, against 1.5 ps (budget bench, schematic blocks, CI run of 44cb33b). ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the figure is an estimate from simulated
+sensitivities and device noise: ``.noise`` of the pump, the filter resistor, the bias and the divider
+stages at their operating points, the oscillator's impulse sensitivity function from 20 charge kicks
+in one transient, and the bias nets' sensitivities from stepped transients of the oscillator. The
+sources reach the output through the closed loop fitted in the same run (crossover 9.8 MHz, 60
+degrees of margin, closed-loop bandwidth 15.4 MHz with 1.7 dB of peaking). The reference's own noise
+is left out, and a floor of -150 dBc/Hz would add about 0.10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - fs rms
+     - Share of the variance
+   * - Feedback divider and phase detector edges
+     - 410
+     - 55 %
+   * - Oscillator base bias (VBASE), through half the varactor gates
+     - 320
+     - 34 %
+   * - Main pump and its dump follower
+     - 135
+     - 6 %
+   * - Oscillator devices
+     - 79
+     - 2 %
+   * - Loop filter resistor, oscillator tail and varactor gate biases
+     - 56, 43 and 20 to 29
+     - 3 % together
+   * - I/Q divider and output buffers
+     - 19
+     - 0.1 %
+
+The free-running oscillator reads -102.4 dBc/Hz at 1 MHz and -122.4 dBc/Hz at 10 MHz from 10 GHz,
+8 dB above Leeson's equation with the tank's Q of 10.0, because the base bias resistors and the
+pair's base and emitter resistances add to the collector shot noise that the equation counts.
+``doc/plots/phase_noise.png`` gives the phase noise by source at the 5 GHz output, drawn from the same run.

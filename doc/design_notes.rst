@@ -2979,8 +2979,13 @@ the detector reaches the output unchanged in time inside the loop's bandwidth an
 peaking, and the slow first node of c2c gives most of it (``Feedback edge results`` above). The
 held ``.noise`` at a CMOS switching point is on the high side, so this line is an upper estimate.
 VBASE is the largest source after it. The assumed reference floor would add 103.7 fs. The bench
-took 387 s of CPU (128 s for the lock point, 192 s for ``osc_noise`` and 64 s for ``loop_noise``), and
-``doc/plots/phase_noise.png`` is drawn from this run.
+took 387 s of CPU (128 s for the lock point, 192 s for ``osc_noise`` and 64 s for ``loop_noise``).
+
+In the clean-clone CI run of 44cb33b, with the main pump's mirrors at L 2u (Charge pump, "Held
+mismatch over the seeds"), the bench read ``jitter_rms_ps`` 0.5508. The pump fell to 135 fs (29 pA
+per root hertz at 1 MHz before the window, against 56), the feedback edges read 410 fs and VBASE
+320 fs, and the other sources moved by under 1 fs. ``doc/plots/phase_noise.png`` is drawn from that
+run.
 
 The specification sets the jitter budget at typical, so the rows judge tt alone. As a check that the
 bench holds elsewhere, we ran it once at each other corner on be74a9c (schematic, each corner's own
