@@ -46,7 +46,9 @@ Sign-off CPU against its shares (open)
    would take about 100 CPU minutes. The benches as built sum to about 160 as lone runs, but the
    clean-clone ``.ci/run`` of 4ac4ef0 took 218 CPU minutes and 2058 s of wall time, because a bench
    under CI's load takes 1.2 to 2.5 times the CPU of a lone run (the calibration deck summed 2793 s
-   of wall time over its three corners there).
+   of wall time over its three corners there). The clean-clone run of 44cb33b, with the budget and
+   pump_dc benches in and run 2 no longer rerun, took 204 CPU minutes and 1739 s (spec check 1495 s,
+   planted faults 232 s); the loop corners took 18.4 to 19.1 minutes of wall time there.
 
    signoff starts the runs in the order of the rows, those of ``signoff/larkpll.limits.toml`` first
    (osc, iq, pump, model, loop, logic), so the loop corners start once the short osc and iq runs

@@ -388,7 +388,8 @@ second review of the plan. Every case except the first two waits for a part that
        sign-off still takes about 160 CPU minutes against 110, because run 2, the calibration
        deck's fine windows and the model bench's second run under the planted fault hold at the
        figures' accuracy (design notes, "Sign-off CPU against its shares").
-     - ``.ci/run`` wall and CPU time (3050 s and 237 CPU minutes on aadb1b2, where run 2 at ff_hv_cold
+     - ``.ci/run`` wall and CPU time (1739 s and 204 CPU minutes on 44cb33b, with the jitter budget
+       in; 3050 s and 237 CPU minutes on aadb1b2, where run 2 at ff_hv_cold
        ran twice for its operating point, and 2058 s and 218 CPU minutes on 4ac4ef0); the table of each bench's CPU a corner
        against its share in the design notes; every row at the three corners. Listed as
        ``ci_time`` in ``signoff/pending``
