@@ -5,7 +5,8 @@ import numpy as np
 
 from pll import edges, wave
 from pll.decks import CORNERS
-from pll.model import BIAS, echo_rows, figures, vector_rows
+from pll.model import BIAS, echo_rows, figures, output_chain, vector_rows
+from pll.oscfit import IQ_LOAD
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -307,22 +308,7 @@ xrefn2 ref refb 0 0 sg13_lv_nmos w=1u l=0.13u
 cref ref 0 10f $ screfi, logic clock and wire
 
 * I/Q PATH AND FEEDBACK DIVIDER AS AT THE TOP LEVEL
-xiq vdd 0 p n ip in qp qn icml_iq iqdiv
-xbufi vdd 0 ip in bip bin icml_bi buf1
-xbufq vdd 0 qp qn bqp bqn icml_bq buf1
-xobufi vdd 0 bip bin out_ip out_in icml_oi obuf
-xobufq vdd 0 bqp bqn out_qp out_qn icml_oq obuf
-cloadip out_ip 0 100f
-cloadin out_in 0 100f
-cloadqp out_qp 0 100f
-cloadqn out_qn 0 100f
-xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
-xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
-xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
-xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
-xc2c vdd 0 h3p h3n divck icml_c2c c2c
-xdiv vdd 0 divck div_resetb div tspc4
-
+{output_chain(("out_ip", "out_in", "out_qp", "out_qn"))}
 * DETECTOR AND MAIN PUMP
 * VCTRL is held at the lock voltage, as by the filter's capacitors over a few reference cycles.
 vclr clr 0 0
@@ -458,14 +444,7 @@ vtankp tanksrcp 0 dc {{vdd}} ac 1
 vtankn tanksrcn 0 {{vdd}}
 xrtankp tanksrcp p 0 rppd w=2u l=0.9u b=0
 xrtankn tanksrcn n 0 rppd w=2u l=0.9u b=0
-xiq vdd 0 p n ip in qp qn icml_iq iqdiv
-xbufi vdd 0 ip in bip bin icml_bi buf1
-xbufq vdd 0 qp qn bqp bqn icml_bq buf1
-cobip bip 0 50f
-cobin bin 0 50f
-cobqp bqp 0 50f
-cobqn bqn 0 50f
-"""),
+{IQ_LOAD}"""),
         "buf1": ("bip", "bin", "vinp", {"icml_bi", "icml_oi", "icml_h1"}, f"""
 vinp srcp 0 dc {common['iqdiv']:.5f} ac 1
 vinn srcn 0 {common['iqdiv']:.5f}

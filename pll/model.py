@@ -349,6 +349,27 @@ echo "wide_delay_s = $&wide_delay_s"
     return {"reset_pulse": pulse, "wide_delay": found["wide_delay_s"]}
 
 
+def output_chain(outputs=("oip", "oin", "oqp", "oqn")):
+    """The I/Q divider, its buffers, the output buffers on 100 fF and the feedback chain, as at the top level."""
+    ip, in_, qp, qn = outputs
+    return f"""xiq vdd 0 p n ip in qp qn icml_iq iqdiv
+xbufi vdd 0 ip in bip bin icml_bi buf1
+xbufq vdd 0 qp qn bqp bqn icml_bq buf1
+xobufi vdd 0 bip bin {ip} {in_} icml_oi obuf
+xobufq vdd 0 bqp bqn {qp} {qn} icml_oq obuf
+cloadip {ip} 0 100f
+cloadin {in_} 0 100f
+cloadqp {qp} 0 100f
+cloadqn {qn} 0 100f
+xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
+xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
+xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
+xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
+xc2c vdd 0 h3p h3n divck icml_c2c c2c
+xdiv vdd 0 divck div_resetb div tspc4
+"""
+
+
 def measure_divider(setup, releases=5):
     """Release to first DIV fall through the feedback divider, driven from a tank-like source."""
     tank = 1 / (RATIO * F_REF)
@@ -389,22 +410,7 @@ cwn n 0 10f
 * FEEDBACK CHAIN AS AT THE TOP LEVEL
 vrst div_reset 0 pwl({source(0)})
 vrstb div_resetb 0 pwl({source(1)})
-xiq vdd 0 p n ip in qp qn icml_iq iqdiv
-xbufi vdd 0 ip in bip bin icml_bi buf1
-xbufq vdd 0 qp qn bqp bqn icml_bq buf1
-xobufi vdd 0 bip bin oip oin icml_oi obuf
-xobufq vdd 0 bqp bqn oqp oqn icml_oq obuf
-cloadip oip 0 100f
-cloadin oin 0 100f
-cloadqp oqp 0 100f
-cloadqn oqn 0 100f
-xhalfi vdd 0 bip bin div_reset h1p h1n icml_h1 half
-xhalfq vdd 0 bqp bqn div_reset h2p h2n icml_h2 half
-xhalfq2 vdd 0 h2p h2n div_reset h4p h4n icml_h3 half
-xhalf2 vdd 0 h1p h1n div_reset h3p h3n icml_h3 half
-xc2c vdd 0 h3p h3n divck icml_c2c c2c
-xdiv vdd 0 divck div_resetb div tspc4
-cpfd div 0 10f
+{output_chain()}cpfd div 0 10f
 .tran 2p {stop:.5e}
 .control
 run

@@ -36,6 +36,18 @@ CHECK_VOLTS = (0.35, VPRESET, 0.80)
 WORKERS = max(1, min(8, os.cpu_count() or 1))
 
 
+# The I/Q divider and its buffers, each buffer output carrying an estimate of the output buffer's pair
+# and the halver's coupled clock gates.
+IQ_LOAD = """xiq vdd 0 p n ip in qp qn icml_iq iqdiv
+xbufi vdd 0 ip in bip bin icml_bi buf1
+xbufq vdd 0 qp qn bqp bqn icml_bq buf1
+cobip bip 0 50f
+cobin bin 0 50f
+cobqp bqp 0 50f
+cobqn bqn 0 50f
+"""
+
+
 # TRANSISTOR OSCILLATOR
 
 def band_bits(band):
@@ -84,14 +96,7 @@ xbias vdd 0 en itail vbase icml_iq icml_bi icml_bq icml_oi icml_oq icml_h1 icml_
 + icp ifol_cp ifol_cal ifol_pre iwin bias
 xcoil p n vdd 0 coil
 xvco vdd 0 vctrl b3 b2 b1 b0 p n itail vbase vco
-xiq vdd 0 p n ip in qp qn icml_iq iqdiv
-xbufi vdd 0 ip in bip bin icml_bi buf1
-xbufq vdd 0 qp qn bqp bqn icml_bq buf1
-cobip bip 0 50f
-cobin bin 0 50f
-cobqp bqp 0 50f
-cobqn bqn 0 50f
-.ic v(p)={{vdd + 0.05}} v(n)={{vdd - 0.05}}
+{IQ_LOAD}.ic v(p)={{vdd + 0.05}} v(n)={{vdd - 0.05}}
 .tran 2p {stop:.5e}
 .control
 run
