@@ -84,34 +84,34 @@ of the README, taken from the CI run of this commit. Figures that no row holds:
      - Value
      - Run
    * - Kvco at VPRESET, bands 0, 8 and 15
-     - 0.94, 1.20 and 1.54 GHz/V before the wider ``iqdiv`` coupling; 1.21, 1.17 and 1.19 GHz/V in
+     - 0.94, 1.20 and 1.54 GHz/V before the wider ``iqdiv`` coupling; 1.21, 1.17 and 1.18 GHz/V in
        band 8 at tt, ss_lv_hot and ff_hv_cold now
-     - osc bench at tt, schematic (signoff sim, outside CI, for the three bands); CI run of ec1fd80 for
+     - osc bench at tt, schematic (signoff sim, outside CI, for the three bands); CI run of 44cb33b for
        band 8
    * - Tank amplitude, band 8 at VPRESET
-     - 659, 504 and 789 mV differential peak at tt, ss_lv_hot and ff_hv_cold
-     - osc bench, schematic, CI run of ec1fd80
+     - 659, 502 and 791 mV differential peak at tt, ss_lv_hot and ff_hv_cold
+     - osc bench, schematic, CI run of 44cb33b
    * - Peak base-collector forward voltage
-     - 358, 227 and 465 mV at tt, ss_lv_hot and ff_hv_cold (row ``osc_vbc_fwd``, open at ff_hv_cold)
-     - osc bench, schematic, CI run of ec1fd80
+     - 360, 223 and 468 mV at tt, ss_lv_hot and ff_hv_cold (row ``osc_vbc_fwd``, open at ff_hv_cold)
+     - osc bench, schematic, CI run of 44cb33b
    * - Least reach of a band either side of VPRESET
-     - 1.98, 1.51 and 1.74 % (row ``band_reach``)
-     - osc bench, schematic, CI run of ec1fd80
+     - 1.99, 1.51 and 1.75 % (row ``band_reach``)
+     - osc bench, schematic, CI run of 44cb33b
    * - Reset pulse of the phase detector
      - 269, 380 and 195 ps at tt, ss_lv_hot and ff_hv_cold
-     - pfd bench, schematic, CI run of ec1fd80
+     - pfd bench, schematic, CI run of 44cb33b
    * - Phase detector supply current
      - 129 uA at tt
-     - pfd bench, schematic, CI run of ec1fd80
+     - pfd bench, schematic, CI run of 44cb33b
    * - Main pump UP and DN current at VPRESET
-     - 507 and 503 uA at tt, 458 and 459 uA at ss_lv_hot, 578 and 566 uA at ff_hv_cold
-     - pump bench, schematic, CI run of ec1fd80
+     - 510 and 507 uA at tt, 466 and 469 uA at ss_lv_hot, 579 and 569 uA at ff_hv_cold
+     - pump bench, schematic, CI run of 44cb33b
    * - Main pump charge per cycle against offset, -100 to +100 ps
-     - 497, 452 and 562 uA at tt, ss_lv_hot and ff_hv_cold, against the DC currents above
-     - pump bench, schematic, CI run of ec1fd80
+     - 503, 469 and 564 uA at tt, ss_lv_hot and ff_hv_cold, against UP's DC current above
+     - pump_open bench, schematic, CI run of 44cb33b
    * - Lock time from power-up, worst preset band
      - 2.25, 2.22 and 2.26 us at tt, ss_lv_hot and ff_hv_cold
-     - model bench, behavioural model fitted to schematic block runs, CI run of ec1fd80
+     - model bench, behavioural model fitted to schematic block runs, CI run of 44cb33b
 
 Loop design
 -----------
@@ -122,9 +122,9 @@ crossover with the zero at a quarter and the pole at four times, C1 is 18.6 pF, 
 R 3.42 kohm. C2 is 0.83 pF drawn, and the varactors add 0.35 pF at VPRESET. The filter alone gives
 62 degrees of phase margin. The phase detector's gain near zero error is 1.04 to 1.05 (pfd bench).
 
-Icp is now about 0.51 mA at tt (pump bench, CI run of ec1fd80), 3 % under the design value. Near
-lock the charge per reference cycle follows the DC current within 2.0, 1.2 and 2.8 % at tt,
-ss_lv_hot and ff_hv_cold (pump bench, row ``pump_charge_gain``, schematic, CI run of ec1fd80; the row now runs on the ``pump_open`` deck, which read 1.56, 0.43 and 2.83 % in the CI run of aadb1b2),
+Icp is now about 0.51 mA at tt (pump bench, CI run of 44cb33b), 3 % under the design value. Near
+lock the charge per reference cycle follows the DC current within 1.3, 0.7 and 2.5 % at tt,
+ss_lv_hot and ff_hv_cold (pump_open bench, row ``pump_charge_gain``, schematic, CI run of 44cb33b),
 because the phase detector's reset pulse of 195 to 380 ps lets the pump's switches reach full
 current, so the loop crosses over where it was designed. The main pump's reference comes from the bias block's V/R branch, so Icp R stays within 3 % over the
 corners (1.78, 1.82 and 1.77 V at tt, ss_lv_hot and ff_hv_cold, from the loop's analysis

@@ -53,10 +53,10 @@ marked "own" are the project's.
 | static_phase_error | 9.87 ps | at most 20 | ss_lv_hot | pump bench, schematic, CI run | met |
 | pump_mismatch (own) | 3.63 % | at most 5 | ss_lv_hot | pump bench, schematic, CI run | met |
 | pump_seed_mismatch (own) | 4.35 % | at most 4.0 | ss_lv_hot, seed 2 | pump_dc bench, schematic, 10 seeds, CI run | pending |
-| pump_source_drain_swing, pump_sink_drain_swing (own) | 0.033 V, 0.003 V | at most 0.15 | ff_hv_cold, tt | pump bench, schematic, CI run | met |
+| pump_source_drain_swing, pump_sink_drain_swing (own) | 0.033 V, 0.003 V | at most 0.15 | ff_hv_cold, tt | pump_open bench, schematic, CI run | met |
 | pump_charge_gain (own) | 2.49 % | at most 5 | ff_hv_cold | pump_open bench, schematic, CI run | met |
-| pump_enable_settle (own) | 0.8 ns | at most 3.2 | ss_lv_hot | pump bench, schematic, CI run | met |
-| pump_disabled_charge (own) | 0.056 fC | at most 1 | ss_lv_hot | pump bench, schematic, CI run | met |
+| pump_enable_settle (own) | 0.8 ns | at most 3.2 | ss_lv_hot | pump_enable bench, schematic, CI run | met |
+| pump_disabled_charge (own) | 0.055 fC | at most 1 | ss_lv_hot | pump_enable bench, schematic, CI run | met |
 | lock_transistors_tt | 169.6 ns | at most 1000 | tt | loop bench run 1, CI run | met |
 | lock_transistors | 214.4 ns | at most 1000 | ss_lv_hot | loop bench run 1, CI run | met |
 | divide_count | 0 | 0 | every corner | loop bench run 2, schematic, CI run | met |
@@ -83,9 +83,9 @@ marked "own" are the project's.
 The typical loop locks from power-up in the model in 2.25 us, and the slow and fast corners in
 2.22 and 2.26 us: the search from the worst preset band ends in the expected band, and lock is
 declared after 64 quiet logic cycles. A reference outside the bank ends with calibration failed at
-every corner. In run 1 the loop settles from the 300 ps step in 166 to 208 ns with VCTRL no higher
+every corner. In run 1 the loop settles from the 300 ps step in 154 to 214 ns with VCTRL no higher
 than 0.756 V. Run 2 divides every reference cycle by exactly 32, corrects with the right sign at
-every corner, and agrees with the model within 8.2 to 17.3 % of the step, now that the main pump's
+every corner, and agrees with the model within 8.0 to 15.6 % of the step, now that the main pump's
 charge per cycle follows its DC current. The calibration detector reads within its R2 limits at the
 three corners without mismatch, but its pump's polarities differ by up to 3.95 % (`calpump_balance`),
 and at ss_lv_hot two of eight divider releases come a whole c2c period late. Everything not met or
@@ -101,7 +101,7 @@ run of ec1fd80).
 
 The two plots are written by `pll/plots.py` through `make settle`: the tuning curves from the osc
 bench's table at typical and the lock transient from the whole-transistor settling run at typical,
-both on ec1fd80.
+both on ec1fd80, before the main pump's mirrors went to L 2u.
 
 ## Using it
 
