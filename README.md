@@ -30,7 +30,8 @@ Figures come from schematic netlists (the kit's junction areas and estimated wir
 behavioural model, as the Run column says; none is from an extracted layout, which is not drawn yet.
 "CI run" is `signoff run signoff/larkpll.toml` through `.ci/run` on a clean clone of commit 44cb33b
 (1739 s of wall time and 204 CPU minutes on 8 cores, SIGNOFF OPEN with every failed row listed and
-both planted faults caught); the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with
+both planted faults caught; a second clean-clone run of d1dfb68, whose decks are the same, gave the
+same figures in 1525 s and 178 CPU minutes); the worst corner over tt, ss_lv_hot and ff_hv_cold is given, with
 the ten fixed mismatch seeds a corner where the row asks for them. The loop bench runs in two parts a
 corner: run 1 settles from a 300 ps step with the oscillator and dividers behavioural
 (`model/osc.va` fitted to the transistor oscillator at that corner) and every other block on
